@@ -1,0 +1,20 @@
+* chain bench rig: supply, clock and pd drivers, the macro and its loads
+* Parameters: tclk (first clock rise), trelease (pd falls), tsleep (pd rises
+* again), pdhigh (pd level scale, 0 for the calibration operating point).
+
+vsupply vdd 0 {vdd}
+
+* 500 kHz clock, 3 ns edges, through a driver's impedance
+vclock clock_source 0 pulse(0 {vdd} {tclk} 3n 3n 997n 2u)
+rclock clock_source clk 1k
+cclock clk 0 5f
+
+* power-down, asynchronous
+vpd pd_source 0 pwl(0 {vdd*pdhigh} {trelease} {vdd*pdhigh} {trelease+3n} 0 {tsleep} 0 {tsleep+3n} {vdd*pdhigh})
+rpd pd_source pd 1k
+cpd pd 0 5f
+
+* macro and the logic it drives
+xdut vdd 0 rfin rfb clk pd wake dec teawake
+cwake wake 0 10f
+cdec dec 0 10f

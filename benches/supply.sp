@@ -1,0 +1,18 @@
+teawake supply: active, then power-down with the clock running
+.include ../spice/teawake.spice
+.include antenna.spice
+.include chain_rig.spice
+
+.param tclk=1u trelease=2u tsleep=55u pdhigh=1
+xantenna rfin rfb loop_antenna
+
+.save i(vsupply) v(xdut.dec)
+
+.control
+tran 5n 90u 0 50n
+meas tran active_avg avg i(vsupply) from=30u to=50u
+meas tran sleep_avg avg i(vsupply) from=70u to=90u
+let active_ua = -active_avg*1e6
+let pd_na = -sleep_avg*1e9
+print active_ua pd_na
+.endc

@@ -1,0 +1,168 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+import decisions  # noqa: E402
+
+VDD = 1.8
+PERIOD = 2e-6
+
+
+def clock_and_bits(bits, start=0.0, step=1e-8):
+    """A 500 kHz clock from start and a decision output that takes bit n 100 ns
+    after rising edge n and holds it, as the latch does."""
+    end = start + PERIOD * (len(bits) + 0.5)
+    time = np.arange(0, end, step)
+    phase = ((time - start) % PERIOD) / PERIOD
+    clock = np.where((time >= start) & (phase < 0.5), VDD, 0.0)
+    output = np.zeros_like(time)
+    for n, bit in enumerate(bits):
+        output[time >= start + n * PERIOD + 1e-7] = VDD * bit
+    return time, clock, output
+
+
+def value(lines, name):
+    for line in lines:
+        key, _, number = line.partition(" = ")
+        if key == name:
+            return float(number)
+    raise KeyError(name)
+
+
+def write_table(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
+
+
+def test_decisions_read_each_bit_at_its_own_edge():
+    bits = [0, 1, 1, 0, 1]
+    time, clock, output = clock_and_bits(bits, start=1e-6)
+    found = decisions.decisions(time, clock, output, VDD / 2)
+    assert [bit for _, bit in found] == bits
+    assert found[1][0] == pytest.approx(1e-6 + PERIOD, abs=2e-8)
+
+
+def test_nth_in_a_row_counts_from_start():
+    found = [(n * PERIOD, 1) for n in range(40)]
+    assert decisions.nth_in_a_row(found, 0.0, 32) == pytest.approx(31 * PERIOD)
+    assert decisions.nth_in_a_row(found, 4 * PERIOD, 32) == pytest.approx(31 * PERIOD)
+
+
+def test_nth_in_a_row_restarts_after_a_miss():
+    found = [(n * PERIOD, 0 if n == 10 else 1) for n in range(60)]
+    assert decisions.nth_in_a_row(found, 0.0, 32) == pytest.approx(42 * PERIOD)
+    assert math.isnan(decisions.nth_in_a_row(found[:40], 0.0, 32))
+
+
+def test_count_takes_the_window_and_the_bit():
+    found = [(n * PERIOD, n % 2) for n in range(10)]
+    assert decisions.count(found, 0.0, 9 * PERIOD) == 5
+    assert decisions.count(found, 0.0, 9 * PERIOD, bit=0) == 5
+    assert decisions.count(found, 2 * PERIOD, 4 * PERIOD) == 1
+
+
+def test_settle_finds_the_last_wrong_decision():
+    bits = [1, 1, 0, 0, 1, 0, 1, 1, 1, 1]
+    found = [(n * PERIOD, bit) for n, bit in enumerate(bits)]
+    assert decisions.settle(found, 0.0) == pytest.approx(6 * PERIOD)
+    assert decisions.settle(found, 0.0, bit=0) != decisions.settle(found, 0.0)
+    assert math.isnan(decisions.settle(found[:6], 0.0))
+
+
+def test_mean_over_a_known_ramp():
+    time = np.linspace(0, 1, 101)
+    assert decisions.mean_over(time, 2 * time, 0.2, 0.6) == pytest.approx(0.8)
+    with pytest.raises(decisions.MeasureError):
+        decisions.mean_over(time, time, 0.5, 1.5)
+
+
+def test_ramp_threshold_cancels_the_lag():
+    # output ramps 0 to 10 mV and back; the decision follows the output 3 mV late
+    # on the way up and early on the way down, by a lag of 1 mV in each sense
+    step = 1e-8
+    time = np.arange(0, 400e-6, step)
+    output = np.interp(time, [0, 40e-6, 200e-6, 360e-6, 400e-6], [0, 0, 10e-3, 0, 0])
+    lagged = np.interp(time, [0, 40e-6, 200e-6, 360e-6, 400e-6], [0, 0, 10e-3, 0, 0])
+    lagged = np.interp(time - 16e-6, time, lagged)
+    phase = (time % PERIOD) / PERIOD
+    clock = np.where(phase < 0.5, VDD, 0.0)
+    bit = np.zeros_like(time)
+    for rise in np.arange(0, 400e-6, PERIOD):
+        bit[time >= rise + 1e-7] = VDD * (np.interp(rise, time, lagged) > 6e-3)
+    found = decisions.decisions(time, clock, bit, VDD / 2)
+    phases = decisions.ramp_threshold(time, output, found, (10e-6, 30e-6), (40e-6, 200e-6), (200e-6, 400e-6), window=1e-7)
+    for up, down in phases.values():
+        assert up > 6e-3 > down
+        assert (up + down) / 2 == pytest.approx(6e-3, abs=0.15e-3)
+
+
+def power_down(time, release):
+    return np.where(time < release, VDD, 0.0)
+
+
+def test_wakeup_takes_the_worse_release(tmp_path):
+    # the worse case is written first in one order and last in the other
+    cases = (("field50_a", [1, 0, 0, 1, 1, 1, 1, 1, 1, 1]), ("field50_b", [0, 0, 0, 0, 0, 1, 1, 1, 1, 1]))
+    for order in (cases, cases[::-1]):
+        folder = tmp_path / order[0][0]
+        folder.mkdir()
+        for (case, bits), name in zip(order, ("field50_first", "field50_second")):
+            time, clock, output = clock_and_bits(bits, start=1e-6)
+            write_table(folder / f"wakeup_{name}.txt", {"time": time, "v(clkg)": clock, "v(dec)": output, "v(wake)": 0 * time,
+                                                       "v(pd)": power_down(time, 0.5e-6)})
+        lines = decisions.wakeup(folder, VDD / 2, {"ignored": 8})
+        assert value(lines, "settle_us") == pytest.approx(0.5 + 5 * PERIOD * 1e6, abs=0.02)
+        settles = sorted(value(lines, f"settle_{name}_us") for name in ("field50_first", "field50_second"))
+        assert settles[0] == pytest.approx(0.5 + 3 * PERIOD * 1e6, abs=0.02)
+
+
+def test_wakeup_counts_false_decisions_after_the_ignored_ones(tmp_path):
+    bits = [1] * 8 + [0, 0, 1, 0]
+    time, clock, output = clock_and_bits(bits)
+    wake = np.where(time > 20e-6, VDD, 0.0)
+    write_table(tmp_path / "wakeup_nofield.txt", {"time": time, "v(clkg)": clock, "v(dec)": output, "v(wake)": wake,
+                                                  "v(pd)": power_down(time, 1e-9)})
+    lines = decisions.wakeup(tmp_path, VDD / 2, {"ignored": 8})
+    assert "above_nofield = 1" in lines
+    assert "wake_nofield = 1" in lines
+    assert lines[0] == "settle_us = failed"
+
+
+def test_detect_figures(tmp_path):
+    bits = [0] * 10 + [1] * 40
+    time, clock, output = clock_and_bits(bits)
+    wake = np.where(time > 90e-6, VDD, 0.0)
+    write_table(tmp_path / "detect.txt", {"time": time, "v(clkg)": clock, "v(dec)": output, "v(wake)": wake})
+    lines = decisions.detect(tmp_path, VDD / 2, {"t15on": 0.0, "t15off": 18e-6, "t50on": 19e-6})
+    assert value(lines, "t32_us") == pytest.approx((41 * PERIOD - 19e-6) * 1e6, abs=0.02)
+    assert value(lines, "hits15") == 0
+    assert value(lines, "wake_us") == pytest.approx((90e-6 - 19e-6) * 1e6, abs=0.02)
+    assert value(lines, "wake_early") == 0
+
+
+def test_missing_and_garbled_tables_fail(tmp_path):
+    with pytest.raises(decisions.MeasureError):
+        decisions.read_table(tmp_path / "absent.txt")
+    (tmp_path / "bad.txt").write_text("time v(dec)\n0 1\n1e-9 x\n2e-9 0\n")
+    with pytest.raises(decisions.MeasureError):
+        decisions.read_table(tmp_path / "bad.txt")
+    (tmp_path / "short.txt").write_text("time v(dec)\n0 1 5\n1e-9 0 4\n")
+    with pytest.raises(decisions.MeasureError):
+        decisions.read_table(tmp_path / "short.txt")
+    with pytest.raises(decisions.MeasureError):
+        decisions.wakeup(tmp_path, VDD / 2, {"ignored": 8})
+    time, clock, output = clock_and_bits([1, 1])
+    write_table(tmp_path / "wakeup_field50_x.txt", {"time": time, "v(clkg)": clock, "v(dec)": output, "v(wake)": 0 * time,
+                                                    "v(pd)": 0 * time})
+    with pytest.raises(decisions.MeasureError):
+        decisions.wakeup(tmp_path, VDD / 2, {"ignored": 8})
+
+
+def test_main_fails_on_an_unknown_bench(tmp_path):
+    with pytest.raises(decisions.MeasureError):
+        decisions.main(["nobench", str(tmp_path), "1.8"])

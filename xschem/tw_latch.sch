@@ -1,0 +1,134 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {tw_latch: PMOS-input StrongARM, inverting NOR stage, NAND hold latch} -600 -640 0 0 0.4 0.4 {}
+C {iopin.sym} -800 -560 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -800 -520 0 0 {name=p2 lab=vss}
+C {ipin.sym} -800 -480 0 0 {name=p3 lab=pd}
+C {ipin.sym} -800 -440 0 0 {name=p4 lab=inp}
+C {ipin.sym} -800 -400 0 0 {name=p5 lab=inn}
+C {ipin.sym} -800 -360 0 0 {name=p6 lab=lclk}
+C {opin.sym} -700 -560 0 0 {name=p7 lab=dec}
+T {tail switch} 40 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=MT L=0.5 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -430 0 1 {name=l1 lab=vdd}
+C {lab_pin.sym} -20 -400 0 0 {name=l2 lab=reset}
+C {lab_pin.sym} 20 -370 0 1 {name=l3 lab=tail}
+C {lab_pin.sym} 20 -400 0 1 {name=l4 lab=vdd}
+T {input pair, 8 um2 each for offset sigma near 2 mV} -420 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -200 -200 0 0 {name=M1 L=1 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -180 -230 0 1 {name=l5 lab=tail}
+C {lab_pin.sym} -220 -200 0 0 {name=l6 lab=inp}
+C {lab_pin.sym} -180 -170 0 1 {name=l7 lab=midn}
+C {lab_pin.sym} -180 -200 0 1 {name=l8 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=M2 L=1 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 -230 0 1 {name=l9 lab=tail}
+C {lab_pin.sym} 180 -200 0 0 {name=l10 lab=inn}
+C {lab_pin.sym} 220 -170 0 1 {name=l11 lab=midp}
+C {lab_pin.sym} 220 -200 0 1 {name=l12 lab=vdd}
+T {regenerative PMOS pair} -420 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -200 0 0 0 {name=M3 L=0.5 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -180 -30 0 1 {name=l13 lab=midn}
+C {lab_pin.sym} -220 0 0 0 {name=l14 lab=outp}
+C {lab_pin.sym} -180 30 0 1 {name=l15 lab=outn}
+C {lab_pin.sym} -180 0 0 1 {name=l16 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=M4 L=0.5 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 -30 0 1 {name=l17 lab=midp}
+C {lab_pin.sym} 180 0 0 0 {name=l18 lab=outn}
+C {lab_pin.sym} 220 30 0 1 {name=l19 lab=outp}
+C {lab_pin.sym} 220 0 0 1 {name=l20 lab=vdd}
+T {regenerative NMOS pair} -420 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -200 200 0 0 {name=M5 L=0.5 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -180 170 0 1 {name=l21 lab=outn}
+C {lab_pin.sym} -220 200 0 0 {name=l22 lab=outp}
+C {lab_pin.sym} -180 230 0 1 {name=l23 lab=vss}
+C {lab_pin.sym} -180 200 0 1 {name=l24 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=M6 L=0.5 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 170 0 1 {name=l25 lab=outp}
+C {lab_pin.sym} 180 200 0 0 {name=l26 lab=outn}
+C {lab_pin.sym} 220 230 0 1 {name=l27 lab=vss}
+C {lab_pin.sym} 220 200 0 1 {name=l28 lab=vss}
+T {reset switches, minimum size} -660 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -600 -200 0 0 {name=M7 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -580 -230 0 1 {name=l29 lab=midn}
+C {lab_pin.sym} -620 -200 0 0 {name=l30 lab=reset}
+C {lab_pin.sym} -580 -170 0 1 {name=l31 lab=vss}
+C {lab_pin.sym} -580 -200 0 1 {name=l32 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -200 0 0 {name=M8 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 -230 0 1 {name=l33 lab=midp}
+C {lab_pin.sym} 580 -200 0 0 {name=l34 lab=reset}
+C {lab_pin.sym} 620 -170 0 1 {name=l35 lab=vss}
+C {lab_pin.sym} 620 -200 0 1 {name=l36 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -600 200 0 0 {name=M9 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -580 170 0 1 {name=l37 lab=outn}
+C {lab_pin.sym} -620 200 0 0 {name=l38 lab=reset}
+C {lab_pin.sym} -580 230 0 1 {name=l39 lab=vss}
+C {lab_pin.sym} -580 200 0 1 {name=l40 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=M10 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 170 0 1 {name=l41 lab=outp}
+C {lab_pin.sym} 580 200 0 0 {name=l42 lab=reset}
+C {lab_pin.sym} 620 230 0 1 {name=l43 lab=vss}
+C {lab_pin.sym} 620 200 0 1 {name=l44 lab=vss}
+T {clock gate, reset high while lclk is low or pd is high} 880 -300 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 1000 -400 0 0 {name=xenable VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 960 -400 0 0 {name=l45 lab=pd}
+C {lab_pin.sym} 1040 -400 0 1 {name=l46 lab=enable}
+C {sky130_stdcells/nand2_1.sym} 1000 -200 0 0 {name=xreset VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 940 -220 0 0 {name=l47 lab=lclk}
+C {lab_pin.sym} 940 -180 0 0 {name=l48 lab=enable}
+C {lab_pin.sym} 1060 -200 0 1 {name=l49 lab=reset}
+T {The unused NOR input is tied to vss so that outp and outn see equal loads.} 880 -100 0 0 0.2 0.2 {}
+C {sky130_stdcells/nor2_1.sym} 1000 0 0 0 {name=xset VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 940 -20 0 0 {name=l50 lab=outp}
+C {lab_pin.sym} 940 20 0 0 {name=l51 lab=vss}
+C {lab_pin.sym} 1060 0 0 1 {name=l52 lab=setb}
+C {sky130_stdcells/nor2_1.sym} 1000 200 0 0 {name=xclear VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 940 180 0 0 {name=l53 lab=outn}
+C {lab_pin.sym} 940 220 0 0 {name=l54 lab=pd}
+C {lab_pin.sym} 1060 200 0 1 {name=l55 lab=clearb}
+T {hold latch, both inputs high in reset} 1300 -100 0 0 0.2 0.2 {}
+C {sky130_stdcells/nand2_1.sym} 1400 0 0 0 {name=xdec VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1340 -20 0 0 {name=l56 lab=setb}
+C {lab_pin.sym} 1340 20 0 0 {name=l57 lab=decb}
+C {lab_pin.sym} 1460 0 0 1 {name=l58 lab=dec}
+C {sky130_stdcells/nand2_1.sym} 1400 200 0 0 {name=xdecb VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1340 180 0 0 {name=l59 lab=clearb}
+C {lab_pin.sym} 1340 220 0 0 {name=l60 lab=dec}
+C {lab_pin.sym} 1460 200 0 1 {name=l61 lab=decb}
+T {estimated wire loads} -600 340 0 0 0.2 0.2 {}
+C {capa.sym} -600 440 0 0 {name=C1 value=2f m=1}
+C {lab_pin.sym} -600 410 0 0 {name=l62 lab=tail}
+C {lab_pin.sym} -600 470 0 0 {name=l63 lab=vss}
+C {capa.sym} -450 440 0 0 {name=C2 value=2f m=1}
+C {lab_pin.sym} -450 410 0 0 {name=l64 lab=midn}
+C {lab_pin.sym} -450 470 0 0 {name=l65 lab=vss}
+C {capa.sym} -300 440 0 0 {name=C3 value=2f m=1}
+C {lab_pin.sym} -300 410 0 0 {name=l66 lab=midp}
+C {lab_pin.sym} -300 470 0 0 {name=l67 lab=vss}
+C {capa.sym} -150 440 0 0 {name=C4 value=4f m=1}
+C {lab_pin.sym} -150 410 0 0 {name=l68 lab=outn}
+C {lab_pin.sym} -150 470 0 0 {name=l69 lab=vss}
+C {capa.sym} 0 440 0 0 {name=C5 value=4f m=1}
+C {lab_pin.sym} 0 410 0 0 {name=l70 lab=outp}
+C {lab_pin.sym} 0 470 0 0 {name=l71 lab=vss}
+C {capa.sym} 150 440 0 0 {name=C6 value=5f m=1}
+C {lab_pin.sym} 150 410 0 0 {name=l72 lab=reset}
+C {lab_pin.sym} 150 470 0 0 {name=l73 lab=vss}
+C {capa.sym} 300 440 0 0 {name=C7 value=2f m=1}
+C {lab_pin.sym} 300 410 0 0 {name=l74 lab=enable}
+C {lab_pin.sym} 300 470 0 0 {name=l75 lab=vss}
+C {capa.sym} 450 440 0 0 {name=C8 value=2f m=1}
+C {lab_pin.sym} 450 410 0 0 {name=l76 lab=setb}
+C {lab_pin.sym} 450 470 0 0 {name=l77 lab=vss}
+C {capa.sym} 600 440 0 0 {name=C9 value=2f m=1}
+C {lab_pin.sym} 600 410 0 0 {name=l78 lab=clearb}
+C {lab_pin.sym} 600 470 0 0 {name=l79 lab=vss}
+C {capa.sym} 750 440 0 0 {name=C10 value=2f m=1}
+C {lab_pin.sym} 750 410 0 0 {name=l80 lab=decb}
+C {lab_pin.sym} 750 470 0 0 {name=l81 lab=vss}
+C {capa.sym} 900 440 0 0 {name=C11 value=5f m=1}
+C {lab_pin.sym} 900 410 0 0 {name=l82 lab=dec}
+C {lab_pin.sym} 900 470 0 0 {name=l83 lab=vss}
