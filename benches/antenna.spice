@@ -2,8 +2,14 @@
 * The tank floats between hot (rfin) and cold (rfb). loop_antenna_env takes its
 * EMF envelope, in volts of peak EMF, from the node env. loop_antenna carries up
 * to two OOK bursts, amplitude a1 from t1on to t1off and a2 from t2on to t2off.
-* The source vcal carries the AC stimulus that the decks use to set the EMF for
-* a stated peak at rfin.
+* The source vcal carries an AC stimulus for calibration runs.
+
+* Peak at rfin over peak EMF at 13.56 MHz, from .ac runs of this tank on tw_det
+* at the typical, slow and fast corners (18.45, 18.46, 18.39). The chain decks
+* can't measure it themselves, because Icarus under d_cosim runs once per
+* ngspice process, so no analysis may come before their transient. Each chain
+* deck prints the peak it measured at rfin, and a row holds it to 1 percent.
+.param tank_gain=18.43
 
 .subckt loop_antenna_env hot cold env ctune=136.5p
 * 1 uH loop, Q 20 at 13.56 MHz

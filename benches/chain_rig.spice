@@ -1,6 +1,5 @@
 * chain bench rig: supply, clock and pd drivers, the macro and its loads
-* Parameters: tclk (first clock rise), trelease (pd falls), tsleep (pd rises
-* again), pdhigh (pd level scale, 0 for the calibration operating point).
+* The deck supplies tclk (first clock rise) and the pd waveform at node pd_source.
 
 vsupply vdd 0 {vdd}
 
@@ -10,7 +9,6 @@ rclock clock_source clk 1k
 cclock clk 0 5f
 
 * power-down, asynchronous
-vpd pd_source 0 pwl(0 {vdd*pdhigh} {trelease} {vdd*pdhigh} {trelease+3n} 0 {tsleep} 0 {tsleep+3n} {vdd*pdhigh})
 rpd pd_source pd 1k
 cpd pd 0 5f
 

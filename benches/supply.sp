@@ -3,7 +3,8 @@ teawake supply: active, then power-down with the clock running
 .include antenna.spice
 .include chain_rig.spice
 
-.param tclk=1u trelease=2u tsleep=55u pdhigh=1
+.param tclk=1u
+vpd pd_source 0 pwl(0 {vdd} 2u {vdd} 2.003u 0 55u 0 55.003u {vdd})
 xantenna rfin rfb loop_antenna
 
 .save i(vsupply) v(xdut.dec)

@@ -3,26 +3,18 @@ teawake threshold: slow amplitude ramp up and down
 .include antenna.spice
 .include chain_rig.spice
 
-.param tclk=1u trelease=2u tsleep=1 pdhigh=0
-.param emf_scale=0 alow=20e-3 ahigh=48e-3
+.param tclk=1u
+vpd pd_source 0 pwl(0 {vdd} 2u {vdd} 2.003u 0)
+.param alow=20e-3 ahigh=48e-3
 
 * peak at rfin squared rises linearly, so the detector output ramps at an even rate
 vramp ramp 0 pwl(0 0 40u 0 200u 1 360u 0)
-benvelope env 0 v = emf_scale * (time > 40u) * sqrt(alow*alow + (ahigh*ahigh - alow*alow) * max(v(ramp), 0))
+benvelope env 0 v = (time > 40u) * sqrt(alow*alow + (ahigh*ahigh - alow*alow) * max(v(ramp), 0)) / tank_gain
 xantenna rfin rfb env loop_antenna_env
 
 .save v(xdut.clkg) v(xdut.dec) v(xdut.vdm) v(rfin)
 
 .control
-* EMF for the stated peak at rfin, from the tank's gain at the active operating point
-ac lin 1 13.56meg 13.56meg
-let tank_gain = abs(v(rfin))[0]
-print tank_gain
-let emf_per_volt = 1/tank_gain
-alterparam emf_scale = $&emf_per_volt
-alterparam pdhigh = 1
-reset
-
 tran 2n 362u 0 5n
 meas tran rfin_low_pp pp v(rfin) from=41u to=43u
 meas tran rfin_high_pp pp v(rfin) from=198u to=200u

@@ -101,36 +101,48 @@ def test_ramp_threshold_cancels_the_lag():
         assert (up + down) / 2 == pytest.approx(6e-3, abs=0.15e-3)
 
 
-def power_down(time, release):
-    return np.where(time < release, VDD, 0.0)
+def power_down(time, releases, sleeps):
+    """pd high except from each release to the sleep after it."""
+    pd = np.full_like(time, VDD)
+    for release, sleep in zip(releases, sleeps):
+        pd[(time >= release) & (time < sleep)] = 0.0
+    return pd
 
 
 def test_wakeup_takes_the_worse_release(tmp_path):
-    # the worse case is written first in one order and last in the other
-    cases = (("field50_a", [1, 0, 0, 1, 1, 1, 1, 1, 1, 1]), ("field50_b", [0, 0, 0, 0, 0, 1, 1, 1, 1, 1]))
-    for order in (cases, cases[::-1]):
-        folder = tmp_path / order[0][0]
+    # the worse case comes first in one order and last in the other
+    early, late = [1, 0, 0, 1, 1, 1, 1, 1, 1, 1], [0, 0, 0, 0, 0, 1, 1, 1, 1, 1]
+    for bits, worst_first in ((early + late, False), (late + early, True)):
+        folder = tmp_path / str(worst_first)
         folder.mkdir()
-        for (case, bits), name in zip(order, ("field50_first", "field50_second")):
-            time, clock, output = clock_and_bits(bits, start=1e-6)
-            write_table(folder / f"wakeup_{name}.txt", {"time": time, "v(clkg)": clock, "v(dec)": output, "v(wake)": 0 * time,
-                                                       "v(pd)": power_down(time, 0.5e-6)})
-        lines = decisions.wakeup(folder, VDD / 2, {"ignored": 8})
+        time, clock, output = clock_and_bits(bits, start=1e-6)
+        pd = power_down(time, (0.5e-6, 20.5e-6), (20.2e-6, time[-1] + 1))
+        write_table(folder / "wakeup.txt", {"time": time, "v(clkg)": clock, "v(dec)": output, "v(wake)": 0 * time, "v(pd)": pd})
+        lines = decisions.wakeup(folder, VDD / 2, {"ignored": 8, "cases": ["field50_first", "field50_second"]})
         assert value(lines, "settle_us") == pytest.approx(0.5 + 5 * PERIOD * 1e6, abs=0.02)
-        settles = sorted(value(lines, f"settle_{name}_us") for name in ("field50_first", "field50_second"))
-        assert settles[0] == pytest.approx(0.5 + 3 * PERIOD * 1e6, abs=0.02)
+        settles = [value(lines, f"settle_{name}_us") for name in ("field50_first", "field50_second")]
+        assert min(settles) == pytest.approx(0.5 + 3 * PERIOD * 1e6, abs=0.02)
+        assert (settles[0] > settles[1]) == worst_first
 
 
 def test_wakeup_counts_false_decisions_after_the_ignored_ones(tmp_path):
-    bits = [1] * 8 + [0, 0, 1, 0]
+    bits = [1] * 8 + [0, 0, 1, 0] + [0] * 3 + [1] * 12
     time, clock, output = clock_and_bits(bits)
-    wake = np.where(time > 20e-6, VDD, 0.0)
-    write_table(tmp_path / "wakeup_nofield.txt", {"time": time, "v(clkg)": clock, "v(dec)": output, "v(wake)": wake,
-                                                  "v(pd)": power_down(time, 1e-9)})
-    lines = decisions.wakeup(tmp_path, VDD / 2, {"ignored": 8})
+    wake = np.where((time > 20e-6) & (time < 21e-6), VDD, 0.0)
+    pd = power_down(time, (1e-9, 24.5e-6), (24.2e-6, time[-1] + 1))
+    write_table(tmp_path / "wakeup.txt", {"time": time, "v(clkg)": clock, "v(dec)": output, "v(wake)": wake, "v(pd)": pd})
+    lines = decisions.wakeup(tmp_path, VDD / 2, {"ignored": 8, "cases": ["nofield", "field50"]})
     assert "above_nofield = 1" in lines
     assert "wake_nofield = 1" in lines
-    assert lines[0] == "settle_us = failed"
+    assert value(lines, "settle_us") == pytest.approx(3 * PERIOD * 1e6 - 0.5, abs=0.02)
+
+
+def test_wakeup_fails_without_a_settled_case(tmp_path):
+    bits = [1] * 8 + [0] * 4
+    time, clock, output = clock_and_bits(bits)
+    pd = power_down(time, (1e-9,), (time[-1] + 1,))
+    write_table(tmp_path / "wakeup.txt", {"time": time, "v(clkg)": clock, "v(dec)": output, "v(wake)": 0 * time, "v(pd)": pd})
+    assert decisions.wakeup(tmp_path, VDD / 2, {"ignored": 8, "cases": ["field50"]})[0] == "settle_us = failed"
 
 
 def test_detect_figures(tmp_path):
@@ -155,12 +167,13 @@ def test_missing_and_garbled_tables_fail(tmp_path):
     with pytest.raises(decisions.MeasureError):
         decisions.read_table(tmp_path / "short.txt")
     with pytest.raises(decisions.MeasureError):
-        decisions.wakeup(tmp_path, VDD / 2, {"ignored": 8})
+        decisions.wakeup(tmp_path, VDD / 2, {"ignored": 8, "cases": ["field50"]})
+    # pd never falls, so the case has no release
     time, clock, output = clock_and_bits([1, 1])
-    write_table(tmp_path / "wakeup_field50_x.txt", {"time": time, "v(clkg)": clock, "v(dec)": output, "v(wake)": 0 * time,
-                                                    "v(pd)": 0 * time})
+    write_table(tmp_path / "wakeup.txt", {"time": time, "v(clkg)": clock, "v(dec)": output, "v(wake)": 0 * time,
+                                          "v(pd)": VDD + 0 * time})
     with pytest.raises(decisions.MeasureError):
-        decisions.wakeup(tmp_path, VDD / 2, {"ignored": 8})
+        decisions.wakeup(tmp_path, VDD / 2, {"ignored": 8, "cases": ["field50"]})
 
 
 def test_main_fails_on_an_unknown_bench(tmp_path):

@@ -176,31 +176,36 @@ def threshold(folder, level, times):
     ]
 
 
-def wakeup(folder, level, times):
-    """Each case file is wakeup_CASE.txt, and pd's falling edge in it is the
-    release. Cases named field50* give settle times; the others must raise no
-    above-threshold decision after the ignored ones, and no wake."""
+def wakeup(folder, level, options):
+    """wakeup.txt holds one release after another. Each fall of pd starts a case,
+    named in order by options["cases"], which lasts until pd rises again. Cases
+    named field50* give settle times; the others must raise no above-threshold
+    decision after the ignored ones, and no wake."""
+    table = read_table(Path(folder) / "wakeup.txt")
+    time, pd, wake = column(table, "time"), column(table, "pd"), column(table, "wake")
+    releases = crossings(time, pd, level, False)
+    sleeps = crossings(time, pd, level, True)
+    cases = options["cases"]
+    if len(releases) != len(cases):
+        raise MeasureError(f"pd fell {len(releases)} times for {len(cases)} cases")
+    found = decisions(time, column(table, "clkg"), column(table, "dec"), level)
     settles, lines = [], []
-    cases = sorted(Path(folder).glob("wakeup_*.txt"))
-    if not cases:
-        raise MeasureError(f"{folder}: no wakeup_*.txt")
-    for path in cases:
-        case = path.stem.removeprefix("wakeup_")
-        table = read_table(path)
-        time = column(table, "time")
-        releases = crossings(time, column(table, "pd"), level, False)
-        if len(releases) != 1:
-            raise MeasureError(f"{path}: pd fell {len(releases)} times, not once")
-        release = float(releases[0])
-        found = decisions(time, column(table, "clkg"), column(table, "dec"), level)
+    for case, release in zip(cases, releases):
+        later = sleeps[sleeps > release]
+        end = float(later[0]) if len(later) else float(time[-1])
+        inside = [item for item in found if release <= item[0] < end]
         if case.startswith("field50"):
-            settles.append(settle(found, release))
+            settles.append(settle(inside, release))
             lines.append(figure(f"settle_{case}_us", settles[-1], 1e6))
         else:
-            after = [item for item in found if item[0] >= release][times["ignored"]:]
-            lines.append(f"above_{case} = {count(after, release, math.inf)}")
-            lines.append(f"wake_{case} = {int(np.any(column(table, 'wake')[time >= release] > level))}")
-    worst = max(settles) if settles and all(map(math.isfinite, settles)) else math.nan
+            counted = inside[options["ignored"]:]
+            if not counted:
+                raise MeasureError(f"{case}: no decision after the ignored ones")
+            lines.append(f"above_{case} = {count(counted, release, end)}")
+            lines.append(f"wake_{case} = {int(np.any(wake[(time >= release) & (time < end)] > level))}")
+    if not settles:
+        raise MeasureError("no field50 case")
+    worst = max(settles) if all(map(math.isfinite, settles)) else math.nan
     return [figure("settle_us", worst, 1e6)] + lines
 
 
@@ -214,7 +219,12 @@ def main(argv):
     times = {}
     for word in argv[3:]:
         name, _, value = word.partition("=")
-        times[name] = float(value) if name != "ignored" else int(value)
+        if name == "cases":
+            times[name] = value.split(",")
+        elif name == "ignored":
+            times[name] = int(value)
+        else:
+            times[name] = float(value)
     for line in BENCHES[argv[0]](argv[1], float(argv[2]) / 2, times):
         print(line)
 
