@@ -4,12 +4,15 @@
 * to two OOK bursts, amplitude a1 from t1on to t1off and a2 from t2on to t2off.
 * The source vcal carries an AC stimulus for calibration runs.
 
-* Peak at rfin over peak EMF at 13.56 MHz, from .ac runs of this tank on tw_det
-* at the typical, slow and fast corners (18.45, 18.46, 18.39). The chain decks
-* can't measure it themselves, because Icarus under d_cosim runs once per
-* ngspice process, so no analysis may come before their transient. Each chain
-* deck prints the peak it measured at rfin, and a row holds it to 1 percent.
-.param tank_gain=18.43
+* Peak at rfin over peak EMF at 13.56 MHz in the chain decks' transient. An .ac
+* run of this tank on tw_det gives 18.39 to 18.46 over the three corners, but
+* the trapezoidal rule at the decks' 5 ns step warps the tank's frequency by
+* about 1 percent, which at Q 20 costs 6 percent of the gain (17.28, from the
+* wakeup bench at typical). The chain decks can't measure the gain themselves,
+* because Icarus under d_cosim runs once per ngspice process, so no analysis may
+* come before their transient. Each chain deck prints the peak it measured at
+* rfin, and a row holds it within 1 percent of the stated peak.
+.param tank_gain=17.28
 
 .subckt loop_antenna_env hot cold env ctune=136.5p
 * 1 uH loop, Q 20 at 13.56 MHz

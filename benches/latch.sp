@@ -1,4 +1,4 @@
-* tw_latch bench: both decisions, hold through reset, resolve time and charge
+teawake latch: both decisions, dec held through reset, resolve time and supply charge
 
 * supplies
 vsupply vdd 0 {vdd}
@@ -35,7 +35,7 @@ xload dec 0 0 vdd vdd decload sky130_fd_sc_hd__inv_1
 cdec dec 0 10f
 
 .control
-tran 2n 22.5u
+tran 0.1n 22.5u
 let half = v(supplyref)[0] / 2
 
 * decisions, sampled at the end of each evaluation
@@ -50,7 +50,7 @@ let expected[6] = 0
 let expected[7] = 0
 let expected[8] = 1
 let decision_errors = 0
-let dec_hold_errors = 0
+let hold_errors = 0
 let k = 0
 while k < 9
   let tsample = 3.9u + 2u * k
@@ -61,13 +61,14 @@ while k < 9
 end
 
 * dec over each reset half-cycle with pd low, lclk falling to rising
+* A move of a tenth of the supply counts as an error.
 let k = 0
 while k < 8
   let tstart = 4u + 2u * k
-  let tstop = 5u + 2u * k
+  let tstop = 4.999u + 2u * k
   meas tran holdmax max v(dec) from=$&tstart to=$&tstop
   meas tran holdmin min v(dec) from=$&tstart to=$&tstop
-  let dec_hold_errors = dec_hold_errors + ((holdmax - holdmin) gt half)
+  let hold_errors = hold_errors + ((holdmax - holdmin) gt 0.2 * half)
   let k = k + 1
 end
 
@@ -87,7 +88,7 @@ let pd_na = 1e9 * abs(pd_current)
 meas tran dec_pd_v find v(dec) at=22.4u
 
 echo "decision_errors = $&decision_errors"
-echo "dec_hold_errors = $&dec_hold_errors"
+echo "hold_errors = $&hold_errors"
 echo "resolve_ns = $&resolve_ns"
 echo "charge_fc = $&charge_fc"
 echo "idle_na = $&idle_na"

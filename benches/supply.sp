@@ -7,7 +7,7 @@ teawake supply: active, then power-down with the clock running
 vpd pd_source 0 pwl(0 {vdd} 2u {vdd} 2.003u 0 55u 0 55.003u {vdd})
 xantenna rfin rfb loop_antenna
 
-.save i(vsupply) v(xdut.dec)
+.save i(vsupply) v(dec)
 
 .control
 tran 5n 90u 0 50n

@@ -5,23 +5,23 @@ teawake threshold: slow amplitude ramp up and down
 
 .param tclk=1u
 vpd pd_source 0 pwl(0 {vdd} 2u {vdd} 2.003u 0)
-.param alow=20e-3 ahigh=48e-3
+.param alow=26e-3 ahigh=48e-3
 
 * peak at rfin squared rises linearly, so the detector output ramps at an even rate
-vramp ramp 0 pwl(0 0 40u 0 200u 1 360u 0)
-benvelope env 0 v = (time > 40u) * sqrt(alow*alow + (ahigh*ahigh - alow*alow) * max(v(ramp), 0)) / tank_gain
+vramp ramp 0 pwl(0 0 28u 0 108u 1 188u 0)
+benvelope env 0 v = (time > 28u) * sqrt(alow*alow + (ahigh*ahigh - alow*alow) * max(v(ramp), 0)) / tank_gain
 xantenna rfin rfb env loop_antenna_env
 
-.save v(xdut.clkg) v(xdut.dec) v(xdut.vdm) v(rfin)
+.save v(xdut.clkg) v(dec) v(xdut.vdm) v(rfin)
 
 .control
-tran 2n 362u 0 5n
-meas tran rfin_low_pp pp v(rfin) from=41u to=43u
-meas tran rfin_high_pp pp v(rfin) from=198u to=200u
+tran 2n 190u 0 5n
+meas tran rfin_low_pp pp v(rfin) from=29u to=31u
+meas tran rfin_high_pp pp v(rfin) from=106u to=108u
 let peak_low_mv = rfin_low_pp/2*1000
 let peak_high_mv = rfin_high_pp/2*1000
 print peak_low_mv peak_high_mv
 set wr_singlescale
 set wr_vecnames
-wrdata threshold.txt v(xdut.clkg) v(xdut.dec) v(xdut.vdm)
+wrdata threshold.txt v(xdut.clkg) v(dec) v(xdut.vdm)
 .endc

@@ -17,7 +17,7 @@ vfield field 0 pwl(0 0 58u 0 58.003u 15m 120u 15m 120.003u 50m)
 benvelope env 0 v = v(field) / tank_gain
 xantenna rfin rfb env loop_antenna_env
 
-.save v(xdut.clkg) v(xdut.dec) v(xdut.wake) v(pd) v(rfin) v(rfb)
+.save v(xdut.clkg) v(dec) v(wake) v(pd) v(rfin) v(rfb)
 
 .control
 tran 2n 246u 0 5n
@@ -30,5 +30,5 @@ let rfb_over_rfin = rfb50_pp/rfin50_pp
 print peak15_mv peak50_mv rfb_over_rfin
 set wr_singlescale
 set wr_vecnames
-wrdata wakeup.txt v(xdut.clkg) v(xdut.dec) v(xdut.wake) v(pd)
+wrdata wakeup.txt v(xdut.clkg) v(dec) v(wake) v(pd)
 .endc

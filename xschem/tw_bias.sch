@@ -7,10 +7,11 @@ E {}
 T {tw_bias: weak-inversion beta multiplier, K = 4, unit 250 nA PTAT} -200 -400 0 0 0.3 0.3 {}
 T {vbn: gate of a diode nfet W=2 L=4 at one unit. vbp: gate of a diode pfet W=4 L=4 at one unit.
 vbnc: gate of two stacked diode nfet W=0.42 L=12 at a quarter unit. It puts the sources of
-nfet W=8 L=1 cascodes at 1 uA about 0.21 V above vss, so sinks of unit density stay saturated.
+the amplifier's nfet W=32 L=4 cascodes at 1 uA 0.25 V (slow) to 0.28 V (fast) above vss,
+so its degenerated sinks stay saturated.
 vbpc: gate of two stacked diode pfet W=0.42 L=16 at a quarter unit. It puts the drains of
-pfet W=16 L=4 mirror devices under pfet W=8 L=1 cascodes at 1 uA 0.14 V (slow, 1.5 V, 0 C)
-to 0.27 V (fast) below vdd.
+pfet W=16 L=4 mirror devices under pfet W=16 L=2 cascodes at 1 uA 0.12 V (slow, 1.5 V, 0 C)
+to 0.26 V (fast) below vdd.
 With pd high vbn, vbnc sit at vss and vbp, vbpc at vdd.} -200 -360 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -100 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -300 -60 0 0 {name=p2 lab=vss}

@@ -1,0 +1,257 @@
+teawake detector: tw_det with its loads, power-up, no-carrier offset and an amplitude staircase
+.include antenna.spice
+
+* The run starts in power-down, releases pd at trelease, rests with no carrier
+* until tstep0, then climbs a staircase of carrier amplitudes, one per tstep.
+.param trelease=2u tstep0=30u tstep=4u emfscale=0 pdhigh=1
+
+vsupply vdd 0 {vdd}
+
+* pd and pdb through a real source impedance
+vpdsource pdsource 0 pwl(0 {vdd*pdhigh} {trelease} {vdd*pdhigh} {trelease+3n} 0)
+rpd pdsource pd 1k
+cpd pd 0 5f
+vpdbsource pdbsource 0 pwl(0 {vdd*(1-pdhigh)} {trelease} {vdd*(1-pdhigh)} {trelease+3n} {vdd})
+rpdb pdbsource pdb 1k
+cpdb pdb 0 5f
+
+* bias and detector, the detector on its own supply branch
+xbias vdd 0 pd pdb vbn vbp vbnc vbpc tw_bias
+vdetector vdd vdd_detector 0
+xdet vdd_detector 0 pd pdb vbn vbp rfin rfb vdm vdr tw_det
+
+* antenna tank, EMF staircase in millivolts of peak at rfin before emfscale
+venvelope envelope_mv 0 pwl(0 0 {tstep0} 0
++ {tstep0+0*tstep+0.01u} 10 {tstep0+1*tstep} 10
++ {tstep0+1*tstep+0.01u} 15 {tstep0+2*tstep} 15
++ {tstep0+2*tstep+0.01u} 20 {tstep0+3*tstep} 20
++ {tstep0+3*tstep+0.01u} 25 {tstep0+4*tstep} 25
++ {tstep0+4*tstep+0.01u} 28 {tstep0+5*tstep} 28
++ {tstep0+5*tstep+0.01u} 31 {tstep0+6*tstep} 31
++ {tstep0+6*tstep+0.01u} 34 {tstep0+7*tstep} 34
++ {tstep0+7*tstep+0.01u} 37 {tstep0+8*tstep} 37
++ {tstep0+8*tstep+0.01u} 40 {tstep0+9*tstep} 40
++ {tstep0+9*tstep+0.01u} 44 {tstep0+10*tstep} 44
++ {tstep0+10*tstep+0.01u} 50 {tstep0+11*tstep} 50
++ {tstep0+11*tstep+0.01u} 56 {tstep0+12*tstep} 56
++ {tstep0+12*tstep+0.01u} 62 {tstep0+13*tstep} 62
++ {tstep0+13*tstep+0.01u} 70 {tstep0+14*tstep} 70)
+benvelope envelope 0 v = v(envelope_mv) * 1e-3 * {emfscale}
+xantenna rfin rfb envelope loop_antenna_env
+
+* amplifier input: one gate of the PMOS pair on vdm, its twin on fb
+xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=48 L=4 nf=12 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xpairp 0 vdm tail vdd sky130_fd_pr__pfet_01v8 W=20 L=1 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
+xpairn 0 fb tail vdd sky130_fd_pr__pfet_01v8 W=20 L=1 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
+
+* feedback string, 20 units of about 75 kOhm, one from vdr to fb and 19 from fb to out
+* out is loaded by the latch gate alone, so it sits at vdr's level and the string carries
+* no current, as at the threshold.
+xstring1 fb vdr 0 sky130_fd_pr__res_high_po W=0.35 L=20
+xstring2 s2 fb 0 sky130_fd_pr__res_high_po W=0.35 L=20
+xstring3 s3 s2 0 sky130_fd_pr__res_high_po W=0.35 L=20
+xstring4 s4 s3 0 sky130_fd_pr__res_high_po W=0.35 L=20
+xstring5 s5 s4 0 sky130_fd_pr__res_high_po W=0.35 L=20
+xstring6 s6 s5 0 sky130_fd_pr__res_high_po W=0.35 L=20
+xstring7 s7 s6 0 sky130_fd_pr__res_high_po W=0.35 L=20
+xstring8 s8 s7 0 sky130_fd_pr__res_high_po W=0.35 L=20
+xstring9 s9 s8 0 sky130_fd_pr__res_high_po W=0.35 L=20
+xstring10 s10 s9 0 sky130_fd_pr__res_high_po W=0.35 L=20
+xstring11 s11 s10 0 sky130_fd_pr__res_high_po W=0.35 L=20
+xstring12 s12 s11 0 sky130_fd_pr__res_high_po W=0.35 L=20
+xstring13 s13 s12 0 sky130_fd_pr__res_high_po W=0.35 L=20
+xstring14 s14 s13 0 sky130_fd_pr__res_high_po W=0.35 L=20
+xstring15 s15 s14 0 sky130_fd_pr__res_high_po W=0.35 L=20
+xstring16 s16 s15 0 sky130_fd_pr__res_high_po W=0.35 L=20
+xstring17 s17 s16 0 sky130_fd_pr__res_high_po W=0.35 L=20
+xstring18 s18 s17 0 sky130_fd_pr__res_high_po W=0.35 L=20
+xstring19 s19 s18 0 sky130_fd_pr__res_high_po W=0.35 L=20
+xstring20 out s19 0 sky130_fd_pr__res_high_po W=0.35 L=20
+
+* latch inputs, out and vdr, gates at their largest capacitance
+xlatchp vdd out vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xlatchn vdd vdr vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* probes for the inversion coefficient, apart from the circuit: a sink unit at vdm's
+* level, and a copy of MD whose gate and source current the control script sets
+xunit unit vbn 0 0 sky130_fd_pr__nfet_01v8 W=1.6 L=4 ad=0.464 as=0.464 pd=3.78 ps=3.78
+vunit unit 0 0.49
+vprobegate probegate 0 0.88
+xprobe vdd probegate probesource 0 sky130_fd_pr__nfet_01v8_lvt W=210 L=2.1 nf=10 ad=30.45 as=36.54 pd=212.9 ps=255.5
+iprobe probesource 0 1u
+
+* temperature as a node, for UT
+btemperature temperature 0 v = temper
+
+.save v(vdm) v(vdr) v(rfb) v(rfin) v(temperature) i(vsupply) i(vdetector) v(envelope_mv) i(vunit) v(probesource)
+
+.control
+* EMF for a stated peak at rfin, from the tank's gain at the active operating point
+alterparam pdhigh = 0
+reset
+ac lin 1 13.56meg 13.56meg
+let tank_gain = abs(v(rfin))
+let rfb_share = abs(v(rfb)) / tank_gain
+let scale = 1 / tank_gain
+print tank_gain rfb_share
+alterparam emfscale = $&scale
+
+* probe copy of MD at rfb's level: n from a gate step at MD's current, and the
+* slope of source voltage over log current at 30 uA against 10 nA, for the specific current
+op
+let ut = 1.380649e-23 * (v(temperature) + 273.15) / 1.602176634e-19
+let gate = v(rfb)
+let high_gate = gate + 10m
+let md_current = -5 * i(vunit)
+set ut = "$&ut"
+set gate = "$&gate"
+set high_gate = "$&high_gate"
+set md_current = "$&md_current"
+alter vprobegate dc = $gate
+alter iprobe dc = $md_current
+op
+set low_source = "$&v(probesource)"
+alter vprobegate dc = $high_gate
+op
+let slope_factor = 10m / (v(probesource) - $low_source)
+set slope_factor = "$&slope_factor"
+alter vprobegate dc = $gate
+alter iprobe dc = 10n
+op
+set low_source = "$&v(probesource)"
+alter iprobe dc = 11n
+op
+let weak_slope = ($low_source - v(probesource)) / ($ut * ln(1.1))
+set weak_slope = "$&weak_slope"
+alter iprobe dc = 30u
+op
+set high_source = "$&v(probesource)"
+alter iprobe dc = 33u
+op
+let strong_slope = ($high_source - v(probesource)) / ($ut * ln(1.1))
+let relative = strong_slope / $weak_slope
+let coefficient_30u = ((2 * relative - 1)^2 - 1) / 4
+let specific_current = 30u / coefficient_30u
+set specific_current = "$&specific_current"
+print strong_slope specific_current
+echo "md_current = $md_current"
+echo "slope_factor = $slope_factor"
+echo "weak_slope = $weak_slope"
+
+alterparam pdhigh = 1
+reset
+
+tran 2n 86u 0 2n
+let trelease = 2u
+let tstep0 = 30u
+let tstep = 4u
+let cycles = 14 / 13.56e6
+
+* no-carrier levels, and the last time each left a 5 mV band
+meas tran rfb_final avg v(rfb) from=26u to=30u
+meas tran vdm_final avg v(vdm) from=26u to=30u
+meas tran vdr_final avg v(vdr) from=26u to=30u
+meas tran supply_avg avg i(vsupply) from=26u to=30u
+meas tran detector_avg avg i(vdetector) from=26u to=30u
+let outside = (abs(v(rfb) - rfb_final) gt 5m) + (abs(v(vdm) - vdm_final) gt 5m) + (abs(v(vdr) - vdr_final) gt 5m) gt 0
+meas tran settle_time when outside=0.5 fall=last from=2u to=30u
+let rfb_settle_us = (settle_time - trelease) * 1e6
+let outside20 = (abs(v(rfb) - rfb_final) gt 20m) + (abs(v(vdm) - vdm_final) gt 20m) + (abs(v(vdr) - vdr_final) gt 20m) gt 0
+meas tran settle20_time when outside20=0.5 fall=last from=2u to=30u
+let settle20_us = (settle20_time - trelease) * 1e6
+let offset_mv = (vdm_final - vdr_final) * 1e3
+let rfb_v = rfb_final
+let vdm_v = vdm_final
+let vdr_v = vdr_final
+let supply_ua = -supply_avg * 1e6
+let detector_ua = detector_avg * 1e6
+
+* steps: mean over the last 14 carrier cycles of each
+compose amplitude_mv values 10 15 20 25 28 31 34 37 40 44 50 56 62 70
+let steps = length(amplitude_mv)
+let vdm_step = vector(steps) * 0
+let vdr_step = vector(steps) * 0
+let peak_step = vector(steps) * 0
+let ripple_step = vector(steps) * 0
+let k = 0
+while k < steps
+  let t1 = tstep0 + (k + 1) * tstep
+  let t0 = t1 - cycles
+  meas tran vdm_mean avg v(vdm) from=$&t0 to=$&t1
+  meas tran vdr_mean avg v(vdr) from=$&t0 to=$&t1
+  meas tran rfin_pp pp v(rfin) from=$&t0 to=$&t1
+  meas tran vdm_pp pp v(vdm) from=$&t0 to=$&t1
+  let vdm_step[k] = vdm_mean
+  let vdr_step[k] = vdr_mean
+  let peak_step[k] = rfin_pp / 2
+  let ripple_step[k] = vdm_pp / 2
+  let k = k + 1
+end
+let rise_step = (vdm_step - vdm_final) * 1e3
+let difference_step = (vdm_step - vdr_step) * 1e3
+let k = 0
+while k < steps
+  let step_amplitude = amplitude_mv[k]
+  let step_rise = rise_step[k]
+  let step_difference = difference_step[k]
+  echo "step $&step_amplitude mV: rise $&step_rise mV, vdm - vdr $&step_difference mV"
+  let k = k + 1
+end
+
+* 15 mV and 50 mV steps
+let rise15_mv = rise_step[1]
+let rise50_mv = rise_step[10]
+let peak15_mv = peak_step[1] * 1e3
+let peak50_mv = peak_step[10] * 1e3
+let ripple50_mv = ripple_step[10] * 1e3
+
+* first sign change of vdm - vdr, interpolated on amplitude squared
+let crossing = -1
+let k = 1
+while k < steps
+  if crossing lt 0
+    if difference_step[k] ge 0
+      let crossing = k
+    end
+  end
+  let k = k + 1
+end
+if crossing lt 1
+  echo "no sign change of vdm - vdr up to the top of the staircase, so no threshold"
+else
+  let below = crossing - 1
+  let share = -difference_step[below] / (difference_step[crossing] - difference_step[below])
+  let square = amplitude_mv[below]^2 + share * (amplitude_mv[crossing]^2 - amplitude_mv[below]^2)
+  let threshold_amp_mv = sqrt(square)
+  let threshold_mv = rise_step[below] + share * (rise_step[crossing] - rise_step[below])
+end
+
+let ut = 1.380649e-23 * (v(temperature)[0] + 273.15) / 1.602176634e-19
+let ut_ln125_mv = ut * ln(1.25) * 1e3
+let offset_ratio = -offset_mv / ut_ln125_mv
+
+* inversion coefficient of MD at the crest of a 50 mV carrier, from the weak-inversion
+* current waveform exp(a cos) / I0(a) with a = A / (n UT)
+let a = peak_step[10] * $slope_factor / ut
+let bessel = 1
+let term = 1
+let k = 1
+while k < 20
+  let term = term * (a / 2)^2 / (k * k)
+  let bessel = bessel + term
+  let k = k + 1
+end
+let crest_current = $md_current * exp(a) / bessel
+let md_ic_dc = $md_current / $specific_current
+let md_ic50 = crest_current / $specific_current
+
+print supply_ua detector_ua rfb_v vdm_v vdr_v rfb_settle_us settle20_us
+print offset_mv offset_ratio ut_ln125_mv peak15_mv peak50_mv ripple50_mv rise15_mv rise50_mv md_ic_dc md_ic50
+if crossing ge 1
+  let ratio = threshold_mv / ut_ln125_mv
+  let margin50_mv = rise50_mv - threshold_mv
+  let margin15_mv = threshold_mv - rise15_mv
+  print threshold_amp_mv threshold_mv ratio margin50_mv margin15_mv
+end
+.endc
+.end

@@ -1,0 +1,53 @@
+teawake latch offset: input-referred trip point by binary search, one decision a step
+
+vsupply vdd 0 {vdd}
+
+* pd held low, one lclk edge at 0.3 us, both through a real source impedance
+vpdsource pdsource 0 0
+rpd pdsource pd 1k
+cpd pd 0 5f
+vclksource lclksource 0 pwl(0 0 0.3u 0 0.303u {vdd})
+rclk lclksource lclk 1k
+cclk lclk 0 5f
+
+* inputs with the source impedances of out and vdr
+.param vmid=0.45 offset=0
+vout outsource 0 {vmid+offset}
+rout outsource out 10k
+cout out 0 10p
+vvdr vdrsource 0 {vmid}
+rvdr vdrsource vdr 40k
+cvdr vdr 0 5p
+
+xlatch vdd 0 pd out vdr lclk dec tw_latch
+xload dec 0 0 vdd vdd decload sky130_fd_sc_hd__inv_1
+cdec dec 0 10f
+
+.save v(dec) v(vdd)
+
+.control
+let low = -15m
+let high = 15m
+let step = 0
+
+* Each step halves the window around the trip point, so 11 steps give 15 uV.
+while step < 11
+  let middle = (low + high) / 2
+  alterparam offset = $&middle
+  reset
+  tran 0.1n 0.45u
+  let half = v(vdd)[0] / 2
+  meas tran decision find v(dec) at=0.44u
+  if decision gt half
+    let high = middle
+  else
+    let low = middle
+  end
+  let step = step + 1
+end
+
+let offset_mv = 1e3 * (low + high) / 2
+echo "offset_mv = $&offset_mv"
+rusage time
+.endc
+.end

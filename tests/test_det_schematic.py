@@ -1,0 +1,48 @@
+"""The detector schematic is the generator's output, with its matched devices intact."""
+
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+
+import det_schematic  # noqa: E402
+
+
+def devices(text):
+    found = {}
+    for name, fields in re.findall(r"^C \{sky130_fd_pr/\S+\.sym\} \S+ \S+ 0 0 \{name=(\S+) (.*)\}$", text, re.M):
+        found[name] = dict(re.findall(r"(\w+)=(\S+)", fields))
+    return found
+
+
+def test_committed_schematic_is_generated():
+    assert (ROOT / "xschem" / "tw_det.sch").read_text() == det_schematic.build()
+
+
+def test_sinks_are_five_and_four_equal_units():
+    parts = devices(det_schematic.build())
+    detector = [v for k, v in parts.items() if k.startswith("MKD")]
+    replica = [v for k, v in parts.items() if k.startswith("MKR")]
+    assert len(detector) == 5 and len(replica) == 4
+    assert all(unit == detector[0] for unit in detector + replica)
+
+
+def test_detector_and_replica_match():
+    parts = devices(det_schematic.build())
+    assert parts["MD"] == parts["MR"]
+    assert parts["CD"] == parts["CR"]
+    assert float(parts["MD"]["W"]) / float(parts["MD"]["L"]) == pytest.approx(100, rel=0.05)
+
+
+def test_devices_carry_junctions():
+    for name, fields in devices(det_schematic.build()).items():
+        if fields.get("model", "").startswith(("nfet", "pfet")):
+            assert {"ad", "as", "pd", "ps"} <= fields.keys(), name
+
+
+def test_garbled_sheet_finds_no_devices():
+    assert devices("C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MD W=1") == {}

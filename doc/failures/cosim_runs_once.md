@@ -1,0 +1,7 @@
+# Icarus under d_cosim runs once per ngspice process
+
+The first chain decks calibrated the antenna's EMF with an `.ac` run at the active operating point, then used `alterparam` and `reset` before the transient. Every transient after the first analysis printed "This VVP simulation has already run and can not be reused", and the qualifier's d_cosim instance came up with no ports (input counts 3/0), so wake never moved. A plain `.ac` or `op` ahead of the transient does the same, with or without `reset`.
+
+The cause is that the Icarus run-time behind `simulation="ivlng"` starts its simulation once per process, at the first analysis that touches the d_cosim instance.
+
+The fix is one transient per chain deck and no analysis before it. The tank's gain from EMF to the peak at rfin (18.39 to 18.46 over the three corners, from `.ac` runs of the tank on tw_det alone) is a parameter of benches/antenna.spice, each chain deck prints the peak it measured at rfin, and the project's rows `stimulus_peak15` and `stimulus_peak50` hold that peak within 1 percent of its stated value. The wakeup bench releases pd four times in one transient in place of four runs.
