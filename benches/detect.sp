@@ -12,8 +12,9 @@ xantenna rfin rfb loop_antenna a1={15m/tank_gain} t1on={t15on} t1off={t15off} a2
 
 .control
 tran 2n 270u 0 5n
-meas tran rfin15_pp pp v(rfin) from=100u to=120u
-meas tran rfin50_pp pp v(rfin) from=200u to=220u
+* carrier between clock edges
+meas tran rfin15_pp pp v(rfin) from=101.2u to=101.9u
+meas tran rfin50_pp pp v(rfin) from=201.2u to=201.9u
 let peak15_mv = rfin15_pp/2*1000
 let peak50_mv = rfin50_pp/2*1000
 print peak15_mv peak50_mv

@@ -15,6 +15,7 @@ cclk lclk 0 5f
 
 * inputs
 * out from the amplifier with its 10 pF, vdr from the replica follower
+* with its 75 um square MIM source capacitor
 .param vmid=0.45
 vout outsource 0 pwl(0 {vmid+10m}
 + 6.2u {vmid+10m} 6.21u {vmid-10m}
@@ -27,7 +28,7 @@ rout outsource out 10k
 cout out 0 10p
 vvdr vdrsource 0 {vmid}
 rvdr vdrsource vdr 40k
-cvdr vdr 0 5p
+cvdr vdr 0 11p
 
 * device under test and its load
 xlatch vddlatch 0 pd out vdr lclk dec tw_latch

@@ -10,14 +10,14 @@ vclksource lclksource 0 pwl(0 0 0.3u 0 0.303u {vdd})
 rclk lclksource lclk 1k
 cclk lclk 0 5f
 
-* inputs with the source impedances of out and vdr
+* inputs with the source impedances of out and vdr (75 um square MIM)
 .param vmid=0.45 offset=0
 vout outsource 0 {vmid+offset}
 rout outsource out 10k
 cout out 0 10p
 vvdr vdrsource 0 {vmid}
 rvdr vdrsource vdr 40k
-cvdr vdr 0 5p
+cvdr vdr 0 11p
 
 xlatch vdd 0 pd out vdr lclk dec tw_latch
 xload dec 0 0 vdd vdd decload sky130_fd_sc_hd__inv_1

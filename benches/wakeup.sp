@@ -21,9 +21,10 @@ xantenna rfin rfb env loop_antenna_env
 
 .control
 tran 2n 246u 0 5n
-meas tran rfin15_pp pp v(rfin) from=100u to=110u
-meas tran rfin50_pp pp v(rfin) from=230u to=240u
-meas tran rfb50_pp pp v(rfb) from=230u to=240u
+* carrier between clock edges, so that the edges' kick on rfb stays out
+meas tran rfin15_pp pp v(rfin) from=101.2u to=101.9u
+meas tran rfin50_pp pp v(rfin) from=235.2u to=235.9u
+meas tran rfb50_pp pp v(rfb) from=235.2u to=235.9u
 let peak15_mv = rfin15_pp/2*1000
 let peak50_mv = rfin50_pp/2*1000
 let rfb_over_rfin = rfb50_pp/rfin50_pp

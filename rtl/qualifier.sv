@@ -2,7 +2,7 @@
 
 // Burst qualifier. It registers the latch decision on every falling edge of
 // the gated clock and raises wake after 32 consecutive above-threshold
-// decisions; a single miss clears both the count and wake. The first 8
+// decisions. A single miss clears both the count and wake. The first 8
 // decisions after reset are ignored, because the analog chain has not settled
 // yet and reads "above" whatever the field.
 module qualifier (

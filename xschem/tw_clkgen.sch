@@ -18,11 +18,12 @@ C {opin.sym} -700 -480 0 0 {name=p10 lab=c1}
 C {opin.sym} -700 -440 0 0 {name=p11 lab=c1b}
 C {opin.sym} -700 -400 0 0 {name=p12 lab=c2}
 C {opin.sym} -700 -360 0 0 {name=p13 lab=c2b}
-T {pdb for bias, detector and amplifier} -600 -300 0 0 0.2 0.2 {}
+T {pdb for bias, detector and amplifier, inv_2 for the pd switches of three blocks} -600 -300 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_2.sym} -500 -220 0 0 {name=xpdb VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} -540 -220 0 0 {name=l1 lab=pd}
 C {lab_pin.sym} -460 -220 0 1 {name=l2 lab=pdb}
-T {pd gate, first gate on clk} -300 -300 0 0 0.2 0.2 {}
+T {pd gate, first gate on clk, so no flip-flop sees the ungated clock.
+inv_2 on clkg drives the latch clock buffer and the qualifier.} -300 -300 0 0 0.2 0.2 {}
 C {sky130_stdcells/nand2_1.sym} -200 -220 0 0 {name=xgate VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} -260 -240 0 0 {name=l3 lab=clk}
 C {lab_pin.sym} -260 -200 0 0 {name=l4 lab=pdb}
@@ -30,7 +31,7 @@ C {lab_pin.sym} -140 -220 0 1 {name=l5 lab=clkgb}
 C {sky130_stdcells/inv_2.sym} 0 -220 0 0 {name=xclkg VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} -40 -220 0 0 {name=l6 lab=clkgb}
 C {lab_pin.sym} 40 -220 0 1 {name=l7 lab=clkg}
-T {latch clock} 150 -300 0 0 0.2 0.2 {}
+T {latch clock, buf_1 into one NAND input} 150 -300 0 0 0.2 0.2 {}
 C {sky130_stdcells/buf_1.sym} 200 -220 0 0 {name=xlclk VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 160 -220 0 0 {name=l8 lab=clkg}
 C {lab_pin.sym} 240 -220 0 1 {name=l9 lab=lclk}
@@ -50,7 +51,7 @@ C {sky130_stdcells/nor2_1.sym} -500 200 0 0 {name=xphase2 VGND=vss VNB=vss VPB=v
 C {lab_pin.sym} -560 180 0 0 {name=l18 lab=qb}
 C {lab_pin.sym} -560 220 0 0 {name=l19 lab=d1}
 C {lab_pin.sym} -440 200 0 1 {name=l20 lab=n2}
-T {phase drivers} -300 -60 0 0 0.2 0.2 {}
+T {phase drivers, inv_1 into about 40 fF of switch gates and route} -300 -60 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} -250 0 0 0 {name=xc1b VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} -290 0 0 0 {name=l21 lab=n1}
 C {lab_pin.sym} -210 0 0 1 {name=l22 lab=c1b}

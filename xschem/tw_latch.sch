@@ -12,41 +12,41 @@ C {ipin.sym} -800 -440 0 0 {name=p4 lab=inp}
 C {ipin.sym} -800 -400 0 0 {name=p5 lab=inn}
 C {ipin.sym} -800 -360 0 0 {name=p6 lab=lclk}
 C {opin.sym} -700 -560 0 0 {name=p7 lab=dec}
-T {tail switch} 40 -440 0 0 0.2 0.2 {}
+T {tail switch, sized for 50 ns resolution at slow} 40 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=MT L=0.5 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 -400 0 0 {name=l2 lab=reset}
 C {lab_pin.sym} 20 -370 0 1 {name=l3 lab=tail}
 C {lab_pin.sym} 20 -400 0 1 {name=l4 lab=vdd}
-T {input pair, 8 um2 each for offset sigma near 2 mV} -420 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -200 -200 0 0 {name=M1 L=1 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {input pair, 32 um2 each. At 8 um2 the offset sigma was 3.9 mV.} -420 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -200 -200 0 0 {name=M1 L=1 W=32 nf=4 mult=1 ad=4.64 pd=33.16 as=6.96 ps=49.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 -230 0 1 {name=l5 lab=tail}
 C {lab_pin.sym} -220 -200 0 0 {name=l6 lab=inp}
 C {lab_pin.sym} -180 -170 0 1 {name=l7 lab=midn}
 C {lab_pin.sym} -180 -200 0 1 {name=l8 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=M2 L=1 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=M2 L=1 W=32 nf=4 mult=1 ad=4.64 pd=33.16 as=6.96 ps=49.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -230 0 1 {name=l9 lab=tail}
 C {lab_pin.sym} 180 -200 0 0 {name=l10 lab=inn}
 C {lab_pin.sym} 220 -170 0 1 {name=l11 lab=midp}
 C {lab_pin.sym} 220 -200 0 1 {name=l12 lab=vdd}
-T {regenerative PMOS pair} -420 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -200 0 0 0 {name=M3 L=0.5 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {regenerative PMOS pair, 2 um2 for matching, L 0.5 for speed} -420 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -200 0 0 0 {name=M3 L=0.5 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 -30 0 1 {name=l13 lab=midn}
 C {lab_pin.sym} -220 0 0 0 {name=l14 lab=outp}
 C {lab_pin.sym} -180 30 0 1 {name=l15 lab=outn}
 C {lab_pin.sym} -180 0 0 1 {name=l16 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=M4 L=0.5 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=M4 L=0.5 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 1 {name=l17 lab=midp}
 C {lab_pin.sym} 180 0 0 0 {name=l18 lab=outn}
 C {lab_pin.sym} 220 30 0 1 {name=l19 lab=outp}
 C {lab_pin.sym} 220 0 0 1 {name=l20 lab=vdd}
-T {regenerative NMOS pair} -420 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -200 200 0 0 {name=M5 L=0.5 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {regenerative NMOS pair, 1 um2 for matching, L 0.5 for speed} -420 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -200 200 0 0 {name=M5 L=0.5 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 170 0 1 {name=l21 lab=outn}
 C {lab_pin.sym} -220 200 0 0 {name=l22 lab=outp}
 C {lab_pin.sym} -180 230 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} -180 200 0 1 {name=l24 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=M6 L=0.5 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=M6 L=0.5 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 170 0 1 {name=l25 lab=outp}
 C {lab_pin.sym} 180 200 0 0 {name=l26 lab=outn}
 C {lab_pin.sym} 220 230 0 1 {name=l27 lab=vss}

@@ -4,4 +4,4 @@ The first chain decks calibrated the antenna's EMF with an `.ac` run at the acti
 
 The cause is that the Icarus run-time behind `simulation="ivlng"` starts its simulation once per process, at the first analysis that touches the d_cosim instance.
 
-The fix is one transient per chain deck and no analysis before it. The tank's gain from EMF to the peak at rfin (18.39 to 18.46 over the three corners, from `.ac` runs of the tank on tw_det alone) is a parameter of benches/antenna.spice, each chain deck prints the peak it measured at rfin, and the project's rows `stimulus_peak15` and `stimulus_peak50` hold that peak within 1 percent of its stated value. The wakeup bench releases pd four times in one transient in place of four runs.
+The fix is one transient per chain deck and no analysis before it. The tank's gain from EMF to the peak at rfin is a parameter of benches/antenna.spice. `.ac` runs of the tank on tw_det alone give 18.39 to 18.46 over the three corners, but the first transient with that value put only 46.9 mV on rfin for a stated 50 mV, because the trapezoidal rule at the decks' 5 ns step shifts the tank's resonance by about 1 percent, which at Q 20 costs 6 percent of the gain. The parameter is therefore the transient's own gain, 17.28, from the wakeup bench at typical, each chain deck prints the peak it measured at rfin, and the project's rows `stimulus_peak15` and `stimulus_peak50` hold that peak within 1 percent of its stated value. The wakeup bench releases pd four times in one transient in place of four runs.
