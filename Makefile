@@ -6,6 +6,7 @@ CONFIG := signoff/teawake.toml
 CORNER ?= typical
 JOBS ?= $(shell nproc)
 PYTHON ?= python3
+SAMPLES ?= 0
 
 CELLS := tw_bias tw_det tw_ota tw_fb tw_latch tw_clkgen
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
@@ -30,10 +31,10 @@ build/rtl/qualifier.vvp: rtl/qualifier.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
 
-# one bench at one corner, while designing
+# one bench at one corner, while designing; SAMPLES=30 adds mismatch
 bench: build
 	@test -n "$(BENCH)" || { echo "give BENCH=name"; exit 1; }
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/signoff/sim-$(BENCH)
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples $(SAMPLES) --out build/signoff/sim-$(BENCH)
 
 # the whole chain at typical, with its figures
 chain: build
