@@ -23,6 +23,10 @@ Each ngspice run is single-threaded, so the time from a run's deck being written
 
 The whole sign-off run took 15.7 minutes of wall time on 8 cores. The threshold bench's 30 samples at the slow corner are most of it, and they were shortened from a 362 us ramp to a 190 us ramp before this run.
 
+## Time step of the chain decks
+
+The chain decks run with a 5 ns largest step, which is 15 points per carrier cycle. The threshold bench at typical with no mismatch gives 6.57 mV at that step and 6.52 mV with a 2 ns largest step (`signoff sim` of each on 2026-12-23, schematic), so the step moves the threshold by about 0.05 mV and costs 2.5 times less than the finer one. The step does detune the antenna tank, which the tank gain in benches/antenna.spice allows for.
+
 ## CI
 
 CI_WALL_TIME
