@@ -32,7 +32,7 @@ The leaf cells are xschem schematics in xschem/, netlisted by the build. The lev
 
 Every figure below is from the schematic with estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout, and the model is not built. Rows of the specification that are not met, and parts that are not built, are listed in signoff/pending, which CI prints.
 
-The sign-off run is `signoff run signoff/teawake.toml -j 8` of 2026-12-23, and the Run column names its bench. The figure is the worst over the corners that the row covers, and the corner is where it fell.
+The sign-off run is `signoff run signoff/teawake.toml -j 8` of 2026-12-23, and the Run column names its bench. `.ci/run` on a clean clone on 2026-12-24 gave the same figures. The figure is the worst over the corners that the row covers, and the corner is where it fell.
 
 | Row | Limit | Figure | Corner | Source | Run | Status |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -57,7 +57,7 @@ The sign-off run is `signoff run signoff/teawake.toml -j 8` of 2026-12-23, and t
 | logic_bench, logic_reset | 0 failures, 0 unknowns | none |  |  | none | not built |
 | flow_violations, flow_setup, flow_hold | 0, at least 0 ns | none |  |  | none | not built |
 
-The project adds rows of its own for the design review's findings and the blocks' targets. All of them are met in the same run except amplifier_bandwidth (78.0 kHz at fast against 40 to 70 kHz) and field_on_gate_drain (2.27 V at fast against 1.95 V, bench field), which are on the pending list. The met ones include the latch holding dec through reset (latch_hold), the dead time of 17.8 to 23.3 ns (clock_dead_min and clock_dead_max), the carrier on rfb at 9.3 percent of that on rfin (wakeup_rfb_carrier), and no above-threshold decision and no wake after a release with no field or with 15 mV present (wakeup_above_nofield, wakeup_wake_nofield, wakeup_above_field15, wakeup_wake_field15).
+The project adds rows of its own for the design review's findings and the blocks' targets. All of them are met in the same run except amplifier_bandwidth (78.0 kHz at fast against 40 to 70 kHz) and field_on_gate_drain (2.27 V at fast against 1.95 V, bench field in the CI run), which are on the pending list. The met ones include the latch holding dec through reset (latch_hold), the dead time of 17.8 to 23.3 ns (clock_dead_min and clock_dead_max), the carrier on rfb at 9.3 percent of that on rfin (wakeup_rfb_carrier), and no above-threshold decision and no wake after a release with no field or with 15 mV present (wakeup_above_nofield, wakeup_wake_nofield, wakeup_above_field15, wakeup_wake_field15).
 
 ## Tools
 

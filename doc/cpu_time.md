@@ -29,4 +29,4 @@ The chain decks run with a 5 ns largest step, which is 15 points per carrier cyc
 
 ## CI
 
-CI_WALL_TIME
+`.ci/run` on a clean clone, with an empty HOME, took 921 s of wall time on 8 cores on 2026-12-24, of which `signoff run` took 919 s. It ended in SIGNOFF OPEN with exit status 0, and its figures equal those of the run above, with the field bench's two rows added.
