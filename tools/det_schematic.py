@@ -4,6 +4,8 @@
 import sys
 from pathlib import Path
 
+import schematic_sheet
+
 PINS = [
     ("iopin", "vdd"), ("iopin", "vss"), ("ipin", "pd"), ("ipin", "pdb"),
     ("ipin", "vbn"), ("ipin", "vbp"), ("iopin", "rfin"), ("iopin", "rfb"),
@@ -25,18 +27,7 @@ SYMBOLS = {
 }
 
 
-class Sheet:
-    def __init__(self):
-        self.lines = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
-        self.label_count = 0
-
-    def text(self, x, y, words, size=0.2):
-        self.lines.append(f"T {{{words}}} {x} {y} 0 0 {size} {size} {{}}")
-
-    def label(self, x, y, net, flip):
-        self.label_count += 1
-        self.lines.append(f"C {{lab_pin.sym}} {x} {y} 0 {flip} {{name=l{self.label_count} lab={net}}}")
-
+class Sheet(schematic_sheet.Sheet):
     def mos(self, x, y, name, model, w, l, nf, d, g, s, b, note):
         symbol, kind = SYMBOLS[model]
         finger = w / nf

@@ -1,0 +1,21 @@
+"""An xschem schematic drawn without wires: labels on the device pins connect by name."""
+
+from pathlib import Path
+
+HEADER = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
+
+
+class Sheet:
+    def __init__(self):
+        self.lines = list(HEADER)
+        self.labels = 0
+
+    def text(self, x, y, words, size=0.2):
+        self.lines.append(f"T {{{words}}} {x} {y} 0 0 {size} {size} {{}}")
+
+    def label(self, x, y, net, flip):
+        self.labels += 1
+        self.lines.append(f"C {{lab_pin.sym}} {x} {y} 0 {flip} {{name=l{self.labels} lab={net}}}")
+
+    def write(self, path):
+        Path(path).write_text("\n".join(self.lines) + "\n")
