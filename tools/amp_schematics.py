@@ -74,11 +74,6 @@ class Sheet(schematic_sheet.Sheet):
         if reason:
             self.text(x - 20, y + 50, reason, 0.15)
 
-    def wire_load(self, name, x, y, net, value):
-        self.lines.append(f"C {{capa.sym}} {x} {y} 0 0 {{name={name} value={value} m=1}}")
-        self.label(x, y - 30, net, 0)
-        self.label(x, y + 30, "vss", 0)
-
 
 def feedback():
     sheet = Sheet()

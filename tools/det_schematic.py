@@ -52,11 +52,6 @@ class Sheet(schematic_sheet.Sheet):
         self.label(x, y - 30, top, 0)
         self.label(x, y + 30, bottom, 0)
 
-    def wire_load(self, x, y, name, value, net):
-        self.lines.append(f"C {{capa.sym}} {x} {y} 0 0 {{name={name} value={value} m=1}}")
-        self.label(x, y - 30, net, 0)
-        self.label(x, y + 30, "vss", 0)
-
 
 def build():
     sheet = Sheet()
@@ -127,7 +122,7 @@ def build():
     loads = [("rfin", "20f"), ("rfb", "20f"), ("vdm", "10f"), ("vdr", "10f"), ("drain_md", "5f"),
              ("drain_mr", "5f"), ("level", "3f"), ("error", "2f"), ("charge_gate", "3f")]
     for n, (net, value) in enumerate(loads):
-        sheet.wire_load(2500 + 100 * (n % 6), -400 + 200 * (n // 6), f"CW{n + 1}", value, net)
+        sheet.wire_load(f"CW{n + 1}", 2500 + 100 * (n % 6), -400 + 200 * (n // 6), net, value)
     return "\n".join(sheet.lines) + "\n"
 
 

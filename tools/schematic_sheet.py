@@ -17,5 +17,10 @@ class Sheet:
         self.labels += 1
         self.lines.append(f"C {{lab_pin.sym}} {x} {y} 0 {flip} {{name=l{self.labels} lab={net}}}")
 
+    def wire_load(self, name, x, y, net, value):
+        self.lines.append(f"C {{capa.sym}} {x} {y} 0 0 {{name={name} value={value} m=1}}")
+        self.label(x, y - 30, net, 0)
+        self.label(x, y + 30, "vss", 0)
+
     def write(self, path):
         Path(path).write_text("\n".join(self.lines) + "\n")
