@@ -15,19 +15,6 @@ teawake is a 13.56 MHz wake-up receiver macro in SKY130 for a body-worn sensor p
 
 The leaf cells are xschem schematics in xschem/, netlisted by the build. The levels above them are hand-written SPICE (spice/tw_amp.spice and the top cell spice/teawake.spice), and the qualifier is rtl/qualifier.sv, which the chain decks run through ngspice's d_cosim and Icarus Verilog.
 
-## Ports
-
-| Pin | Direction | Function |
-| --- | --- | --- |
-| vdd | supply | 1.5 to 1.95 V |
-| vss | supply | ground and substrate |
-| rfin | analog in | detector gate, hot end of the antenna tank |
-| rfb | analog out | RF bias near 0.8 to 0.9 V, cold end of the antenna tank |
-| clk | digital in | 500 kHz, 50 percent duty cycle |
-| pd | digital in | power-down, active high, asynchronous |
-| wake | digital out | high after 32 consecutive above-threshold decisions, cleared by a miss or by pd | | sign-off run, bench detect
-| dec | digital out | latest latch decision, for test |
-
 ## Results
 
 Every figure below is from the schematic with estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout, and the model is not built. Rows of the specification that are not met, and parts that are not built, are listed in signoff/pending, which CI prints.
@@ -58,6 +45,19 @@ The sign-off run is `signoff run signoff/teawake.toml -j 8` of 2026-12-23, and t
 | flow_violations, flow_setup, flow_hold | 0, at least 0 ns | none |  |  | none | not built |
 
 The project adds rows of its own for the design review's findings and the blocks' targets. All of them are met in the same run except amplifier_bandwidth (78.0 kHz at fast against 40 to 70 kHz) and field_on_gate_drain (2.27 V at fast against 1.95 V, bench field in the CI run), which are on the pending list. The met ones include the latch holding dec through reset (latch_hold), the dead time of 17.8 to 23.3 ns (clock_dead_min and clock_dead_max), the carrier on rfb at 9.3 percent of that on rfin (wakeup_rfb_carrier), and no above-threshold decision and no wake after a release with no field or with 15 mV present (wakeup_above_nofield, wakeup_wake_nofield, wakeup_above_field15, wakeup_wake_field15).
+
+## Ports
+
+| Pin | Direction | Function |
+| --- | --- | --- |
+| vdd | supply | 1.5 to 1.95 V |
+| vss | supply | ground and substrate |
+| rfin | analog in | detector gate, hot end of the antenna tank |
+| rfb | analog out | RF bias, 0.67 to 0.89 V over the corners in the detector bench, cold end of the antenna tank |
+| clk | digital in | 500 kHz, 50 percent duty cycle |
+| pd | digital in | power-down, active high, asynchronous |
+| wake | digital out | high after 32 consecutive above-threshold decisions, cleared by a miss or by pd | | sign-off run, bench detect
+| dec | digital out | latest latch decision, for test |
 
 ## Tools
 
