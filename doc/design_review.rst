@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the requirements before design work, and a second reading of the plan added one more case. Each line below gives the failing case, its severity, the fix that was taken and the test or run that covers it. A run named here is a bench of signoff/teawake.toml unless it says otherwise, and its figures are in the README's results table or in the sign-off report of the run (build/signoff/teawake/spec/table.md).
+The plan was reviewed against the requirements before design work, and a second reading of the plan added one more case. Each line below gives the failing case, its severity, the fix that was taken and the test or run that covers it. A run named here is a bench of signoff/teawake.toml unless it says otherwise, and its figures are in the README's results table or in the sign-off report of the run (build/signoff/teawake/spec/table.md). The figures quoted below come from the CI sign-off run of 2026-12-24 (`.ci/run` on a clean clone), on the schematic.
 
 First review
 ------------

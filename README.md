@@ -53,7 +53,7 @@ The project adds rows of its own for the design review's findings and the blocks
 | vdd | supply | 1.5 to 1.95 V |
 | vss | supply | ground and substrate |
 | rfin | analog in | detector gate, hot end of the antenna tank |
-| rfb | analog out | RF bias, 0.67 to 0.89 V over the corners in the detector bench, cold end of the antenna tank |
+| rfb | analog out | RF bias, 0.67 to 0.89 V over the corners (detector bench of the sign-off run, schematic), cold end of the antenna tank |
 | clk | digital in | 500 kHz, 50 percent duty cycle |
 | pd | digital in | power-down, active high, asynchronous |
 | wake | digital out | high after 32 consecutive above-threshold decisions, cleared by a miss or by pd | | sign-off run, bench detect
