@@ -18,10 +18,10 @@ xbias vdd 0 pd pdb vbn vbp vbnc vbpc tw_bias
 xclock vddclock 0 clk pd vbn vbp pdb clkg lclk c1 c1b c2 c2b tw_clkgen
 
 * latch on lclk, inputs near the detector level
-vout outsource 0 0.455
+vout outsource 0 0.605
 rout outsource out 10k
 cout out 0 10p
-vvdr vdrsource 0 0.45
+vvdr vdrsource 0 0.6
 rvdr vdrsource vdr 40k
 cvdr vdr 0 5p
 xlatch vddlatch 0 pd out vdr lclk dec tw_latch
@@ -32,21 +32,21 @@ cqualifier clkg 0 10f
 
 * three choppers of the amplifier, sizes as drawn in tw_ota, with their routes
 .subckt chopper_load c1 c1b c2 c2b vdd vss
-vin in 0 0.45
-vfold fold 0 0.3
-vmirror mirror 0 1.2
-xin1 in c1 ga vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xin2 in c1 gb vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xin3 in c2 gb vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xin4 in c2 ga vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xdummy1 in c1b in vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdummy2 ga c1b ga vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdummy3 in c1b in vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdummy4 gb c1b gb vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdummy5 in c2b in vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdummy6 gb c2b gb vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdummy7 in c2b in vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdummy8 ga c2b ga vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+vin in 0 0.6
+vfold fold 0 0.27
+vmirror mirror 0 {vdd-0.1}
+xin1 in c1 ga vss sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xin2 in c1 gb vss sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xin3 in c2 gb vss sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xin4 in c2 ga vss sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdummy1 in c1b in vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdummy2 ga c1b ga vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdummy3 in c1b in vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdummy4 gb c1b gb vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdummy5 in c2b in vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdummy6 gb c2b gb vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdummy7 in c2b in vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdummy8 ga c2b ga vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 cga ga 0 5p
 cgb gb 0 5p
 xdm1 fold c1 fa vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

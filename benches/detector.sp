@@ -1,5 +1,6 @@
 teawake detector: tw_det with its loads, power-up, no-carrier offset and an amplitude staircase
 .include antenna.spice
+.include ../spice/tw_amp.spice
 
 * The run starts in power-down, releases pd at trelease, rests with no carrier
 * until tstep0, then climbs a staircase of carrier amplitudes, one per tstep.
@@ -39,43 +40,17 @@ venvelope envelope_mv 0 pwl(0 0 {tstep0} 0
 benvelope envelope 0 v = v(envelope_mv) * 1e-3 * {emfscale}
 xantenna rfin rfb envelope loop_antenna_env
 
-* amplifier input: one gate of the PMOS pair on vdm, its twin on fb
-xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=48 L=4 nf=12 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xpairp 0 vdm tail vdd sky130_fd_pr__pfet_01v8 W=20 L=1 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
-xpairn 0 fb tail vdd sky130_fd_pr__pfet_01v8 W=20 L=1 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
-
-* feedback string, 20 units of about 75 kOhm, one from vdr to fb and 19 from fb to out
-* out is loaded by the latch gate alone, so it sits at vdr's level and the string carries
-* no current, as at the threshold.
-xstring1 fb vdr 0 sky130_fd_pr__res_high_po W=0.35 L=20
-xstring2 s2 fb 0 sky130_fd_pr__res_high_po W=0.35 L=20
-xstring3 s3 s2 0 sky130_fd_pr__res_high_po W=0.35 L=20
-xstring4 s4 s3 0 sky130_fd_pr__res_high_po W=0.35 L=20
-xstring5 s5 s4 0 sky130_fd_pr__res_high_po W=0.35 L=20
-xstring6 s6 s5 0 sky130_fd_pr__res_high_po W=0.35 L=20
-xstring7 s7 s6 0 sky130_fd_pr__res_high_po W=0.35 L=20
-xstring8 s8 s7 0 sky130_fd_pr__res_high_po W=0.35 L=20
-xstring9 s9 s8 0 sky130_fd_pr__res_high_po W=0.35 L=20
-xstring10 s10 s9 0 sky130_fd_pr__res_high_po W=0.35 L=20
-xstring11 s11 s10 0 sky130_fd_pr__res_high_po W=0.35 L=20
-xstring12 s12 s11 0 sky130_fd_pr__res_high_po W=0.35 L=20
-xstring13 s13 s12 0 sky130_fd_pr__res_high_po W=0.35 L=20
-xstring14 s14 s13 0 sky130_fd_pr__res_high_po W=0.35 L=20
-xstring15 s15 s14 0 sky130_fd_pr__res_high_po W=0.35 L=20
-xstring16 s16 s15 0 sky130_fd_pr__res_high_po W=0.35 L=20
-xstring17 s17 s16 0 sky130_fd_pr__res_high_po W=0.35 L=20
-xstring18 s18 s17 0 sky130_fd_pr__res_high_po W=0.35 L=20
-xstring19 s19 s18 0 sky130_fd_pr__res_high_po W=0.35 L=20
-xstring20 out s19 0 sky130_fd_pr__res_high_po W=0.35 L=20
-
-* latch inputs, out and vdr, gates at their largest capacitance
+* the detector's load: the amplifier itself, chopping at 250 kHz, and the latch gates
+.param tperiod=4u
+.include chopper_clocks.spice
+xamp vdd 0 pd pdb vbn vbp vbnc vbpc c1 c1b c2 c2b vdm vdr out tw_amp
 xlatchp vdd out vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xlatchn vdd vdr vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * probes for the inversion coefficient, apart from the circuit: a sink unit at vdm's
 * level, and a copy of MD whose gate and source current the control script sets
 xunit unit vbn 0 0 sky130_fd_pr__nfet_01v8 W=1.6 L=4 ad=0.464 as=0.464 pd=3.78 ps=3.78
-vunit unit 0 0.49
+vunit unit 0 0.59
 vprobegate probegate 0 0.88
 xprobe vdd probegate probesource 0 sky130_fd_pr__nfet_01v8_lvt W=210 L=2.1 nf=10 ad=30.45 as=36.54 pd=212.9 ps=255.5
 iprobe probesource 0 1u

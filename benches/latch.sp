@@ -16,7 +16,7 @@ cclk lclk 0 5f
 * inputs
 * out from the amplifier with its 10 pF, vdr from the replica follower
 * with its 75 um square MIM source capacitor
-.param vmid=0.45
+.param vmid=0.6
 vout outsource 0 pwl(0 {vmid+10m}
 + 6.2u {vmid+10m} 6.21u {vmid-10m}
 + 10.2u {vmid-10m} 10.21u {vmid+2m}

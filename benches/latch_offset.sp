@@ -11,7 +11,7 @@ rclk lclksource lclk 1k
 cclk lclk 0 5f
 
 * inputs with the source impedances of out and vdr (75 um square MIM)
-.param vmid=0.45 offset=0
+.param vmid=0.6 offset=0
 vout outsource 0 {vmid+offset}
 rout outsource out 10k
 cout out 0 10p

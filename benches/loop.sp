@@ -1,17 +1,11 @@
 teawake loop: phase margin of the gain-of-20 loop in both chopper states, and the closed-loop bandwidth
 .include ../spice/tw_amp.spice
 
-.param vin=0.45 phase1=1
+.include amplifier_rig.spice
 
-vsupply vdd 0 {vdd}
+.param vin=0.6 phase1=1
 
-* pd low and static chopper phases through a driver's impedance
-vpdsource pdsource 0 0
-rpd pdsource pd 1k
-cpd pd 0 5f
-vpdbsource pdbsource 0 {vdd}
-rpdb pdbsource pdb 1k
-cpdb pdb 0 5f
+* static chopper phases through a driver's impedance
 vc1source c1source 0 {vdd*phase1}
 vc1bsource c1bsource 0 {vdd*(1-phase1)}
 vc2source c2source 0 {vdd*(1-phase1)}
@@ -25,18 +19,18 @@ cc2 c2 0 5f
 rc2b c2bsource c2b 1k
 cc2b c2b 0 5f
 
-* loop broken at the OTA's inn pin; fb carries a copy of the inn capacitance
-xbias vdd 0 pd pdb vbn vbp vbnc vbpc tw_bias
+* loop broken at the OTA's inn pin; fb keeps tw_amp's 11.3 pF and out its 5 pF
 vdmsource vdmsource 0 {vin}
 rdm vdmsource vdm 35k
 xcdm1 vdm 0 sky130_fd_pr__cap_mim_m3_1 W=75 L=75 MF=1 m=1
 vdrsource vdrsource 0 {vin}
 rdr vdrsource vdr 43k
 xcdr1 vdr 0 sky130_fd_pr__cap_mim_m3_1 W=75 L=75 MF=1 m=1
-xota vdd 0 pd pdb vbn vbp vbnc vbpc c1 c1b c2 c2b vdm inn out tw_ota
+xota vdd 0 pd pdb vbp vbnc vbpc c1 c1b c2 c2b vdm inn out tw_ota
 xfb out fb vdr 0 tw_fb
-xcfb1 fb 0 sky130_fd_pr__cap_mim_m3_1 W=35 L=35 MF=1 m=1
-xcfb2 fb 0 sky130_fd_pr__cap_mim_m3_1 W=35 L=35 MF=1 m=1
+xcfb fb 0 sky130_fd_pr__cap_mim_m3_1 W=75 L=75 MF=1 m=1
+xcout1 out 0 sky130_fd_pr__cap_mim_m3_1 W=35 L=35 MF=1 m=1
+xcout2 out 0 sky130_fd_pr__cap_mim_m3_1 W=35 L=35 MF=1 m=1
 lbreak fb inn 1e6
 vtest test 0 dc 0 ac 1
 cbreak test inn 1
@@ -54,10 +48,15 @@ xcdrclosed1 vdrclosed 0 sky130_fd_pr__cap_mim_m3_1 W=75 L=75 MF=1 m=1
 xamp vdd 0 pd pdb vbnclosed vbpclosed vbncclosed vbpcclosed c1 c1b c2 c2b vdmclosed vdrclosed outclosed tw_amp
 clatchpclosed outclosed 0 20f
 clatchnclosed vdrclosed 0 20f
+.nodeset v(vbpclosed)={vdd-1.0}
 
-.save v(fb) v(inn) v(out) v(outclosed) v(vdrclosed)
+.save v(fb) v(inn) v(out) v(outclosed) v(vdrclosed) v(levelvdr)
 
 .control
+op
+let level = v(levelvdr)
+alterparam vin = $&level
+
 * loop gain -v(fb)/v(inn), zero phase at low frequency; state c1, then state c2
 alterparam phase1 = 1
 reset
@@ -71,12 +70,12 @@ meas ac angle_cross find angle at=fcross
 let pm_state = 180 + angle_cross
 let closed = db(v(outclosed) - v(vdrclosed))
 meas ac closed_dc_db find closed at=100
+meas ac closed_max_db max closed
 let closed_3db = closed - closed_dc_db + 3
 meas ac bw_state when closed_3db=0 fall=1
 let divider = db(v(fb)/v(out))
 meas ac divider_dc_db find divider at=100
-let divider_3db = divider - divider_dc_db + 3
-meas ac fb_pole when divider_3db=0 fall=1
+meas ac divider_400k_db find divider at=400e3
 
 alterparam phase1 = 0
 reset
@@ -94,8 +93,7 @@ let closed_3db = closed - closed_dc_db + 3
 meas ac bw_state when closed_3db=0 fall=1
 let divider = db(v(fb)/v(out))
 meas ac divider_dc_db find divider at=100
-let divider_3db = divider - divider_dc_db + 3
-meas ac fb_pole when divider_3db=0 fall=1
+meas ac divider_400k_db find divider at=400e3
 
 let pm_c1_deg = ac1.pm_state
 let pm_c2_deg = ac2.pm_state
@@ -107,7 +105,10 @@ let bw_khz = ac1.bw_state / 1e3
 let bw_c2_khz = ac2.bw_state / 1e3
 let loop_dc_c1_db = ac1.loop_dc_db
 let loop_dc_c2_db = ac2.loop_dc_db
-let fb_pole_khz = ac1.fb_pole / 1e3
-print pm_deg pm_c1_deg pm_c2_deg bw_khz bw_c2_khz loop_dc_c1_db loop_dc_c2_db fb_pole_khz
+let loop_gain = 10^(ac1.loop_dc_db / 20)
+let peaking_db = ac1.closed_max_db - ac1.closed_dc_db
+let divider_step_db = ac1.divider_400k_db - ac1.divider_dc_db
+let level_mv = op1.level * 1e3
+print level_mv pm_deg pm_c1_deg pm_c2_deg bw_khz bw_c2_khz peaking_db loop_gain loop_dc_c1_db loop_dc_c2_db divider_step_db
 .endc
 .end

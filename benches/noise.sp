@@ -1,18 +1,12 @@
 teawake noise: amplifier input white noise at 500 kHz, .noise estimate with the choppers static
 .include ../spice/tw_amp.spice
 
-.param vin=0.45
+.include amplifier_rig.spice
+
+.param vin=0.6
 .options sparse
 
-vsupply vdd 0 {vdd}
-
-* pd low and chopper phase c1 held, through a driver's impedance
-vpdsource pdsource 0 0
-rpd pdsource pd 1k
-cpd pd 0 5f
-vpdbsource pdbsource 0 {vdd}
-rpdb pdbsource pdb 1k
-cpdb pdb 0 5f
+* chopper phase c1 held, through a driver's impedance
 vc1source c1source 0 {vdd}
 vc1bsource c1bsource 0 0
 vc2source c2source 0 0
@@ -26,8 +20,6 @@ cc2 c2 0 5f
 rc2b c2bsource c2b 1k
 cc2b c2b 0 5f
 
-xbias vdd 0 pd pdb vbn vbp vbnc vbpc tw_bias
-
 * noise is referred to vdm itself, so the source drives it directly; the replica's
 * source impedance stays in the divider without its noise, which the detector bench carries
 vdmsource vdm 0 dc {vin} ac 1
@@ -39,12 +31,18 @@ xamp vdd 0 pd pdb vbn vbp vbnc vbpc c1 c1b c2 c2b vdm vdr out tw_amp
 clatchp out 0 20f
 clatchn vdr 0 20f
 
+
 .control
+op
+let level = v(levelvdr)
+alterparam vin = $&level
+reset
 noise v(out, vdr) vdmsource lin 3 499k 501k 1
 setplot noise1
 let input_nv = inoise_spectrum[1] * 1e9
 let output_uv = onoise_spectrum[1] * 1e6
-print input_nv output_uv
+let level_mv = op1.level * 1e3
+print level_mv input_nv output_uv
 
 * poly resistors must make noise: the share of the unit from fb to vdr, over the 2 kHz band
 setplot noise2

@@ -23,9 +23,9 @@ vc1 c1 0 {vdd}
 vc1b c1b 0 0
 vc2 c2 0 0
 vc2b c2b 0 {vdd}
-vdm vdm 0 0.45
+vdm vdm 0 0.6
 rdr vdrsource vdr 43k
-vdr vdrsource 0 0.45
+vdr vdrsource 0 0.6
 xamp vdd 0 pd pdb vbn vbp vbnc vbpc c1 c1b c2 c2b vdm vdr out tw_amp
 
 * vbp: a unit monitor and two units elsewhere
@@ -45,7 +45,7 @@ xdetr1 detm vbn 0 0 sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4
 xdetr2 detm vbn 0 0 sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdetr3 detm vbn 0 0 sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdetr4 detm vbn 0 0 sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-vdet detm 0 0.45
+vdet detm 0 0.6
 xmonn vdd_mon vbn 0 0 sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vmonn vdd_mon 0 0.5
 

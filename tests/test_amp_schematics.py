@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(ROOT / "xschem"))
 
 import amp_schematics  # noqa: E402
 
@@ -53,3 +53,38 @@ def test_a_garbled_sheet_finds_no_divider():
     class Garbled:
         lines = ["C {sky130_fd_pr/res_high_po.sym} x y 0 0 {name=R1}"]
     assert resistors(Garbled) == []
+
+
+def terminals(sheet):
+    """Net on each terminal of each transistor, from the labels at the pin offsets."""
+    labels = {}
+    for x, y, net in re.findall(r"^C \{lab_pin\.sym\} (\S+) (\S+) .*lab=(\S+)\}", text(sheet), re.M):
+        labels[(float(x), float(y))] = net
+    found = {}
+    for symbol, x, y, name in re.findall(r"^C \{sky130_fd_pr/(\w+)\.sym\} (\S+) (\S+) 0 0 \{name=(\S+) ", text(sheet), re.M):
+        if symbol.startswith(("nfet", "pfet")):
+            kind = "nfet" if symbol.startswith("nfet") else "pfet"
+            found[name] = {terminal: labels.get((float(x) + dx, float(y) + dy))
+                           for terminal, (dx, dy) in amp_schematics.PIN_OFFSETS[kind].items()}
+    return found
+
+
+def test_mirror_is_the_folding_sinks_on_cascode_a():
+    devices = terminals(amp_schematics.amplifier())
+    sinks = {name: pins for name, pins in devices.items() if name.startswith("MSINK")}
+    assert len(sinks) == 20
+    assert all(pins["G"] == "diode" for pins in sinks.values())
+    assert devices["MCASNA"]["D"] == "diode" and devices["MCASNB"]["D"] == "out"
+    assert devices["MCASPA"]["D"] == "diode" and devices["MCASPB"]["D"] == "out"
+
+
+def test_top_sources_are_four_bias_units_a_side():
+    devices = terminals(amp_schematics.amplifier())
+    for side in ("sourcea", "sourceb"):
+        units = [pins for name, pins in devices.items() if name.startswith("MTOP") and pins["D"] == side]
+        assert len(units) == 4 and all(pins["G"] == "vbp" for pins in units)
+
+
+def test_drawn_core_has_no_capacitors():
+    assert "capa.sym" not in text(amp_schematics.amplifier())
+    assert "cap_mim" not in text(amp_schematics.amplifier())

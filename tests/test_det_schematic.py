@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(ROOT / "xschem"))
 
 import det_schematic  # noqa: E402
 
@@ -46,3 +46,11 @@ def test_devices_carry_junctions():
 
 def test_garbled_sheet_finds_no_devices():
     assert devices("C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MD W=1") == {}
+
+
+def test_level_sense_copies_the_level_stack():
+    parts = devices(det_schematic.build())
+    assert parts["MS"] == parts["MGL"]
+    level = sorted(v["L"] for k, v in parts.items() if k.startswith("RGL"))
+    sense = sorted(v["L"] for k, v in parts.items() if k.startswith("RS"))
+    assert level == sense and len(level) == 8

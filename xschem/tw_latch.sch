@@ -18,13 +18,14 @@ C {lab_pin.sym} 20 -430 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 -400 0 0 {name=l2 lab=reset}
 C {lab_pin.sym} 20 -370 0 1 {name=l3 lab=tail}
 C {lab_pin.sym} 20 -400 0 1 {name=l4 lab=vdd}
-T {input pair, 32 um2 each. At 8 um2 the offset sigma was 3.9 mV.} -420 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -200 -200 0 0 {name=M1 L=1 W=32 nf=4 mult=1 ad=4.64 pd=33.16 as=6.96 ps=49.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {input pair, 72 um2 each. At 8 um2 the offset sigma was 3.9 mV, and 3.3 mV at 32 um2 in lvt. lvt because the inputs sit near 0.6 V,
+where a regular pfet at slow and 1.5 V has under 0.9 V against a threshold near 1.0 V.} -420 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 -200 0 0 {name=M1 L=1.5 W=48 nf=4 mult=1 ad=6.96 pd=49.16 as=10.44 ps=73.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -180 -230 0 1 {name=l5 lab=tail}
 C {lab_pin.sym} -220 -200 0 0 {name=l6 lab=inp}
 C {lab_pin.sym} -180 -170 0 1 {name=l7 lab=midn}
 C {lab_pin.sym} -180 -200 0 1 {name=l8 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=M2 L=1 W=32 nf=4 mult=1 ad=4.64 pd=33.16 as=6.96 ps=49.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -200 0 0 {name=M2 L=1.5 W=48 nf=4 mult=1 ad=6.96 pd=49.16 as=10.44 ps=73.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 -230 0 1 {name=l9 lab=tail}
 C {lab_pin.sym} 180 -200 0 0 {name=l10 lab=inn}
 C {lab_pin.sym} 220 -170 0 1 {name=l11 lab=midp}
