@@ -11,11 +11,11 @@ SAMPLES ?= 0
 CELLS := tw_bias tw_det tw_ota tw_fb tw_latch tw_clkgen
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all build netlists rtl bench chain test ci clean
+.PHONY: all build netlists rtl bench chain crossings threshold-mismatch test ci clean
 
 all: build
 
-build: netlists rtl
+build: netlists rtl layout
 
 netlists: $(NETLISTS)
 
@@ -24,6 +24,14 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(dir $@) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(dir $@)) -N $(notdir $@) $< >$@.log 2>&1
 	@test -s $@ || { cat $@.log; echo "xschem wrote no netlist for $<"; exit 1; }
+
+# the OTA core's layout; Magic waits at a prompt after a script error, hence /dev/null and the check
+.PHONY: layout
+layout:
+	@mkdir -p build/layout
+	rm -f build/layout/tw_ota.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/tw_ota.tcl </dev/null >build/layout/tw_ota.log 2>&1
+	@test -s build/layout/tw_ota.gds || { tail -20 build/layout/tw_ota.log; echo "magic wrote no layout"; exit 1; }
 
 rtl: build/rtl/qualifier.vvp
 
@@ -39,6 +47,22 @@ bench: build
 # the whole chain at typical, with its figures
 chain: build
 	signoff sim $(CONFIG) detect --corner typical --out build/signoff/sim-detect
+
+# each block's shortest bench at the crossings of the ranges, outside CI; rows go to build/crossings/rows.txt
+CROSSING_BENCHES := startup detector offset loop latch clkgen
+CROSSING_CORNERS := slow fast_low_supply slow_high_supply slow_low_passives fast_high_passives
+crossings: build
+	@mkdir -p build/crossings
+	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do echo $$bench $$corner; done; done | \
+	  xargs -P 4 -n 2 sh -c 'signoff sim crossings/crossings.toml $$0 --corner $$1 --samples 0 --out build/crossings/$$0-$$1 >build/crossings/$$0-$$1.log 2>&1; grep "^row" build/crossings/$$0-$$1.log || echo "row $$0 at $$1: no figure, see build/crossings/$$0-$$1.log"' >build/crossings/rows.txt
+	sort build/crossings/rows.txt
+
+# the threshold's 30 mismatch samples at typical and fast too, outside CI (CI runs slow)
+threshold-mismatch: build
+	for corner in typical fast; do \
+	  signoff sim $(CONFIG) threshold --corner $$corner --samples 30 --out build/threshold-$$corner | grep -v "^ *$$"; \
+	  signoff sim $(CONFIG) detector --corner $$corner --out build/threshold-$$corner-detector | grep "^detector\|^row"; \
+	done
 
 test:
 	$(PYTHON) -m pytest -q tests

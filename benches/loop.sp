@@ -19,18 +19,18 @@ cc2 c2 0 5f
 rc2b c2bsource c2b 1k
 cc2b c2b 0 5f
 
-* loop broken at the OTA's inn pin; fb keeps tw_amp's 11.3 pF and out its 5 pF
+* loop broken at the OTA's inn pin; fb and out keep tw_amp's capacitors
 vdmsource vdmsource 0 {vin}
 rdm vdmsource vdm 35k
 xcdm1 vdm 0 sky130_fd_pr__cap_mim_m3_1 W=75 L=75 MF=1 m=1
 vdrsource vdrsource 0 {vin}
 rdr vdrsource vdr 43k
 xcdr1 vdr 0 sky130_fd_pr__cap_mim_m3_1 W=75 L=75 MF=1 m=1
-xota vdd 0 pd pdb vbp vbnc vbpc c1 c1b c2 c2b vdm inn out tw_ota
+xota vdd 0 pd pdb vbn vbp vbnc vbpc c1 c1b c2 c2b vdm inn out tw_ota
 xfb out fb vdr 0 tw_fb
-xcfb fb 0 sky130_fd_pr__cap_mim_m3_1 W=75 L=75 MF=1 m=1
-xcout1 out 0 sky130_fd_pr__cap_mim_m3_1 W=35 L=35 MF=1 m=1
-xcout2 out 0 sky130_fd_pr__cap_mim_m3_1 W=35 L=35 MF=1 m=1
+xcfb fb vdr sky130_fd_pr__cap_mim_m3_1 W=75 L=75 MF=1 m=1
+xcout1 out 0 sky130_fd_pr__cap_mim_m3_1 W=30.6 L=30.6 MF=1 m=1
+xcout2 out 0 sky130_fd_pr__cap_mim_m3_1 W=30.6 L=30.6 MF=1 m=1
 lbreak fb inn 1e6
 vtest test 0 dc 0 ac 1
 cbreak test inn 1

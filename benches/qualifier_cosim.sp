@@ -13,9 +13,9 @@ vpdsource pdsource 0 pwl(0 {vdd} 0.5u {vdd} 0.503u 0 110u 0 110.003u {vdd} 111u 
 rpd pdsource pd 1k
 cpd pd 0 5f
 
-* dec: one miss on the 20th edge (40 us) and one on the edge at 200 us
+* dec: one miss on the 20th edge (40 us) and one on the edge at 208 us
 vdecsource decsource 0 pwl(0 {vdd} 39u {vdd} 39.003u 0 41u 0 41.003u {vdd}
-+ 199u {vdd} 199.003u 0 201u 0 201.003u {vdd})
++ 207u {vdd} 207.003u 0 209u 0 209.003u {vdd})
 rdec decsource dec 1k
 cdec dec 0 5f
 
@@ -25,7 +25,7 @@ cwake wake 0 10f
 .save v(vdd) v(wake) v(clkg) v(pd) v(dec)
 
 .control
-tran 10n 210u
+tran 10n 214u
 let half = v(vdd)[0] / 2
 let cosim_errors = 0
 
@@ -42,16 +42,16 @@ meas tran wake_time when v(wake)=$&half rise=1
 meas tran wake_pd find v(wake) at=111.5u
 let cosim_errors = cosim_errors + (wake_pd gt half)
 
-* after release 8 edges are ignored, then 32 are counted
-meas tran late max v(wake) from=111.5u to=189.9u
+* after release 16 edges are ignored, then 32 are counted
+meas tran late max v(wake) from=111.5u to=205.9u
 let cosim_errors = cosim_errors + (late gt half)
-meas tran wake_again find v(wake) at=190.5u
+meas tran wake_again find v(wake) at=206.5u
 let cosim_errors = cosim_errors + (wake_again lt half)
 
 * one miss clears wake
-meas tran wake_held find v(wake) at=199.5u
+meas tran wake_held find v(wake) at=207.5u
 let cosim_errors = cosim_errors + (wake_held lt half)
-meas tran wake_miss find v(wake) at=200.5u
+meas tran wake_miss find v(wake) at=208.5u
 let cosim_errors = cosim_errors + (wake_miss gt half)
 
 let wake_us = wake_time * 1e6

@@ -5,7 +5,7 @@ teawake threshold: slow amplitude ramp up and down
 
 .param tclk=1u
 vpd pd_source 0 pwl(0 {vdd} 2u {vdd} 2.003u 0)
-.param alow=26e-3 ahigh=48e-3
+.param alow=20e-3 ahigh=48e-3
 
 * peak at rfin squared rises linearly, so the detector output ramps at an even rate
 vramp ramp 0 pwl(0 0 28u 0 108u 1 188u 0)

@@ -83,3 +83,88 @@ Second review
      - serious
      - The pre-charge ends when rfb reaches its level, so it depends on no clock, and the clock generator has no pre-charge timer.
      - wakeup with pd released 20 ns before and 20 ns after the falling clock edge that the divider and the qualifier count (cases field50_fall_before and field50_fall_after), which prints each settle time and takes the worse.
+
+Review of the first chain
+-------------------------
+
+The landed first chain was measured and read again, and its faults are listed below with the fix and the run that covers each. The amplifier's changed plan was then read by one reviewer who had only the specification and that plan, and its findings follow as R1 to R6. The figures in this table come from `signoff sim` runs of the named benches on 2026-12-24, on the schematic unless they say extracted, and the closing CI run repeats every covering run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The single-stage OTA drives the 1.5 MOhm divider, so its gain falls from 76.7 dB unloaded to 32.6 dB loaded, the loop gain is about 3 and the closed-loop gain 9.5 to 10.1.
+     - serious
+     - A 10 MOhm divider of 20 res_high_po units with a lead capacitor across the upper string. The OTA's transconductance tracks 1/R of the bias resistor and the divider tracks R, so the loaded gain is near 270 at every corner. The loop gain is 13.6 to 16.1 and the closed-loop gain 18.5 to 18.7 at the nodes.
+     - loop prints loop_gain. offset holds amplifier_gain to 18 to 22 at every corner.
+   * - 2
+     - At fast vdr is 0.36 V and the NMOS output cascode has 33 mV across it with no field.
+     - serious
+     - The detector's level now comes from a replica of the OTA's sink unit, 0.56 to 0.60 V over the corners, and the cascode sources sit at 0.25 to 0.27 V.
+     - offset holds the closed-loop gain with out at vdr - 0.15 V and vdr + 0.25 V (rows amplifier_gain_low and amplifier_gain_high), so a device leaving saturation there fails a row.
+   * - 3
+     - The residual's slope against chopping frequency is -13.9 to 43.5 uV/MHz and changes sign between corners, far above what the input spikes give.
+     - serious
+     - The cascodes' unequal drain voltages were the cause. The mirror moved to the folding sinks, whose diode node sits within 20 mV of vdr, which cut the slope to -5.6 to -18.0 uV/MHz on the schematic.
+     - law injects a known 2 fC spike into vdm at each transition through the detector's source impedance and holds the slope over 2 V_inj T_0 to 0.5 to 2 (row residual_law, 1.17 to 1.30 on the schematic). It prints the slope with nothing injected beside it (law_own_slope).
+   * - 4
+     - The amplifier benches hold their inputs at 0.45 V, a level the chain never sees.
+     - serious
+     - offset, law, loop and noise read the level of a tw_det in the same deck from an operating point and put both inputs there.
+     - offset, law, loop and noise print level_mv at each corner.
+   * - 5
+     - The latch samples at mid-phase, where 210 and 232 uV stood at mean plus three sigma for the two phases at fast.
+     - serious
+     - offset_residual is kept as it was, and two rows hold each phase's mid-phase sample.
+     - offset, rows offset_sampled_c1 and offset_sampled_c2 with 30 samples at three corners.
+   * - 6
+     - The detector bench loads tw_det with a stand-in amplifier.
+     - minor
+     - The detector bench loads tw_det with tw_amp and its chopper clocks.
+     - detector at every corner.
+   * - 7
+     - With no mismatch the two chopper states are mirror images, so the loop bench's worse state is one value twice.
+     - minor
+     - Stability also runs on 5 mismatch samples at fast.
+     - loop, row stability_mismatch.
+   * - 8
+     - A changed architecture needs a review before the circuits change.
+     - serious
+     - One reviewer read the specification and the changed plan, findings R1 to R6.
+     - this table.
+   * - R1
+     - With vdr at 0.6 V the latch's pfet_01v8 input pair has about 0.9 V of source-gate voltage at slow and 1.5 V against a threshold near 1.0 V. The reviewer's StrongARM took 319 ns at slow, and none decided at slow and 1.4 V.
+     - serious
+     - An lvt input pair of W 48 L 1.5.
+     - latch at every corner and at 1.4 V (latch_resolve, 22 ns at slow and 1.4 V), latch_offset with 30 samples (2.28 mV).
+   * - R2
+     - res_high_po was reported to make no thermal noise in .noise, which would leave the divider's and the sinks' resistors out of noise_500k.
+     - serious
+     - None needed here. Under the sign-off's ngspice settings a kit unit of L 75 and one of L 500 each make exactly 4kTR of their resistance at 1 kHz (35.4 and 90.9 nV/rtHz), so the noise bench counts them.
+     - noise prints rg_nv, the share of the unit from fb to vdr, which would read zero if the resistors were silent.
+   * - R3
+     - A 0.6 pF lead capacitor does not compensate a string that has about 1.3 pF to the substrate. The feedback factor dips to 0.035 near 50 kHz and a step overshoots by 15 percent.
+     - minor
+     - The lead capacitor was sized against the string's own capacitance, so the feedback factor stays within 6 percent of its DC value to 100 kHz.
+     - loop prints peaking_db (0 dB at every corner) and divider_step_db.
+   * - R4
+     - The gain of 18.6 is at the nodes. From the detector's unloaded difference the gain is about 17.5, because the divider's current loads the replica.
+     - minor
+     - None. amplifier_gain is at the nodes as its row states, and the threshold rows measure the whole chain, so they include the loading.
+     - threshold and detect at every corner.
+   * - R5
+     - pfet_01v8_lvt of W 160 has no model bin.
+     - minor
+     - None needed. The pair is drawn as 16 fingers of 10 um in the schematic and as eight units of four fingers in the layout, which the kit bins.
+     - every amplifier bench simulates it.
+   * - R6
+     - At slow and 1.4 V an lvt input switch of W 0.84 has 56 kOhm, which puts the noise over 60 nV/rtHz at that supply.
+     - minor
+     - None. The noise row holds at 1.5 to 1.95 V and the 1.4 V rows are stretch rows on detection. Wider switches would double the charge that the residual depends on.
+     - The crossing runs are still open and listed in signoff/pending.

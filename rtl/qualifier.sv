@@ -2,9 +2,10 @@
 
 // Burst qualifier. It registers the latch decision on every falling edge of
 // the gated clock and raises wake after 32 consecutive above-threshold
-// decisions. A single miss clears both the count and wake. The first 8
+// decisions. A single miss clears both the count and wake. The first 16
 // decisions after reset are ignored, because the analog chain has not settled
-// yet and reads "above" whatever the field.
+// yet and reads "above" whatever the field (up to 13 decisions at the slow
+// corner, while the feedback divider's capacitors take up vdr's level).
 module qualifier (
     input  logic clk,
     input  logic rst,
@@ -12,10 +13,10 @@ module qualifier (
     output logic wake
 );
 
-    localparam int unsigned IGNORED = 8;
+    localparam int unsigned IGNORED = 16;
     localparam int unsigned NEEDED  = 32;
 
-    logic [3:0] settle;
+    logic [4:0] settle;
     logic [5:0] count;
 
     always_ff @(negedge clk or posedge rst) begin
@@ -23,8 +24,8 @@ module qualifier (
             settle <= '0;
             count  <= '0;
             wake   <= 1'b0;
-        end else if (settle != 4'(IGNORED)) begin
-            settle <= settle + 4'd1;
+        end else if (settle != 5'(IGNORED)) begin
+            settle <= settle + 5'd1;
             count  <= '0;
             wake   <= 1'b0;
         end else if (!dec) begin

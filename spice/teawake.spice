@@ -10,7 +10,15 @@ xclock vdd vss clk pd vbn vbp pdb clkg lclk c1 c1b c2 c2b tw_clkgen
 * detector, amplifier, latch
 xdet vdd vss pd pdb vbn vbp rfin rfb vdm vdr tw_det
 xamp vdd vss pd pdb vbn vbp vbnc vbpc c1 c1b c2 c2b vdm vdr out tw_amp
-xlatch vdd vss pd out vdr lclk dec tw_latch
+xlatch vdd vss pd outlatch vdrlatch lclk dec tw_latch
+
+* latch input filters, 500 kOhm and 2 pF on each side. The StrongARM's kick on vdr is rectified by
+* the replica's weak-inversion follower, which moved vdr by 2.6 mV at the fast corner (most of the
+* 50 mV margin); behind the filter the kick reaches vdr spread over a microsecond.
+xfilterout out outlatch vss sky130_fd_pr__res_high_po W=0.35 L=500
+xfiltervdr vdr vdrlatch vss sky130_fd_pr__res_high_po W=0.35 L=500
+xholdout outlatch vss sky130_fd_pr__cap_mim_m3_1 W=31 L=31 MF=1 m=1
+xholdvdr vdrlatch vss sky130_fd_pr__cap_mim_m3_1 W=31 L=31 MF=1 m=1
 
 * burst qualifier
 xqualifier vdd vss clkg pd dec wake tw_qualifier

@@ -82,7 +82,8 @@ def test_top_sources_are_four_bias_units_a_side():
     devices = terminals(amp_schematics.amplifier())
     for side in ("sourcea", "sourceb"):
         units = [pins for name, pins in devices.items() if name.startswith("MTOP") and pins["D"] == side]
-        assert len(units) == 4 and all(pins["G"] == "vbp" for pins in units)
+        assert len(units) == 4 and all(pins["G"] == "topgate" for pins in units)
+    assert devices["MTOPDIODE"]["D"] == devices["MTOPDIODE"]["G"] == "topgate"
 
 
 def test_drawn_core_has_no_capacitors():

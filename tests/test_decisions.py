@@ -179,3 +179,13 @@ def test_missing_and_garbled_tables_fail(tmp_path):
 def test_main_fails_on_an_unknown_bench(tmp_path):
     with pytest.raises(decisions.MeasureError):
         decisions.main(["nobench", str(tmp_path), "1.8"])
+
+
+def test_phase_extremes_in_either_order():
+    assert decisions.phase_extremes({0: (6e-3, 6.2e-3), 1: (5e-3, 5.4e-3)}) == pytest.approx((6.1e-3, 5.2e-3))
+    assert decisions.phase_extremes({0: (5e-3, 5.4e-3), 1: (6e-3, 6.2e-3)}) == pytest.approx((6.1e-3, 5.2e-3))
+
+
+def test_phase_extremes_needs_two_phases():
+    with pytest.raises(decisions.MeasureError):
+        decisions.phase_extremes({0: (6e-3, 6.2e-3)})

@@ -161,6 +161,15 @@ def detect(folder, level, times):
     return lines
 
 
+def phase_extremes(phases):
+    """Higher and lower of the chopper phases' thresholds: the higher one sets the 50 mV
+    margin and the lower one the 15 mV margin."""
+    means = [float(np.mean(pair)) for pair in phases.values()]
+    if len(means) != 2:
+        raise MeasureError(f"{len(means)} chopper phases, not 2")
+    return max(means), min(means)
+
+
 def threshold(folder, level, times):
     table = read_table(Path(folder) / "threshold.txt")
     time = column(table, "time")
@@ -172,6 +181,8 @@ def threshold(folder, level, times):
         figure("threshold_mv", float(np.mean(both)), 1e3),
         figure("threshold_phase0_mv", float(np.mean(phases[0])), 1e3),
         figure("threshold_phase1_mv", float(np.mean(phases[1])), 1e3),
+        figure("threshold_high_mv", phase_extremes(phases)[0], 1e3),
+        figure("threshold_low_mv", phase_extremes(phases)[1], 1e3),
         figure("ramp_lag_mv", float(np.mean([pair[0] - pair[1] for pair in phases.values()]) / 2), 1e3),
     ]
 

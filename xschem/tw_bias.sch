@@ -110,7 +110,9 @@ C {lab_pin.sym} 1380 500 0 0 {name=l58 lab=vbnc}
 C {lab_pin.sym} 1420 530 0 1 {name=l59 lab=vss}
 C {lab_pin.sym} 1420 500 0 1 {name=l60 lab=vss}
 
-T {vbpc branch, quarter unit} 1600 -100 0 0 0.2 0.2 {}
+T {vbpc branch, one unit into four stacks, so that vbpc reaches its level within a few us after power-down;
+the OTA's mirror only wakes once the PMOS cascodes conduct, and its tail step then disturbs vbp.
+Four narrow stacks, not one wide one, because the narrow devices' threshold sets vbpc's level.} 1600 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MP5A L=16 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 1 {name=l61 lab=vdd}
 C {lab_pin.sym} 1580 0 0 0 {name=l62 lab=vbpc}
@@ -121,7 +123,7 @@ C {lab_pin.sym} 1620 120 0 1 {name=l65 lab=vbpc_stack}
 C {lab_pin.sym} 1580 150 0 0 {name=l66 lab=vbpc}
 C {lab_pin.sym} 1620 180 0 1 {name=l67 lab=vbpc}
 C {lab_pin.sym} 1620 150 0 1 {name=l68 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 300 0 0 {name=MN5 L=4 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 300 0 0 {name=MN5 L=4 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 270 0 1 {name=l69 lab=vbpc}
 C {lab_pin.sym} 1580 300 0 0 {name=l70 lab=vbn}
 C {lab_pin.sym} 1620 330 0 1 {name=l71 lab=vss}
@@ -242,3 +244,33 @@ C {lab_pin.sym} 2000 430 0 0 {name=l150 lab=vss}
 C {capa.sym} 2100 400 0 0 {name=CW14 value=2f m=1}
 C {lab_pin.sym} 2100 370 0 0 {name=l151 lab=kick}
 C {lab_pin.sym} 2100 430 0 0 {name=l152 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 0 0 0 {name=MP5A2 L=16 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2720 -30 0 1 {name=l1000 lab=vdd}
+C {lab_pin.sym} 2680 0 0 0 {name=l1001 lab=vbpc}
+C {lab_pin.sym} 2720 30 0 1 {name=l1002 lab=vbpc_stack2}
+C {lab_pin.sym} 2720 0 0 1 {name=l1003 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 150 0 0 {name=MP5B2 L=16 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2720 120 0 1 {name=l1004 lab=vbpc_stack2}
+C {lab_pin.sym} 2680 150 0 0 {name=l1005 lab=vbpc}
+C {lab_pin.sym} 2720 180 0 1 {name=l1006 lab=vbpc}
+C {lab_pin.sym} 2720 150 0 1 {name=l1007 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2850 0 0 0 {name=MP5A3 L=16 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2870 -30 0 1 {name=l1008 lab=vdd}
+C {lab_pin.sym} 2830 0 0 0 {name=l1009 lab=vbpc}
+C {lab_pin.sym} 2870 30 0 1 {name=l1010 lab=vbpc_stack3}
+C {lab_pin.sym} 2870 0 0 1 {name=l1011 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2850 150 0 0 {name=MP5B3 L=16 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2870 120 0 1 {name=l1012 lab=vbpc_stack3}
+C {lab_pin.sym} 2830 150 0 0 {name=l1013 lab=vbpc}
+C {lab_pin.sym} 2870 180 0 1 {name=l1014 lab=vbpc}
+C {lab_pin.sym} 2870 150 0 1 {name=l1015 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 0 0 0 {name=MP5A4 L=16 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 -30 0 1 {name=l1016 lab=vdd}
+C {lab_pin.sym} 2980 0 0 0 {name=l1017 lab=vbpc}
+C {lab_pin.sym} 3020 30 0 1 {name=l1018 lab=vbpc_stack4}
+C {lab_pin.sym} 3020 0 0 1 {name=l1019 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 150 0 0 {name=MP5B4 L=16 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 120 0 1 {name=l1020 lab=vbpc_stack4}
+C {lab_pin.sym} 2980 150 0 0 {name=l1021 lab=vbpc}
+C {lab_pin.sym} 3020 180 0 1 {name=l1022 lab=vbpc}
+C {lab_pin.sym} 3020 150 0 1 {name=l1023 lab=vdd}

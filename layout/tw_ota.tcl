@@ -1,0 +1,644 @@
+# tw_ota layout: the chopped folded-cascode OTA core of teawake.
+#
+# Places the kit's devices with magic::gencell and draws every wire as a box.
+# Rows are stacked from vss up to vdd. Each device has its gate contact at the
+# bottom. Source and drain stripes rise in metal1 to metal2 buses in the
+# channel above the row, and gates drop to buses in the channel below.
+# The buses run out to metal3 trunks left and right of the rings. The clock
+# trunks are metal4 over a grounded metal3 shield, nearest the rings.
+#
+# Run from the project root (make layout):
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/tw_ota.tcl
+# Writes build/layout/tw_ota.gds.
+
+# Unit sizes in um. The kit generator's w is the width of one finger.
+set pair        {w 10 l 1.5 nf 4}   ;# MINA, MINB as four units a side
+set pair_dummy  {w 10 l 1.5 nf 2}
+set source      {w 4 l 4 nf 1}      ;# MTAIL1..12, MTOPA1..4, MTOPB1..4, MTOPDIODE
+set topref      {w 2 l 4 nf 1}      ;# MTOPREF
+set sink        {w 2 l 4 nf 1}      ;# MSINKA1..10, MSINKB1..10
+set casn        {w 8 l 4 nf 2}      ;# MCASNA, MCASNB as two units a side
+set casn_dummy  {w 8 l 4 nf 1}
+set casp        {w 8 l 2 nf 1}      ;# MCASPA, MCASPB as two units a side
+set switch      {w 0.84 l 0.15 nf 1}
+set switch_half {w 0.42 l 0.15 nf 1}
+set demod       {w 1 l 0.15 nf 1}
+set modul       {w 2 l 0.15 nf 1}
+set pdown       {w 0.42 l 0.15 nf 1}   ;# MPDOUT, MPDSINK, MPDTOP
+set sink_res_l  75                  ;# RSINKA1, A2, B1, B2, 0.35 wide
+
+set nfet    sky130_fd_pr__nfet_01v8
+set nfetlvt sky130_fd_pr__nfet_01v8_lvt
+set pfet    sky130_fd_pr__pfet_01v8
+set pfetlvt sky130_fd_pr__pfet_01v8_lvt
+
+# Drawing pitches in um
+set unit_gap   0.7    ;# between unit outlines in a row
+set bus_pitch  0.5
+set bus_half   0.17
+set trunk_pitch 0.8
+set trunk_half 0.2
+set ring_band  0.6
+set res_pitch  0.83   ;# the kit generator's own pitch for nx > 1
+
+# Trunk side of each net that leaves its channel. vdd, vss and tail also
+# join their region's tap ring.
+set left_nets  {tail sourcea caspa vbp diode folda casna vbnc sinksourcea gatea inp pdb}
+set right_nets {sourceb caspb vbpc out foldb casnb sinksourceb gateb inn topgate vbn pd}
+set left_clocks  {c1 c1b}
+set right_clocks {c2 c2b}
+set ports      {vdd vss pd pdb vbn vbp vbnc vbpc c1 c1b c2 c2b inp inn out}
+
+# Helpers
+
+# Not named snap, which would replace Magic's own command that the generator uses.
+proc on_grid {v} {
+    # 5 nm grid
+    return [format %.3f [expr {round($v / 0.005) * 0.005}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
+    paint $layer
+}
+
+# Vias are painted last, since metal painted over a via erases it.
+set vias {}
+proc via1 {x y} {
+    global vias
+    rect m1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect m2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    lappend vias [list via1 $x $y 0.13]
+}
+proc via2 {x y} {
+    global vias
+    rect m2 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    lappend vias [list via2 $x $y 0.14]
+}
+
+proc via3 {x y} {
+    global vias
+    rect m3 [expr {$x - 0.2}] [expr {$y - 0.3}] [expr {$x + 0.2}] [expr {$y + 0.3}]
+    rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    lappend vias [list via3 $x $y 0.16]
+}
+
+proc box_um {} {
+    # box in um
+    return [lmap v [box values] {magic::i2u $v}]
+}
+
+proc probe {types} {
+    # outline in um of layers under the box; subcells must be expanded
+    select clear
+    select area $types
+    set b [lmap v [select bbox] {magic::i2u $v}]
+    select clear
+    return $b
+}
+
+# Devices
+
+set parking 0
+proc generate {name model params} {
+    # Generated away from the drawing and measured there, since the
+    # generator's origin moves with the contacts drawn.
+    global parking
+    set x [expr {-5000 - 100 * [incr parking]}]
+    box ${x}um -5000um ${x}um -5000um
+    magic::gencell sky130::$model $name {*}$params guard 0 topc 0 botc 1
+    expand
+    set outline [box_um]
+    set d [dict create name $name nf [dict get $params nf] bbox $outline]
+    dict set d chan [probe "nfet,nfetlvt,pfet,pfetlvt"]
+    dict set d cont [probe "ndc,pdc"]
+    dict set d poly [probe "pc"]
+    return $d
+}
+
+proc shift {b dx dy} {
+    lassign $b x1 y1 x2 y2
+    return [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+}
+
+proc move_use {name outline dx dy} {
+    select clear
+    select cell $name
+    lassign $outline x1 y1 x2 y2
+    box [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
+    move to [on_grid [expr {$x1 + $dx}]]um [on_grid [expr {$y1 + $dy}]]um
+    select clear
+}
+
+# Rows, channels and buses
+
+set level 0          ;# top of what is drawn so far
+set pending {}     ;# stripes waiting for the next channel: net x y
+set gate_bus [dict create]
+set buses [dict create]
+set strips {}
+set region {}
+set half_width 0
+
+proc bus_add {net y x} {
+    global buses region
+    set key "$net@$y"
+    if {[dict exists $buses $key]} {
+        lassign [dict get $buses $key] n yy x1 x2 r
+        dict set buses $key [list $net $y [expr {min($x1, $x)}] [expr {max($x2, $x)}] $r]
+    } else {
+        dict set buses $key [list $net $y $x $x $region]
+    }
+}
+
+proc channel {gates {tap ""} {shield 0}} {
+    # buses between two rows
+    global level pending gate_bus bus_pitch strips region regions
+    # Stripes end on the lower buses and gates on the upper ones, so no two
+    # stubs overlap. A net on both sides gets two buses.
+    set y [expr {$level + 0.45}]
+    if {$shield} {
+        # Bare supply bus over the clocked poly ends of the row below
+        bus_add [lindex [dict get $regions $region] 0] $y 0
+        set y [expr {$y + $bus_pitch}]
+    }
+    set stripe_bus [dict create]
+    foreach n [lsort -unique [lmap p $pending {lindex $p 0}]] {
+        dict set stripe_bus $n $y
+        set y [expr {$y + $bus_pitch}]
+    }
+    set gate_bus [dict create]
+    foreach n [lsort -unique $gates] {
+        dict set gate_bus $n $y
+        set y [expr {$y + $bus_pitch}]
+    }
+    set top [expr {$y - $bus_pitch}]
+    if {$tap ne ""} {
+        # tap strip under the buses
+        if {$top < $level + 1.6} {set top [expr {$level + 1.6}]}
+        lappend strips [list $tap [expr {($level + $top + 0.45) / 2.0}]]
+    }
+    set last [dict create]
+    foreach p [lsort -real -index 1 $pending] {
+        lassign $p net x y0
+        set bus_y [dict get $stripe_bus $net]
+        rect m1 [expr {$x - 0.115}] $y0 [expr {$x + 0.115}] $bus_y
+        via1 $x $bus_y
+        bus_add $net $bus_y $x
+        # merged pads of close stripes
+        if {[dict exists $last $net] && $x - [dict get $last $net] < 0.7} {
+            rect m1 [dict get $last $net] [expr {$bus_y - 0.16}] $x [expr {$bus_y + 0.16}]
+        }
+        dict set last $net $x
+    }
+    set pending {}
+    set level [expr {$top + 0.5}]
+    return $level
+}
+
+proc row {units {gap ""}} {
+    # Units: {name model params even odd gate}, where even and odd are the
+    # nets of the stripes counted from the left. Centred on x = 0.
+    global level pending gate_bus unit_gap half_width
+    if {$gap eq ""} {set gap $unit_gap}
+    set shapes {}
+    set width 0
+    foreach u $units {
+        lassign $u name model params
+        set d [generate $name $model $params]
+        lappend shapes $d
+        lassign [dict get $d bbox] x1 y1 x2 y2
+        set width [expr {max($width, $x2 - $x1)}]
+    }
+    set pitch [expr {$width + $gap}]
+    set n [llength $units]
+    set pad_level $level
+    set top $level
+    set i 0
+    foreach u $units d $shapes {
+        lassign $u name model params even odd gate
+        set centre [expr {($i - ($n - 1) / 2.0) * $pitch}]
+        lassign [dict get $d chan] c1 c2 c3 c4
+        lassign [dict get $d poly] p1 p2 p3 p4
+        set dx [on_grid [expr {$centre - ($c1 + $c3) / 2.0}]]
+        set dy [on_grid [expr {$pad_level - ($p2 + $p4) / 2.0}]]
+        move_use $name [dict get $d bbox] $dx $dy
+        lassign [shift [dict get $d bbox] $dx $dy] b1 b2 b3 b4
+        set half_width [expr {max($half_width, abs($b1), abs($b3))}]
+        lassign [shift [dict get $d chan] $dx $dy] c1 c2 c3 c4
+        lassign [shift [dict get $d poly] $dx $dy] p1 p2 p3 p4
+        lassign [shift [dict get $d cont] $dx $dy] k1 k2 k3 k4
+        set top [expr {max($top, $c4)}]
+        # gate down to its bus
+        set pad_y [expr {($p2 + $p4) / 2.0}]
+        rect m1 $p1 [expr {$pad_y - 0.115}] $p3 [expr {$pad_y + 0.115}]
+        set bus_y [dict get $gate_bus $gate]
+        rect m1 [expr {$centre - 0.115}] $bus_y [expr {$centre + 0.115}] $pad_y
+        via1 $centre $bus_y
+        bus_add $gate $bus_y $centre
+        # stripes up to the next channel
+        set nf [dict get $d nf]
+        set step [expr {($k3 - $k1 - 0.17) / $nf}]
+        for {set k 0} {$k <= $nf} {incr k} {
+            set x [expr {$k1 + 0.085 + $k * $step}]
+            lappend pending [list [expr {$k % 2 ? $odd : $even}] $x [expr {($c2 + $c4) / 2.0}]]
+        }
+        incr i
+    }
+    set level $top
+}
+
+# Sink resistors along x
+set to_ring {}
+proc resistors {list} {
+    # {name left right}, nets of the two ends
+    global level res_pitch sink_res_l to_ring parking half_width
+    set y [expr {$level + 0.8}]
+    foreach r $list {
+        lassign $r name left right
+        set x [expr {-5000 - 100 * [incr parking]}]
+        box ${x}um -5000um ${x}um -5000um
+        magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name l $sink_res_l guard 0
+        select clear
+        select cell $name
+        rotate 90
+        set outline [lmap v [select bbox] {magic::i2u $v}]
+        lassign $outline x1 y1 x2 y2
+        box [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
+        expand
+        lassign [probe "xpc"] k1 k2 k3 k4
+        set dx [on_grid [expr {-($k1 + $k3) / 2.0}]]
+        set dy [on_grid [expr {$y - ($k2 + $k4) / 2.0}]]
+        move_use $name $outline $dx $dy
+        set left_x [expr {$k1 + $dx + 1.08}]
+        set right_x [expr {$k3 + $dx - 1.08}]
+        set half_width [expr {max($half_width, abs($k1 + $dx), abs($k3 + $dx))}]
+        foreach net [list $left $right] x [list $left_x $right_x] side {-1 1} {
+            if {$net eq "vss"} {
+                lappend to_ring [list $x $y $side]
+            } else {
+                via1 $x $y
+                bus_add $net $y $x
+            }
+        }
+        set y [expr {$y + $res_pitch}]
+    }
+    set level [expr {$y - $res_pitch + 0.8}]
+}
+
+proc region_begin {name net} {
+    global level region ring_band regions
+    set region $name
+    dict set regions $name [list $net $level 0]
+    set level [expr {$level + $ring_band + 0.8}]
+}
+proc region_end {} {
+    global level region ring_band regions
+    set level [expr {$level + 0.8 + $ring_band}]
+    lassign [dict get $regions $region] net y0
+    dict set regions $region [list $net $y0 $level]
+    set level [expr {$level + 2.5}]
+}
+
+# Top cell
+
+set top tw_ota
+load $top
+select top cell
+set regions [dict create]
+
+# NMOS region
+
+region_begin nmos vss
+resistors {
+    {RDUMMY1 vss vss}
+    {RSINKA1 sinksourcea vss}
+    {RSINKB1 vss sinksourceb}
+    {RSINKB2 vss sinksourceb}
+    {RSINKA2 sinksourcea vss}
+    {RDUMMY2 vss vss}
+}
+
+# Sinks: 4 x 5 common centroid, dummy ring
+set pattern {{A B A B A} {B A B A B} {B A B A B} {A B A B A}}
+set count [dict create A 0 B 0]
+set dummies 0
+set sink_rows {}
+set r [list]
+for {set c 0} {$c < 7} {incr c} {lappend r [list DSINK[incr dummies] $nfetlvt $sink vss vss vss]}
+lappend sink_rows $r
+foreach p $pattern {
+    set r [list [list DSINK[incr dummies] $nfetlvt $sink vss vss vss]]
+    foreach s $p {
+        dict incr count $s
+        set k [dict get $count $s]
+        set side [string tolower $s]
+        lappend r [list MSINK$s$k $nfetlvt $sink sinksource$side fold$side diode]
+    }
+    lappend r [list DSINK[incr dummies] $nfetlvt $sink vss vss vss]
+    lappend sink_rows $r
+}
+set r [list]
+for {set c 0} {$c < 7} {incr c} {lappend r [list DSINK[incr dummies] $nfetlvt $sink vss vss vss]}
+lappend sink_rows $r
+
+set k 0
+foreach r $sink_rows {
+    set gates [lsort -unique [lmap u $r {lindex $u 5}]]
+    channel $gates [expr {$k % 3 == 0 ? "p" : ""}]
+    row $r
+    incr k
+}
+
+channel {vbnc vbn vss} p
+row [list \
+    [list DCASN1 $nfet $casn_dummy vss vss vss] \
+    [list MCASNA1 $nfet $casn casna diode vbnc] \
+    [list MCASNB1 $nfet $casn casnb out vbnc] \
+    [list MCASNB2 $nfet $casn casnb out vbnc] \
+    [list MCASNA2 $nfet $casn casna diode vbnc] \
+    [list DCASN2 $nfet $casn_dummy vss vss vss] \
+    [list MTOPREF $nfet $topref vss topgate vbn]]
+
+channel {c1 c2 pd vss}
+row [list \
+    [list MPDSINK $nfet $pdown diode vss pd] \
+    [list DDM1 $nfet $demod vss vss vss] \
+    [list MDM1 $nfet $demod folda casna c1] \
+    [list MDM3 $nfet $demod folda casnb c2] \
+    [list MDM4 $nfet $demod casna foldb c2] \
+    [list MDM2 $nfet $demod casnb foldb c1] \
+    [list DDM2 $nfet $demod vss vss vss] \
+    [list MPDOUT $nfet $pdown vss out pd]]
+
+# Input chopper, mirror symmetric
+channel {c1 c2 c1b c2b vss} "" 1
+row [list \
+    [list DSW1 $nfetlvt $switch vss vss vss] \
+    [list MSW1DL $nfetlvt $switch_half inp inp c1b] \
+    [list MSW1 $nfetlvt $switch inp gatea c1] \
+    [list MSW1DR $nfetlvt $switch_half gatea gatea c1b] \
+    [list MSW3DL $nfetlvt $switch_half inp inp c2b] \
+    [list MSW3 $nfetlvt $switch inp gateb c2] \
+    [list MSW3DR $nfetlvt $switch_half gateb gateb c2b] \
+    [list MSW4DR $nfetlvt $switch_half gatea gatea c2b] \
+    [list MSW4 $nfetlvt $switch gatea inn c2] \
+    [list MSW4DL $nfetlvt $switch_half inn inn c2b] \
+    [list MSW2DR $nfetlvt $switch_half gateb gateb c1b] \
+    [list MSW2 $nfetlvt $switch gateb inn c1] \
+    [list MSW2DL $nfetlvt $switch_half inn inn c1b] \
+    [list DSW2 $nfetlvt $switch vss vss vss]]
+channel {} "" 1
+region_end
+
+# Input pair: ABBA over BAAB, own n-well on tail
+
+region_begin pair tail
+channel {gatea gateb tail}
+row [list \
+    [list DPAIR1 $pfetlvt $pair_dummy tail tail tail] \
+    [list MINA1 $pfetlvt $pair tail folda gatea] \
+    [list MINB1 $pfetlvt $pair tail foldb gateb] \
+    [list MINB2 $pfetlvt $pair tail foldb gateb] \
+    [list MINA2 $pfetlvt $pair tail folda gatea] \
+    [list DPAIR2 $pfetlvt $pair_dummy tail tail tail]]
+channel {gatea gateb tail} n
+row [list \
+    [list DPAIR3 $pfetlvt $pair_dummy tail tail tail] \
+    [list MINB3 $pfetlvt $pair tail foldb gateb] \
+    [list MINA3 $pfetlvt $pair tail folda gatea] \
+    [list MINA4 $pfetlvt $pair tail folda gatea] \
+    [list MINB4 $pfetlvt $pair tail foldb gateb] \
+    [list DPAIR4 $pfetlvt $pair_dummy tail tail tail]]
+channel {}
+region_end
+
+# PMOS region
+
+region_begin pmos vdd
+channel {vbpc vdd}
+row [list \
+    [list DCASP1 $pfet $casp vdd vdd vdd] \
+    [list MCASPA1 $pfet $casp caspa diode vbpc] \
+    [list MCASPB1 $pfet $casp caspb out vbpc] \
+    [list MCASPB2 $pfet $casp caspb out vbpc] \
+    [list MCASPA2 $pfet $casp caspa diode vbpc] \
+    [list DCASP2 $pfet $casp vdd vdd vdd]] 1.0
+
+# Output chopper, mirror symmetric
+channel {c1b c2b pdb vdd}
+row [list \
+    [list DMC1 $pfet $modul vdd vdd vdd] \
+    [list MMC1 $pfet $modul sourcea caspa c1b] \
+    [list MMC3 $pfet $modul sourcea caspb c2b] \
+    [list MMC4 $pfet $modul caspa sourceb c2b] \
+    [list MMC2 $pfet $modul caspb sourceb c1b] \
+    [list DMC2 $pfet $modul vdd vdd vdd] \
+    [list MPDTOP $pfet $pdown vdd topgate pdb]]
+
+# Sources: ABBA over BAAB, tail units outside
+set names [dict create T 0 A 0 B 0 D 0]
+set k 0
+foreach p {{D T T T A B G B A T T T D} {D T T T B A D A B T T T D}} {
+    set r {}
+    foreach s $p {
+        dict incr names $s
+        set i [dict get $names $s]
+        switch $s {
+            D {lappend r [list DSOURCE$i $pfet $source vdd vdd vdd]}
+            T {lappend r [list MTAIL$i $pfet $source vdd tail vbp]}
+            A {lappend r [list MTOPA$i $pfet $source vdd sourcea topgate]}
+            B {lappend r [list MTOPB$i $pfet $source vdd sourceb topgate]}
+            G {lappend r [list MTOPDIODE $pfet $source vdd topgate topgate]}
+        }
+    }
+    channel {vbp topgate vdd} [expr {$k == 0 ? "n" : ""}] [expr {$k == 0}]
+    row $r
+    incr k
+}
+channel {}
+region_end
+
+# Rings, wells and tap strips
+
+set ring_x [expr {ceil($half_width + 1.5)}]
+proc frame {layer x1 y1 x2 y2 w} {
+    rect $layer $x1 $y1 $x2 [expr {$y1 + $w}]
+    rect $layer $x1 [expr {$y2 - $w}] $x2 $y2
+    rect $layer $x1 $y1 [expr {$x1 + $w}] $y2
+    rect $layer [expr {$x2 - $w}] $y1 $x2 $y2
+}
+proc ring {kind x1 y1 x2 y2} {
+    global ring_band
+    set w $ring_band
+    set c [expr {($w - 0.17) / 2.0}]
+    frame ${kind}sd $x1 $y1 $x2 $y2 $w
+    frame li $x1 $y1 $x2 $y2 $w
+    frame ${kind}sc [expr {$x1 + $c}] [expr {$y1 + $c}] [expr {$x2 - $c}] [expr {$y2 - $c}] 0.17
+    frame m1 $x1 $y1 $x2 $y2 $w
+    frame mcon [expr {$x1 + $c}] [expr {$y1 + $c}] [expr {$x2 - $c}] [expr {$y2 - $c}] 0.17
+}
+dict for {name info} $regions {
+    lassign $info net y0 y1
+    set kind [expr {$name eq "nmos" ? "p" : "n"}]
+    if {$kind eq "n"} {
+        rect nwell [expr {-$ring_x - 0.4}] [expr {$y0 - 0.4}] [expr {$ring_x + 0.4}] [expr {$y1 + 0.4}]
+    }
+    ring $kind -$ring_x $y0 $ring_x $y1
+}
+foreach s $strips {
+    lassign $s kind y
+    set x [expr {$ring_x - 0.3}]
+    rect ${kind}sd -$x [expr {$y - 0.25}] $x [expr {$y + 0.25}]
+    rect li -$x [expr {$y - 0.165}] $x [expr {$y + 0.165}]
+    rect ${kind}sc -$x [expr {$y - 0.085}] $x [expr {$y + 0.085}]
+}
+foreach t $to_ring {
+    lassign $t x y side
+    rect m1 [expr {min($x, $side * ($ring_x - 0.3))}] [expr {$y - 0.125}] \
+        [expr {max($x, $side * ($ring_x - 0.3))}] [expr {$y + 0.125}]
+}
+
+# Buses out to the trunks and rings
+
+# Offsets from the ring in um
+set shield_in   0.7
+set shield_out  3.5
+set shield_via  0.95
+set clock_first 1.7
+set wall_in     0.95
+set wall_out    3.25
+set trunk_first 4.2
+
+set trunk [dict create]
+set clock_trunk [dict create]
+foreach side {-1 1} nets [list $left_nets $right_nets] clocks [list $left_clocks $right_clocks] {
+    set i 0
+    foreach n $nets {dict set trunk $n [expr {$side * ($ring_x + $trunk_first + $i * $trunk_pitch)}]; incr i}
+    set i 0
+    foreach n $clocks {dict set clock_trunk $n [expr {$side * ($ring_x + $clock_first + $i * $trunk_pitch)}]; incr i}
+}
+set reach [dict create]   ;# bus heights on each trunk
+set shield_ties {}
+
+# Clock shields, cut open around the clock vias
+set ybot [lindex [dict get $regions nmos] 1]
+set holes {}
+set shield_top $ybot
+dict for {key b} $buses {
+    lassign $b net y
+    if {[dict exists $clock_trunk $net]} {
+        lappend holes [list [dict get $clock_trunk $net] $y]
+        set shield_top [expr {max($shield_top, $y + 1.0)}]
+    }
+}
+foreach side {-1 1} {
+    set xa [expr {$side * ($ring_x + $shield_in)}]
+    set xb [expr {$side * ($ring_x + $shield_out)}]
+    rect m3 [expr {min($xa, $xb)}] $ybot [expr {max($xa, $xb)}] $shield_top
+}
+# metal4 walls beside the clock trunks, tied to the shield
+foreach side {-1 1} {
+    foreach offset [list $wall_in $wall_out] {
+        set x [expr {$side * ($ring_x + $offset)}]
+        rect m4 [expr {$x - 0.2}] $ybot [expr {$x + 0.2}] $shield_top
+        for {set y [expr {$ybot + 1.0}]} {$y < $shield_top - 1.0} {set y [expr {$y + 5.0}]} {
+            via3 $x $y
+        }
+    }
+}
+foreach h $holes {
+    lassign $h x y
+    box [on_grid [expr {$x - 0.5}]]um [on_grid [expr {$y - 0.6}]]um [on_grid [expr {$x + 0.5}]]um [on_grid [expr {$y + 0.6}]]um
+    erase m3
+}
+
+dict for {key b} $buses {
+    lassign $b net y x1 x2 reg
+    set ringnet [lindex [dict get $regions $reg] 0]
+    if {$net eq $ringnet} {
+        set x1 [expr {min($x1, -$ring_x + 0.3)}]
+        set x2 [expr {max($x2, $ring_x - 0.3)}]
+        via1 [expr {-$ring_x + 0.3}] $y
+        via1 [expr {$ring_x - 0.3}] $y
+    }
+    if {$net in {vss vdd}} {
+        # Supply buses run on past the clock vias, guarding the clock buses.
+        set x1 [expr {min($x1, -$ring_x - $shield_out)}]
+        set x2 [expr {max($x2, $ring_x + $shield_out)}]
+    }
+    if {$net eq "vss" && [lsearch -exact [lmap t $shield_ties {expr {abs($t - $y) < 0.6}}] 1] < 0} {
+        # vss ties the shields down, skipping buses too close for two vias
+        via2 [expr {-$ring_x - $shield_via}] $y
+        via2 [expr {$ring_x + $shield_via}] $y
+        lappend shield_ties $y
+    }
+    if {[dict exists $clock_trunk $net]} {
+        set trunk_x [dict get $clock_trunk $net]
+        set x1 [expr {min($x1, $trunk_x)}]
+        set x2 [expr {max($x2, $trunk_x)}]
+        via2 $trunk_x $y
+        via3 $trunk_x $y
+        dict lappend reach $net $y
+    }
+    if {[dict exists $trunk $net]} {
+        set trunk_x [dict get $trunk $net]
+        set x1 [expr {min($x1, $trunk_x)}]
+        set x2 [expr {max($x2, $trunk_x)}]
+        via2 $trunk_x $y
+        dict lappend reach $net $y
+    }
+    rect m2 [expr {$x1 - 0.16}] [expr {$y - $bus_half}] [expr {$x2 + 0.16}] [expr {$y + $bus_half}]
+}
+
+# Trunks down to the lower edge
+dict for {net trunk_x} $clock_trunk {
+    set y2 [expr {[tcl::mathfunc::max {*}[dict get $reach $net]] + 0.3}]
+    rect m4 [expr {$trunk_x - $trunk_half}] $ybot [expr {$trunk_x + $trunk_half}] $y2
+}
+dict for {net trunk_x} $trunk {
+    set y2 [expr {$ybot + 2.0}]
+    if {[dict exists $reach $net]} {
+        set y2 [expr {max($y2, [tcl::mathfunc::max {*}[dict get $reach $net]] + 0.3)}]
+    }
+    rect m3 [expr {$trunk_x - $trunk_half}] $ybot [expr {$trunk_x + $trunk_half}] $y2
+}
+
+foreach v $vias {
+    lassign $v type x y h
+    rect $type [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# Port labels in schematic order
+
+set index 0
+foreach p $ports {
+    incr index
+    if {$p eq "vdd"} {
+        set y1 [lindex [dict get $regions pmos] 2]
+        box -1um [on_grid [expr {$y1 - $ring_band}]]um 1um [on_grid $y1]um
+        set layer metal1
+    } elseif {$p eq "vss"} {
+        box -1um [on_grid $ybot]um 1um [on_grid [expr {$ybot + $ring_band}]]um
+        set layer metal1
+    } else {
+        set layer metal3
+        if {[dict exists $clock_trunk $p]} {
+            set x [dict get $clock_trunk $p]
+            set layer metal4
+        } else {
+            set x [dict get $trunk $p]
+        }
+        box [on_grid [expr {$x - $trunk_half}]]um [on_grid $ybot]um \
+            [on_grid [expr {$x + $trunk_half}]]um [on_grid [expr {$ybot + 0.4}]]um
+    }
+    label $p c $layer
+    port make $index
+}
+
+select top cell
+puts "tw_ota: [box_um] um"
+file mkdir build/layout
+gds write build/layout/tw_ota.gds
+quit -noprompt
