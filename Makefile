@@ -68,10 +68,12 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 ci: build
+	signoff run signoff/tw_ota.toml; echo "signoff exit $$?" >build/signoff_tw_ota.exit
 	signoff run $(CONFIG) -j $(JOBS); echo "signoff exit $$?" >build/signoff.exit
 	@echo "Pending items (signoff/pending):"
 	@cat signoff/pending
 	$(PYTHON) -m pytest -q tests
+	@grep -qx "signoff exit 0" build/signoff_tw_ota.exit
 	@grep -qx "signoff exit 0" build/signoff.exit
 
 clean:

@@ -5,19 +5,21 @@ teawake threshold: slow amplitude ramp up and down
 
 .param tclk=1u
 vpd pd_source 0 pwl(0 {vdd} 2u {vdd} 2.003u 0)
-.param alow=20e-3 ahigh=48e-3
+* The decisions lag the ramp by the loop's time constant, about 1 mV of vdm at slow on
+* these 40 us ramps, so the ramp's ends sit well outside the samples' thresholds.
+.param alow=15e-3 ahigh=42e-3
 
 * peak at rfin squared rises linearly, so the detector output ramps at an even rate
-vramp ramp 0 pwl(0 0 28u 0 108u 1 188u 0)
+vramp ramp 0 pwl(0 0 28u 0 68u 1 108u 0)
 benvelope env 0 v = (time > 28u) * sqrt(alow*alow + (ahigh*ahigh - alow*alow) * max(v(ramp), 0)) / tank_gain
 xantenna rfin rfb env loop_antenna_env
 
 .save v(xdut.clkg) v(dec) v(xdut.vdm) v(rfin)
 
 .control
-tran 2n 190u 0 5n
+tran 2n 110u 0 5n
 meas tran rfin_low_pp pp v(rfin) from=29u to=31u
-meas tran rfin_high_pp pp v(rfin) from=106u to=108u
+meas tran rfin_high_pp pp v(rfin) from=66u to=68u
 let peak_low_mv = rfin_low_pp/2*1000
 let peak_high_mv = rfin_high_pp/2*1000
 print peak_low_mv peak_high_mv

@@ -63,8 +63,8 @@ First review
    * - 10
      - A 1 V field during power-down puts nearly 3 V across MD's oxide at the fast corner, and powered up the field reaches 2.05 V.
      - minor
-     - The drains of MD and MR open in power-down. The clamp from rfin to rfb is studied with the corners.
-     - field at the fast corner, pd high and low, with rows field_pd_gate_drain (met, 0.95 V) and field_on_gate_drain (2.27 V against 1.95 V, pending). The clamp is not studied yet.
+     - The drains of MD and MR open in power-down. A clamp of two diode-connected nfet_01v8 of W 20 L 0.5 from rfin to rfb, one each way, passes 0.2 nA at 0.3 V and 0.3 mA at 0.85 V at fast, so it stays off for the fields near the threshold and holds rfin about 0.86 V from rfb under a 1 V field.
+     - field at the fast corner, pd high and low, with rows field_pd_gate_drain (0.68 V) and field_on_gate_drain (1.86 V against 1.95 V, 2.27 V before the clamp), `signoff sim` at fast on 2026-12-24, schematic.
 
 Second review
 -------------
@@ -121,8 +121,8 @@ The landed first chain was measured and read again, and its faults are listed be
    * - 5
      - The latch samples at mid-phase, where 210 and 232 uV stood at mean plus three sigma for the two phases at fast.
      - serious
-     - offset_residual is kept as it was, and two rows hold each phase's mid-phase sample.
-     - offset, rows offset_sampled_c1 and offset_sampled_c2 with 30 samples at three corners.
+     - offset_residual is kept as it was, and two rows hold each phase's mid-phase sample, taken at the latch inputs behind the same filters as in the macro. The ripple at mid-phase grows with the square of the loop's bandwidth, and at fast the samples read -248 and 278 uV at mean and 3 sigma, so the rows are missed there and listed in signoff/pending. Cutting it needs less unchopped offset (1.06 mV sigma) or a narrower bandwidth spread.
+     - offset, rows offset_sampled_c1 and offset_sampled_c2 with 30 samples at three corners, extracted core.
    * - 6
      - The detector bench loads tw_det with a stand-in amplifier.
      - minor

@@ -136,6 +136,13 @@ def build():
     sheet.mos(2700, 1000, "MCP", "pfet_01v8", 0.42, 0.15, 1, "charge_gate", "pdb", "vdd", "vdd",
               "holds the loop off in pd")
 
+    # field clamp
+    sheet.text(0, 1300, "field clamp from rfin to rfb, off below 0.3 V", 0.3)
+    clamp = "0.2 nA at 0.3 V, 0.3 mA at 0.85 V at fast"
+    sheet.mos(0, 1460, "MCLD", "nfet_01v8", 20, 0.5, 4, "rfb", "rfb", "rfin", "vss", clamp)
+    sheet.mos(300, 1460, "MCLU", "nfet_01v8", 20, 0.5, 4, "rfin", "rfin", "rfb", "vss",
+              "mirror of MCLD, so the clamp pulls both ways")
+
     # wire loads
     sheet.text(2500, -560, "wire loads until drawn", 0.3)
     loads = [("rfin", "20f"), ("rfb", "20f"), ("vdm", "10f"), ("vdr", "10f"), ("drain_md", "5f"),

@@ -61,7 +61,7 @@ The project adds rows of its own for the design review's findings and the blocks
 
 ## Tools
 
-The project needs these tools on PATH, as installed on the build machine: `signoff` (the project's sign-off command), ngspice 45 with its XSPICE code models and Icarus's `ivlng` bridge, xschem, Icarus Verilog 13, the SKY130 kit under `$PDK_ROOT` (sky130A), and Python 3 with NumPy and pytest.
+The project needs these tools on PATH, as installed on the build machine: `signoff` (the project's sign-off command), ngspice 45 with its XSPICE code models and Icarus's `ivlng` bridge, xschem, Icarus Verilog 13, Magic and Netgen for the drawn core, the SKY130 kit under `$PDK_ROOT` (sky130A), and Python 3 with NumPy and pytest. The layout picture is drawn by KLayout's Python module (`$PYTHON_EXE tools/layout_picture.py`), outside CI.
 
 `signoff run signoff/teawake.toml` judges the project. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, and SIGNOFF FAIL means that something failed outside it. The project is not signed off: the run above ends in SIGNOFF OPEN, with the rows and parts of signoff/pending still open.
 
@@ -71,7 +71,7 @@ Two commands do all the set-up and the work:
 
 ```
 make chain     # builds the netlists and the qualifier, runs the detect chain deck at typical and prints its figures
-make ci        # everything CI runs: build, signoff run on the whole configuration, the pending list, the pytest tests
+make ci        # everything CI runs: build, signoff run on tw_ota and on the whole macro, the pending list, the pytest tests
 ```
 
 `.ci/run` installs what it needs and calls `make ci`. While designing, `make bench BENCH=offset CORNER=slow` runs one bench at one corner, and `SAMPLES=30` adds the mismatch samples.
@@ -80,11 +80,13 @@ make ci        # everything CI runs: build, signoff run on the whole configurati
 
 | Folder | Contents |
 | --- | --- |
-| xschem/ | leaf cells tw_bias, tw_det, tw_ota, tw_fb, tw_latch, tw_clkgen |
+| xschem/ | leaf cells tw_bias, tw_det, tw_ota, tw_fb, tw_latch, tw_clkgen, and the generators of the tw_ota, tw_fb and tw_det sheets |
 | spice/ | tw_amp, the top cell and the qualifier's d_cosim wrapper |
 | rtl/ | the burst qualifier |
-| benches/ | ngspice decks, the loop antenna model and the chain rig |
-| signoff/ | the sign-off configuration, the locked limits, the project's own rows and the pending list |
-| tools/ | the chain decks' decision script and the schematic generators |
-| tests/ | pytest tests of the scripts and generators |
-| doc/ | the design review table, CPU times and the notes on design failures |
+| layout/ | the Magic Tcl script that draws the tw_ota core |
+| benches/ | ngspice decks, the loop antenna model and the rigs of the chain and amplifier benches |
+| signoff/ | the sign-off configurations of the macro and of tw_ota, the locked limits, the project's own rows and the pending list |
+| crossings/ | the extra corners of `make crossings` |
+| tools/ | the chain decks' decision script and the layout picture script |
+| tests/ | pytest tests of the scripts and generators, and the planted faults |
+| doc/ | the design review table, the crossings, CPU times, the layout picture and the notes on design failures |
