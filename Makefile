@@ -60,7 +60,7 @@ crossings: build
 # the threshold's 30 mismatch samples at typical and fast too, outside CI (CI runs slow)
 threshold-mismatch: build
 	for corner in typical fast; do \
-	  signoff sim $(CONFIG) threshold --corner $$corner --samples 30 --out build/threshold-$$corner | grep -v "^ *$$"; \
+	  signoff sim $(CONFIG) threshold --corner $$corner --samples 30 -j $(JOBS) --out build/threshold-$$corner | grep -v "^ *$$"; \
 	  signoff sim $(CONFIG) detector --corner $$corner --out build/threshold-$$corner-detector | grep "^detector\|^row"; \
 	done
 

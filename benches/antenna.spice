@@ -7,12 +7,14 @@
 * Peak at rfin over peak EMF at 13.56 MHz in the chain decks' transient. An .ac
 * run of this tank on tw_det gives about 18.5, but the trapezoidal rule at the
 * decks' 5 ns step warps the tank's frequency by about 1 percent, which at Q 20
-* costs 6 percent of the gain. 17.38 splits the peaks that the detect bench
-* measured at typical (15.22 and 50.28 mV with 17.28) about their stated values. The chain decks can't measure the gain themselves,
+* costs 6 percent of the gain. The field clamp on rfin takes about 1 percent
+* more, so 17.21 centers the peaks that the detect bench measured over its six
+* corners with 17.38 (14.80 to 14.89 and 49.49 to 49.83 mV) on their stated
+* values. The chain decks can't measure the gain themselves,
 * because Icarus under d_cosim runs once per ngspice process, so no analysis may
 * come before their transient. Each chain deck prints the peak it measured at
 * rfin, and a row holds it within 1 percent of the stated peak.
-.param tank_gain=17.38
+.param tank_gain=17.21
 
 .subckt loop_antenna_env hot cold env ctune=136.5p
 * 1 uH loop, Q 20 at 13.56 MHz

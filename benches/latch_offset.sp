@@ -19,7 +19,13 @@ vvdr vdrsource 0 {vmid}
 rvdr vdrsource vdr 40k
 cvdr vdr 0 11p
 
-xlatch vdd 0 pd out vdr lclk dec tw_latch
+* the latch's input filters, as in teawake.spice
+xfilterout out outlatch 0 sky130_fd_pr__res_high_po W=0.35 L=500
+xfiltervdr vdr vdrlatch 0 sky130_fd_pr__res_high_po W=0.35 L=500
+xholdout outlatch 0 sky130_fd_pr__cap_mim_m3_1 W=31 L=31 MF=1 m=1
+xholdvdr vdrlatch 0 sky130_fd_pr__cap_mim_m3_1 W=31 L=31 MF=1 m=1
+
+xlatch vdd 0 pd outlatch vdrlatch lclk dec tw_latch
 xload dec 0 0 vdd vdd decload sky130_fd_sc_hd__inv_1
 cdec dec 0 10f
 

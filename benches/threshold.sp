@@ -7,7 +7,9 @@ teawake threshold: slow amplitude ramp up and down
 vpd pd_source 0 pwl(0 {vdd} 2u {vdd} 2.003u 0)
 * The decisions lag the ramp by the loop's time constant, about 1 mV of vdm at slow on
 * these 40 us ramps, so the ramp's ends sit well outside the samples' thresholds.
-.param alow=15e-3 ahigh=42e-3
+* The top is 55 mV because the threshold sits at 41.6 mV peak at fast, and a
+* 42 mV top left 25 of 30 fast samples without a crossing.
+.param alow=15e-3 ahigh=55e-3
 
 * peak at rfin squared rises linearly, so the detector output ramps at an even rate
 vramp ramp 0 pwl(0 0 28u 0 68u 1 108u 0)

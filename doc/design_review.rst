@@ -44,7 +44,7 @@ First review
      - The benches add to about 230 CPU minutes, and faults aimed at the long chain benches take CI past its 30 minute aim.
      - serious
      - Faults aimed at short benches, no delay-cell chains, and each bench's CPU time measured.
-     - doc/cpu_time.md records each bench's CPU time per run and the CI wall time.
+     - "CPU time of the benches" records each bench's CPU time per run and the CI wall time.
    * - 7
      - The feedback factor includes the replica's source impedance, so with 5 pF on out the loop closes at 75 to 140 kHz and too much unchopped offset leaks into the mid-phase sample.
      - minor

@@ -52,7 +52,9 @@ C {lab_pin.sym} 220 170 0 1 {name=l25 lab=outp}
 C {lab_pin.sym} 180 200 0 0 {name=l26 lab=outn}
 C {lab_pin.sym} 220 230 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 220 200 0 1 {name=l28 lab=vss}
-T {reset switches, minimum size} -660 -60 0 0 0.2 0.2 {}
+T {mid-node reset switches, minimum size} -660 -60 0 0 0.2 0.2 {}
+T {Output reset switches 2 um2. At minimum size their mismatch set the offset at 1.8 V and above,
+4.0 mV sigma at typical and 6.6 mV at fast, against 2.2 and 2.7 mV now.} -660 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -600 -200 0 0 {name=M7 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -580 -230 0 1 {name=l29 lab=midn}
 C {lab_pin.sym} -620 -200 0 0 {name=l30 lab=reset}
@@ -63,12 +65,12 @@ C {lab_pin.sym} 620 -230 0 1 {name=l33 lab=midp}
 C {lab_pin.sym} 580 -200 0 0 {name=l34 lab=reset}
 C {lab_pin.sym} 620 -170 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 620 -200 0 1 {name=l36 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -600 200 0 0 {name=M9 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -600 200 0 0 {name=M9 L=1 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -580 170 0 1 {name=l37 lab=outn}
 C {lab_pin.sym} -620 200 0 0 {name=l38 lab=reset}
 C {lab_pin.sym} -580 230 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} -580 200 0 1 {name=l40 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=M10 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=M10 L=1 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 170 0 1 {name=l41 lab=outp}
 C {lab_pin.sym} 580 200 0 0 {name=l42 lab=reset}
 C {lab_pin.sym} 620 230 0 1 {name=l43 lab=vss}

@@ -17,34 +17,63 @@ The leaf cells are xschem schematics in xschem/, netlisted by the build. The lev
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout, and the model is not built. Rows of the specification that are not met, and parts that are not built, are listed in signoff/pending, which CI prints.
+The tw_ota core is drawn in Magic (layout/tw_ota.tcl) and extracted, and every bench that holds the amplifier simulates that extracted core. The other blocks are simulated from their schematics with estimated wire loads. The Source column says which of the two a figure rests on: "extracted core" means the extracted tw_ota with the other blocks on their schematics. The model is not built. Rows of the specification that are not met, and parts that are not built, are listed in signoff/pending, which CI prints.
 
-The sign-off run is `signoff run signoff/teawake.toml -j 8` of 2026-12-23, and the Run column names its bench. `.ci/run` on a clean clone on 2026-12-24 gave the same figures. The figure is the worst over the corners that the row covers, and the corner is where it fell.
+The sign-off run is `signoff run signoff/teawake.toml -j 8` of 2026-12-24, and the Run column names its bench. The figure is the worst over the corners that the row covers, and the corner is where it fell.
 
 | Row | Limit | Figure | Corner | Source | Run | Status |
 | --- | --- | --- | --- | --- | --- | --- |
-| wake_typical | at most 100 us | 68.0 us | typical | schematic | sign-off run, bench detect | met |
-| wake | at most 100 us | 68.0 us | slow (68.0 at all three) | schematic | sign-off run, bench detect | met |
-| detect_50mv | at most 100 us | 67.0 us | slow (67.0 at all three) | schematic | sign-off run, bench detect | met |
-| reject_15mv | at most 0 | 0 | all three | schematic | sign-off run, bench detect | met |
-| detect_50mv_1v4 (stretch) | at most 100 us | 67.0 us | all three at 1.4 V | schematic | sign-off run, bench detect | met |
-| reject_15mv_1v4 (stretch) | at most 0 | 0 | all three at 1.4 V | schematic | sign-off run, bench detect | met |
-| threshold_sigma | at most 1.0 mV | 0.77 mV | slow, 30 samples | schematic | sign-off run, bench threshold | met |
-| threshold_sigma_stretch (stretch) | at most 0.6 mV | 0.77 mV | slow, 30 samples | schematic | sign-off run, bench threshold | missed |
-| offset_residual | within 200 uV | -139 to 126 uV | mean and 3 sigma, 30 samples at each corner | schematic | sign-off run, bench offset | met |
-| residual_law | 0.5 to 2.0 | -11.2 to 7.6 | slow gives -11.2 | schematic | sign-off run, bench law | missed |
-| noise_500k | at most 60 nV/rtHz | 57.2 nV/rtHz | slow | schematic | sign-off run, bench noise | met |
-| stability | at least 60 deg | 95.1 deg | fast | schematic | sign-off run, bench loop | met |
-| startup_pd | at most 10 us | 1.9 us | typical | schematic | sign-off run, bench startup | met |
-| startup_ramp | at most 10 us | 0.75 us | slow | schematic | sign-off run, bench startup | met |
-| wakeup | at most 40 us | 13.0 us | slow | schematic | sign-off run, bench wakeup | met |
-| supply_active | at most 12 uA | 8.53 uA | typical | schematic | sign-off run, bench supply | met |
-| supply_pd | at most 50 nA | 0.84 nA | typical | schematic | sign-off run, bench supply | met |
+| wake_typical | at most 100 us | 70.0 us | typical | extracted core | sign-off run, bench detect | met |
+| wake | at most 100 us | 70.0 us | slow (70.0 at all three) | extracted core | sign-off run, bench detect | met |
+| detect_50mv | at most 100 us | 69.0 us | slow (69.0 at all three) | extracted core | sign-off run, bench detect | met |
+| reject_15mv | at most 0 | 0 | all three | extracted core | sign-off run, bench detect | met |
+| detect_50mv_1v4 (stretch) | at most 100 us | 69.0 us | all three at 1.4 V | extracted core | sign-off run, bench detect | met |
+| reject_15mv_1v4 (stretch) | at most 0 | 0 | all three at 1.4 V | extracted core | sign-off run, bench detect | met |
+| threshold_sigma | at most 1.0 mV | THRSIGMA mV | slow, 30 samples | extracted core | sign-off run, bench threshold | met |
+| threshold_sigma_stretch (stretch) | at most 0.6 mV | THRSIGMA mV | slow, 30 samples | extracted core | sign-off run, bench threshold | missed |
+| offset_residual | within 200 uV | -72.8 to 86.1 uV | mean and 3 sigma, 30 samples at each corner | extracted core | sign-off run, bench offset | met |
+| residual_law | 0.5 to 2.0 | 1.24 to 1.32 | fast gives 1.32 | extracted core | sign-off run, bench law | met |
+| noise_500k | at most 60 nV/rtHz | 51.2 nV/rtHz | slow | extracted core | sign-off run, bench noise | met |
+| stability | at least 60 deg | 98.0 deg | slow | extracted core | sign-off run, bench loop | met |
+| startup_pd | at most 10 us | 5.28 us | slow | extracted core | sign-off run, bench startup | met |
+| startup_ramp | at most 10 us | 0.69 us | slow | extracted core | sign-off run, bench startup | met |
+| wakeup | at most 40 us | 9.02 us | slow | extracted core | sign-off run, bench wakeup | met |
+| supply_active | at most 12 uA | 9.17 uA | typical | extracted core | sign-off run, bench supply | met |
+| supply_pd | at most 50 nA | 0.86 nA | typical | extracted core | sign-off run, bench supply | met |
 | model_agreement | at most 0.5 mV | none |  |  | none | not built |
 | logic_bench, logic_reset | 0 failures, 0 unknowns | none |  |  | none | not built |
 | flow_violations, flow_setup, flow_hold | 0, at least 0 ns | none |  |  | none | not built |
 
-The project adds rows of its own for the design review's findings and the blocks' targets. All of them are met in the same run except amplifier_bandwidth (78.0 kHz at fast against 40 to 70 kHz) and field_on_gate_drain (2.27 V at fast against 1.95 V, bench field in the CI run), which are on the pending list. The met ones include the latch holding dec through reset (latch_hold), the dead time of 17.8 to 23.3 ns (clock_dead_min and clock_dead_max), the carrier on rfb at 9.3 percent of that on rfin (wakeup_rfb_carrier), and no above-threshold decision and no wake after a release with no field or with 15 mV present (wakeup_above_nofield, wakeup_wake_nofield, wakeup_above_field15, wakeup_wake_field15).
+The project adds rows of its own for the design review's findings and the blocks' targets. They come from the same run.
+
+| Row | Limit | Figure | Corner | Source | Status |
+| --- | --- | --- | --- | --- | --- |
+| amplifier_gain | 18 to 22 | 18.53 to 18.73 | slow gives 18.53 | extracted core | met |
+| amplifier_gain_low, amplifier_gain_high | 18 to 22 | 18.52 to 18.74 | slow gives 18.52 | extracted core | met |
+| amplifier_bandwidth | 40 to 70 kHz | 40.4 to 69.3 kHz | slow and fast | extracted core | met |
+| stability_mismatch | at least 60 deg | 98.9 deg | fast, 5 samples | extracted core | met |
+| offset_sampled_c1 | within 200 uV | -248 to 239 uV | fast, 30 samples | extracted core | missed |
+| offset_sampled_c2 | within 200 uV | -251 to 278 uV | fast, 30 samples | extracted core | missed |
+| law_own_slope | within 10 uV/MHz | -14.5 to -7.2 uV/MHz | fast and typical miss | extracted core | missed |
+| detector_clears_50mv | at least 0 mV | 3.11 mV | fast | extracted core | met |
+| detector_rejects_15mv | at least 0 mV | 4.73 mV | slow | extracted core | met |
+| detector_offset_sign | -12 to 0 mV | -6.85 to -5.54 mV | fast and slow | extracted core | met |
+| field_pd_gate_drain | at most 1.95 V | 0.68 V | fast | schematic | met |
+| field_on_gate_drain | at most 1.95 V | 1.86 V | fast | schematic | met |
+| latch_decisions, latch_hold | 0 errors | 0 | all three | schematic | met |
+| latch_resolve | at most 100 ns | 11.6 ns | slow | schematic | met |
+| latch_offset_sigma | at most 3 mV | 2.27 mV | typical, 30 samples | schematic | met |
+| clock_dead_min, clock_dead_max | 10 to 30 ns | 17.7 to 23.2 ns | fast and slow | schematic | met |
+| clock_dead_min_1v4, clock_dead_max_1v4 (stretch) | 10 to 30 ns | 0.12 to 174 ns | slow at 1.4 V | schematic | missed |
+| clock_delay_current | at most 50 nA | 23.7 nA | fast | schematic | met |
+| clock_latch_current | at most 500 nA | 807 nA | fast (571 at typical) | schematic | missed |
+| qualifier_cosim | 0 errors | 0 | all three | schematic | met |
+| stimulus_peak15, stimulus_peak50 | within 1 percent | STIMULUS | all three | extracted core | met |
+| detect_no_early_wake | at most 0 | 0 | all three | extracted core | met |
+| wakeup_rfb_carrier | at most 0.1 | 0.083 | fast | extracted core | met |
+| wakeup_above_nofield, wakeup_wake_nofield, wakeup_above_field15, wakeup_wake_field15 | at most 0 | 0 | all three | extracted core | met |
+
+`signoff run signoff/tw_ota.toml` signs off the drawn core on its own. It passes DRC and LVS, and its one row holds the loaded open-loop gain of the extracted core. The planted faults are caught: the demodulating chopper on the wrong phase by the loop bench, and the mirror's diode drawn to the wrong drain by LVS of tw_ota.
 
 ## Ports
 
@@ -53,10 +82,10 @@ The project adds rows of its own for the design review's findings and the blocks
 | vdd | supply | 1.5 to 1.95 V |
 | vss | supply | ground and substrate |
 | rfin | analog in | detector gate, hot end of the antenna tank |
-| rfb | analog out | RF bias, 0.67 to 0.89 V over the corners (detector bench of the sign-off run, schematic), cold end of the antenna tank |
+| rfb | analog out | RF bias, 0.91 to 1.05 V over the corners (detector bench of the sign-off run, extracted core), cold end of the antenna tank |
 | clk | digital in | 500 kHz, 50 percent duty cycle |
 | pd | digital in | power-down, active high, asynchronous |
-| wake | digital out | high after 32 consecutive above-threshold decisions, cleared by a miss or by pd | | sign-off run, bench detect
+| wake | digital out | high after 32 consecutive above-threshold decisions, cleared by a miss or by pd |
 | dec | digital out | latest latch decision, for test |
 
 ## Tools
@@ -74,7 +103,7 @@ make chain     # builds the netlists and the qualifier, runs the detect chain de
 make ci        # everything CI runs: build, signoff run on tw_ota and on the whole macro, the pending list, the pytest tests
 ```
 
-`.ci/run` installs what it needs and calls `make ci`. While designing, `make bench BENCH=offset CORNER=slow` runs one bench at one corner, and `SAMPLES=30` adds the mismatch samples.
+`.ci/run` installs what it needs and calls `make ci`. While designing, `make bench BENCH=offset CORNER=slow` runs one bench at one corner, and `SAMPLES=30` adds the mismatch samples. Outside CI, `make crossings` runs each block's shortest bench at the crossings of the ranges, and `make threshold-mismatch` runs the threshold's 30 samples at typical and fast.
 
 ## Layout of the repository
 

@@ -10,7 +10,7 @@ The sign-off corners put slow transistors with cold, low supply and high passive
 | slow_low_passives | ss | 1.5 V | 0 C | low |
 | fast_high_passives | ff | 1.95 V | 70 C | high |
 
-The figures come from `make crossings` on 2026-12-24, on the schematic of every block except tw_ota, which is its extracted core. Each figure is the row's own, and its limit is that of the row in the sign-off configuration.
+The figures come from `make crossings` on 2026-12-24, on the schematic of every block except tw_ota, which is its extracted core. The latch and clkgen benches were run again at slow_high_supply and fast_high_passives after the latch's output reset switches were enlarged and its benches took the latch input filters (`signoff sim crossings/crossings.toml latch` and `clkgen` at those two corners, the same day), and their columns give the new figures. The latch's other three columns are from before that change. Each figure is the row's own, and its limit is that of the row in the sign-off configuration.
 
 ## Results
 
@@ -26,21 +26,23 @@ The figures come from `make crossings` on 2026-12-24, on the schematic of every 
 | amplifier_gain_high | 18 to 22 | 18.53 | 18.67 | 18.62 | 18.51 | 18.75 |
 | amplifier_bandwidth | 40 to 70 kHz | 40.4 | 66.6 | 42.6 | 66.7 | 42.1 |
 | stability | at least 60 deg | 98.0 | 98.8 | 98.2 | 98.7 | 98.2 |
-| latch_decisions | at most 0 errors | 0 | 0 | 1 | 0 | 1 |
+| latch_decisions | at most 0 errors | 0 | 0 | 0 | 0 | 0 |
 | latch_hold | at most 0 errors | 0 | 0 | 0 | 0 | 0 |
-| latch_resolve | at most 100 ns | 16.6 | 18.4 | 2005 | 16.6 | 2006 |
-| clock_dead_min | at least 10 ns | 22.0 | 16.4 | 23.9 | 18.2 | 21.9 |
-| clock_dead_max | at most 30 ns | 23.3 | 16.6 | 24.0 | 19.4 | 22.0 |
+| latch_resolve | at most 100 ns | 16.6 | 18.4 | 5.87 | 16.6 | 6.34 |
+| clock_dead_min | at least 10 ns | 22.0 | 16.4 | 23.8 | 18.2 | 21.8 |
+| clock_dead_max | at most 30 ns | 23.3 | 16.6 | 24.1 | 19.4 | 21.9 |
 | clock_dead_min_1v4 (stretch) | at least 10 ns | 0.12 | 16.3 | 0.12 | 0.13 | 19.9 |
 | clock_dead_max_1v4 (stretch) | at most 30 ns | 174 | 16.5 | 174 | 172 | 20.1 |
-| clock_delay_current | at most 50 nA | 10.0 | 13.6 | 18.3 | 10.2 | 24.5 |
-| clock_latch_current | at most 500 nA | 263 | 440 | 569 | 263 | 784 |
+| clock_delay_current | at most 50 nA | 10.0 | 13.6 | 17.9 | 10.2 | 24.4 |
+| clock_latch_current | at most 500 nA | 263 | 440 | 597 | 263 | 810 |
 
 The offset rows need mismatch samples and are not run here.
 
 ## Failures
 
-The latch fails at 1.95 V with slow transistors and with fast transistors and high passives. In each case one of the nine decisions is lost (latch_decisions 1, and latch_resolve reads the 2 us to the next decision), and the latch draws 569 and 784 nA against 500 nA. At the fast corner, which is also at 1.95 V but with low passives, the latch meets every row. The cause is not found yet, so the case is listed in signoff/pending under crossings, and no row of the project's own holds it yet.
+In the first run the latch failed at 1.95 V with slow transistors and with fast transistors and high passives. In each case one of the nine decisions was lost, and latch_resolve read the 2 us to the next decision. The sign-off corners at 1.8 and 1.95 V failed in the same way, and the design failure note "Latch offset and decisions at 1.8 V and above" gives the cause and the fix. In the second run the latch meets every row at both crossings.
+
+The latch and clock generator still draw 597 and 810 nA against 500 nA at those two crossings, as at the sign-off corners at 1.8 and 1.95 V. It is the pending row clock_latch_current.
 
 The 1.4 V dead time fails at slow as it does at the sign-off corner, because tw_bias takes about 27 us to settle there. It is the pending item clock_dead_time_1v4.
 
