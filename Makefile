@@ -57,10 +57,10 @@ crossings: build
 	  xargs -P 4 -n 2 sh -c 'signoff sim crossings/crossings.toml $$0 --corner $$1 --samples 0 --out build/crossings/$$0-$$1 >build/crossings/$$0-$$1.log 2>&1; grep "^row" build/crossings/$$0-$$1.log || echo "row $$0 at $$1: no figure, see build/crossings/$$0-$$1.log"' >build/crossings/rows.txt
 	sort build/crossings/rows.txt
 
-# the threshold's 30 mismatch samples at typical and fast too, outside CI (CI runs slow)
+# the threshold's 30 mismatch samples at typical and fast too, on the wide ramp, outside CI (CI runs slow)
 threshold-mismatch: build
 	for corner in typical fast; do \
-	  signoff sim $(CONFIG) threshold --corner $$corner --samples 30 -j $(JOBS) --out build/threshold-$$corner | grep -v "^ *$$"; \
+	  signoff sim $(CONFIG) threshold -D threshold_deck=threshold_wide --corner $$corner --samples 30 -j $(JOBS) --out build/threshold-$$corner | grep -v "^ *$$"; \
 	  signoff sim $(CONFIG) detector --corner $$corner --out build/threshold-$$corner-detector | grep "^detector\|^row"; \
 	done
 

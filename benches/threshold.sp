@@ -1,31 +1,7 @@
 teawake threshold: slow amplitude ramp up and down
-.include ../spice/teawake.spice
-.include antenna.spice
-.include chain_rig.spice
-
-.param tclk=1u
-vpd pd_source 0 pwl(0 {vdd} 2u {vdd} 2.003u 0)
 * The decisions lag the ramp by the loop's time constant, about 1 mV of vdm at slow on
-* these 40 us ramps, so the ramp's ends sit well outside the samples' thresholds.
-* The top is 55 mV because the threshold sits at 41.6 mV peak at fast, and a
-* 42 mV top left 25 of 30 fast samples without a crossing.
-.param alow=15e-3 ahigh=55e-3
-
-* peak at rfin squared rises linearly, so the detector output ramps at an even rate
-vramp ramp 0 pwl(0 0 28u 0 68u 1 108u 0)
-benvelope env 0 v = (time > 28u) * sqrt(alow*alow + (ahigh*ahigh - alow*alow) * max(v(ramp), 0)) / tank_gain
-xantenna rfin rfb env loop_antenna_env
-
-.save v(xdut.clkg) v(dec) v(xdut.vdm) v(rfin)
-
-.control
-tran 2n 110u 0 5n
-meas tran rfin_low_pp pp v(rfin) from=29u to=31u
-meas tran rfin_high_pp pp v(rfin) from=66u to=68u
-let peak_low_mv = rfin_low_pp/2*1000
-let peak_high_mv = rfin_high_pp/2*1000
-print peak_low_mv peak_high_mv
-set wr_singlescale
-set wr_vecnames
-wrdata threshold.txt v(xdut.clkg) v(dec) v(xdut.vdm)
-.endc
+* these 40 us ramps, so the ramp's ends sit well outside the samples' thresholds at slow.
+* A steeper ramp to 55 mV in the same 40 us left 10 of 30 slow samples without a
+* crossing on the way down, so the sign-off deck keeps 42 mV.
+.param alow=15e-3 ahigh=42e-3
+.include threshold_ramp.spice

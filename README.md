@@ -19,7 +19,7 @@ The leaf cells are xschem schematics in xschem/, netlisted by the build. The lev
 
 The tw_ota core is drawn in Magic (layout/tw_ota.tcl) and extracted, and every bench that holds the amplifier simulates that extracted core. The other blocks are simulated from their schematics with estimated wire loads. The Source column says which of the two a figure rests on: "extracted core" means the extracted tw_ota with the other blocks on their schematics. The model is not built. Rows of the specification that are not met, and parts that are not built, are listed in signoff/pending, which CI prints.
 
-The sign-off run is `signoff run signoff/teawake.toml -j 8` of 2026-12-24, and the Run column names its bench. The figure is the worst over the corners that the row covers, and the corner is where it fell.
+The sign-off run is `signoff run signoff/teawake.toml -j 8` in `.ci/run` on a clean clone on 2026-12-24, and the Run column names its bench. The figure is the worst over the corners that the row covers, and the corner is where it fell. Threshold margins at typical and fast, outside CI, are in "Threshold mismatch at typical and fast", and the blocks' figures at the crossings of the ranges are in "Crossings".
 
 | Row | Limit | Figure | Corner | Source | Run | Status |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -29,8 +29,8 @@ The sign-off run is `signoff run signoff/teawake.toml -j 8` of 2026-12-24, and t
 | reject_15mv | at most 0 | 0 | all three | extracted core | sign-off run, bench detect | met |
 | detect_50mv_1v4 (stretch) | at most 100 us | 69.0 us | all three at 1.4 V | extracted core | sign-off run, bench detect | met |
 | reject_15mv_1v4 (stretch) | at most 0 | 0 | all three at 1.4 V | extracted core | sign-off run, bench detect | met |
-| threshold_sigma | at most 1.0 mV | THRSIGMA mV | slow, 30 samples | extracted core | sign-off run, bench threshold | met |
-| threshold_sigma_stretch (stretch) | at most 0.6 mV | THRSIGMA mV | slow, 30 samples | extracted core | sign-off run, bench threshold | missed |
+| threshold_sigma | at most 1.0 mV | 0.73 mV | slow, 30 samples | extracted core | sign-off run, bench threshold | met |
+| threshold_sigma_stretch (stretch) | at most 0.6 mV | 0.73 mV | slow, 30 samples | extracted core | sign-off run, bench threshold | missed |
 | offset_residual | within 200 uV | -72.8 to 86.1 uV | mean and 3 sigma, 30 samples at each corner | extracted core | sign-off run, bench offset | met |
 | residual_law | 0.5 to 2.0 | 1.24 to 1.32 | fast gives 1.32 | extracted core | sign-off run, bench law | met |
 | noise_500k | at most 60 nV/rtHz | 51.2 nV/rtHz | slow | extracted core | sign-off run, bench noise | met |
@@ -68,7 +68,7 @@ The project adds rows of its own for the design review's findings and the blocks
 | clock_delay_current | at most 50 nA | 23.7 nA | fast | schematic | met |
 | clock_latch_current | at most 500 nA | 807 nA | fast (571 at typical) | schematic | missed |
 | qualifier_cosim | 0 errors | 0 | all three | schematic | met |
-| stimulus_peak15, stimulus_peak50 | within 1 percent | STIMULUS | all three | extracted core | met |
+| stimulus_peak15, stimulus_peak50 | within 1 percent | 14.97 to 15.03 and 50.02 to 50.11 mV | all three | extracted core | met |
 | detect_no_early_wake | at most 0 | 0 | all three | extracted core | met |
 | wakeup_rfb_carrier | at most 0.1 | 0.083 | fast | extracted core | met |
 | wakeup_above_nofield, wakeup_wake_nofield, wakeup_above_field15, wakeup_wake_field15 | at most 0 | 0 | all three | extracted core | met |

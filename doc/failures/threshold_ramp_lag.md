@@ -5,3 +5,5 @@ The threshold bench's ramps were shortened from 80 us to 40 us each, to bring th
 The ramp now runs from 15 mV to 42 mV at rfin, so the ends sit about 1.5 mV and 10 mV of vdm rise from rest at slow, outside every sample's crossings, and its slope is 0.8 of the failed one. The qualifier's 16 ignored decisions cover the 30 us of settling after release, with little to spare at slow, which the wakeup bench's no-field case holds.
 
 The figures come from `signoff sim signoff/teawake.toml threshold --corner slow` with no mismatch and from the killed sign-off run of 2026-12-24 (samples 3, 8, 10 and 13), both with the extracted core, and their folders were not kept.
+
+The 42 mV top then proved too low at typical and fast, where the threshold sits at 36.4 and 41.6 mV of peak. In `signoff sim signoff/teawake.toml threshold --corner fast --samples 30` 25 of 30 samples found no crossing, and 4 of 30 at typical. A 55 mV top in the same 40 us made the ramp 1.8 times steeper, and in the sign-off run that followed 10 of 30 slow samples found no crossing on the way down. The sign-off deck for slow keeps the 42 mV top, and `make threshold-mismatch` runs typical and fast on a deck with the 55 mV top, which shares the rest of the bench. Those runs, on 2026-12-24, found a crossing in all 60 samples.
