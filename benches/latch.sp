@@ -31,15 +31,19 @@ vout outsource 0 pwl(0 {vmid+10m}
 + 50.2u {vmid+10m} 50.21u {vmid-2m}
 + 62.2u {vmid-2m} 62.21u {vmid-10m}
 + 74.2u {vmid-10m} 74.21u {vmid+10m})
+vvdr vdrsource 0 {vmid}
+
+.subckt latch_inputs outsource vdrsource outlatch vdrlatch
 rout outsource out 10k
 cout out 0 10p
-vvdr vdrsource 0 {vmid}
 rvdr vdrsource vdr 40k
 cvdr vdr 0 11p
 xfilterout out outlatch 0 sky130_fd_pr__res_high_po W=0.35 L=500
 xfiltervdr vdr vdrlatch 0 sky130_fd_pr__res_high_po W=0.35 L=500
 xholdout outlatch 0 sky130_fd_pr__cap_mim_m3_1 W=31 L=31 MF=1 m=1
 xholdvdr vdrlatch 0 sky130_fd_pr__cap_mim_m3_1 W=31 L=31 MF=1 m=1
+.ends latch_inputs
+xinputs outsource vdrsource outlatch vdrlatch latch_inputs
 
 * device under test and its load
 xlatch vddlatch 0 pd outlatch vdrlatch lclk dec tw_latch
@@ -48,14 +52,7 @@ cdec dec 0 10f
 
 * A second copy of the latch and its input networks, with its inputs
 * swapped, so that the -2 mV level gives a rising dec after pd has cleared it.
-rout2 outsource out2 10k
-cout2 out2 0 10p
-rvdr2 vdrsource vdr2 40k
-cvdr2 vdr2 0 11p
-xfilterout2 out2 outlatch2 0 sky130_fd_pr__res_high_po W=0.35 L=500
-xfiltervdr2 vdr2 vdrlatch2 0 sky130_fd_pr__res_high_po W=0.35 L=500
-xholdout2 outlatch2 0 sky130_fd_pr__cap_mim_m3_1 W=31 L=31 MF=1 m=1
-xholdvdr2 vdrlatch2 0 sky130_fd_pr__cap_mim_m3_1 W=31 L=31 MF=1 m=1
+xinputsswapped outsource vdrsource outlatch2 vdrlatch2 latch_inputs
 xswapped vdd 0 pd vdrlatch2 outlatch2 lclk decswapped tw_latch
 xloadswapped decswapped 0 0 vdd vdd decloadswapped sky130_fd_sc_hd__inv_1
 cdecswapped decswapped 0 10f
