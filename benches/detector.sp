@@ -49,7 +49,7 @@ xlatchn vdd vdr vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58
 
 * probes for the inversion coefficient, apart from the circuit: a sink unit at vdm's
 * level, and a copy of MD whose gate and source current the control script sets
-xunit unit vbn 0 0 sky130_fd_pr__nfet_01v8 W=1.6 L=4 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xunit unit vbn 0 0 sky130_fd_pr__nfet_01v8 W=2.2 L=8 ad=0.638 as=0.638 pd=4.98 ps=4.98
 vunit unit 0 0.59
 vprobegate probegate 0 0.88
 xprobe vdd probegate probesource 0 sky130_fd_pr__nfet_01v8_lvt W=210 L=2.1 nf=10 ad=30.45 as=36.54 pd=212.9 ps=255.5

@@ -85,11 +85,12 @@ def build():
     sheet.mos(900, -400, "MSR", "pfet_01v8", 1, 0.15, 1, "drain_mr", "pd", "vdd", "vdd", switch)
 
     # sinks: five units under MD, four under MR
-    sheet.text(0, -160, "unit sinks, 200 nA each, 0.8 of the W=2 L=4 bias diode at equal L", 0.3)
+    sheet.text(0, -160, "unit sinks, about 200 nA each off the W=2 L=4 bias diode", 0.3)
+    sink = "WL 17.6 um2 for the 5:4 ratio, W 2.2 keeps 200 nA at L 8"
     for n in range(5):
-        sheet.mos(300 * n, 0, f"MKD{n + 1}", "nfet_01v8", 1.6, 4, 1, "vdm", "vbn", "vss", "vss", "detector sink unit")
+        sheet.mos(300 * n, 0, f"MKD{n + 1}", "nfet_01v8", 2.2, 8, 1, "vdm", "vbn", "vss", "vss", sink)
     for n in range(4):
-        sheet.mos(300 * n, 250, f"MKR{n + 1}", "nfet_01v8", 1.6, 4, 1, "vdr", "vbn", "vss", "vss", "replica sink unit")
+        sheet.mos(300 * n, 250, f"MKR{n + 1}", "nfet_01v8", 2.2, 8, 1, "vdr", "vbn", "vss", "vss", sink)
 
     # source capacitors
     sheet.text(1700, -160, "matched source capacitors, carrier ripple on vdm", 0.3)

@@ -24,6 +24,10 @@ The figures come from `signoff sim signoff/teawake.toml threshold --corner typic
 
 ## Balance
 
-At typical the two margins are within one sigma of each other. At fast the margin at 50 mV is 5.6 sigma against 9.5 at 15 mV, so fast is the worst corner and the threshold sits too high there, while at slow it sits low (9.7 against 6.4 sigma). Moving it down by about 1.2 mV of vdm at fast alone would balance the two there at about 7.6 sigma. The threshold follows the replica's 5:4 current ratio through the detector's slope factor, which is nearly the same at the three corners, so the ratio cannot move the fast corner alone. The balance is not done yet and the item threshold_mismatch stays in signoff/pending.
+At typical the two margins are within one sigma of each other. At fast the margin at 50 mV is 5.6 sigma against 9.5 at 15 mV, so fast is the worst corner and the threshold sits too high there, while at slow it sits low (9.7 against 6.4 sigma). Moving it down by about 1.2 mV of vdm at fast alone would balance the two there at about 7.6 sigma.
+
+The threshold in vdm is UT ln 1.25 and grows with absolute temperature, while the rise at a given peak falls as 1/UT. From 0 C to 70 C the threshold should therefore fall by about a fifth to sit midway, and it rises by a fifth instead. A ratio of currents in weak inversion can't fall with temperature. A replica ratio of 1 + x, where x is a current of the form V_GS over R against the PTAT unit, would fall by about 40 percent over the range, but x would then follow the process spread of V_GS by about 15 percent, which the ratio of equal units avoids. That is a change of architecture and has had no review, so it is not built.
+
+With the ratio fixed at 5:4, the one balance open is across corners, the fast margin at 50 mV against the slow margin at 15 mV, and the lever is the threshold's sigma, which divides every margin. The sink units were enlarged for that (see "Threshold sigma set by the sink ratio"), which cut the detector's own offset sigma at slow from 0.576 to 0.386 mV. The typical and fast columns above are from before that change and have not been run again. The item threshold_mismatch stays in signoff/pending.
 
 The sign-off deck ramps the peak from 15 to 42 mV, which suits the slow corner. The threshold sits at 41.6 mV of peak at fast, and with that deck 25 of the 30 fast samples and 4 of the typical ones found no crossing. These runs use a deck whose ramp goes up to 55 mV in the same time, and which is otherwise the same bench. At slow that steeper ramp left 10 of 30 samples without a crossing on the way down, so the slow column comes from the sign-off deck.
