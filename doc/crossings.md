@@ -10,7 +10,7 @@ The sign-off corners put slow transistors with cold, low supply and high passive
 | slow_low_passives | ss | 1.5 V | 0 C | low |
 | fast_high_passives | ff | 1.95 V | 70 C | high |
 
-The figures come from `make crossings` on 2026-12-24, on the schematic of every block except tw_ota, which is its extracted core. The latch and clkgen benches were run again at slow_high_supply and fast_high_passives after the latch's output reset switches were enlarged and its benches took the latch input filters (`signoff sim crossings/crossings.toml latch` and `clkgen` at those two corners, the same day), and their columns give the new figures. The latch's other three columns are from before that change. Each figure is the row's own, and its limit is that of the row in the sign-off configuration.
+The figures come from `make crossings` on 2026-12-24, on the schematic of every block except tw_ota, which is its extracted core. The latch and clkgen benches were run again at slow_high_supply and fast_high_passives after the latch's output reset switches were enlarged and its benches took the latch input filters (`signoff sim crossings/crossings.toml latch` and `clkgen` at those two corners, the same day), and their columns give the new figures. The latch's other three columns are from before that change. The detector bench was run again at all five crossings after its sink units became W 2.2 L 8 (`signoff sim crossings/crossings.toml detector`, the same day), and its rows give the new figures. Each figure is the row's own, and its limit is that of the row in the sign-off configuration.
 
 ## Results
 
@@ -18,9 +18,9 @@ The figures come from `make crossings` on 2026-12-24, on the schematic of every 
 | --- | --- | --- | --- | --- | --- | --- |
 | startup_pd | at most 10 us | 5.28 | 3.38 | 3.31 | 4.83 | 2.72 |
 | startup_ramp | at most 10 us | 0.69 | 0 | 0 | 0 | 0 |
-| detector_clears_50mv | at least 0 mV | 6.96 | 3.09 | 7.01 | 6.23 | 3.69 |
-| detector_rejects_15mv | at least 0 mV | 4.73 | 6.38 | 4.72 | 4.90 | 6.24 |
-| detector_offset_sign | -12 to 0 mV | -5.54 | -6.83 | -5.54 | -5.60 | -6.77 |
+| detector_clears_50mv | at least 0 mV | 7.03 | 3.29 | 7.09 | 6.34 | 3.85 |
+| detector_rejects_15mv | at least 0 mV | 4.71 | 6.31 | 4.70 | 4.87 | 6.19 |
+| detector_offset_sign | -12 to 0 mV | -5.52 | -6.70 | -5.51 | -5.56 | -6.67 |
 | amplifier_gain | 18 to 22 | 18.53 | 18.66 | 18.62 | 18.51 | 18.74 |
 | amplifier_gain_low | 18 to 22 | 18.52 | 18.55 | 18.61 | 18.49 | 18.66 |
 | amplifier_gain_high | 18 to 22 | 18.53 | 18.67 | 18.62 | 18.51 | 18.75 |
