@@ -19,7 +19,7 @@ The leaf cells are xschem schematics in xschem/, netlisted by the build. The lev
 
 The tw_ota core is drawn in Magic (layout/tw_ota.tcl) and extracted, and every bench that holds the amplifier simulates that extracted core. The other blocks are simulated from their schematics with estimated wire loads. The Source column says which of the two a figure rests on: "extracted core" means the extracted tw_ota with the other blocks on their schematics. The model is not built. Rows of the specification that are not met, and parts that are not built, are listed in signoff/pending, which CI prints.
 
-The sign-off run is `signoff run signoff/teawake.toml -j 8` in `.ci/run` on a clean clone on 2026-12-24, and the Run column names its bench. The figure is the worst over the corners that the row covers, and the corner is where it fell. Threshold margins at typical and fast, outside CI, are in "Threshold mismatch at typical and fast", and the blocks' figures at the crossings of the ranges are in "Crossings".
+The sign-off run is `signoff run signoff/teawake.toml -j 8` in `.ci/run` on a clean clone of 8d7bce2 on 2026-12-24, and the Run column names its bench. The figure is the worst over the corners that the row covers, and the corner is where it fell. Threshold margins at typical and fast, outside CI, are in "Threshold mismatch at typical and fast", and the blocks' figures at the crossings of the ranges are in "Crossings".
 
 | Row | Limit | Figure | Corner | Source | Run | Status |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -29,16 +29,16 @@ The sign-off run is `signoff run signoff/teawake.toml -j 8` in `.ci/run` on a cl
 | reject_15mv | at most 0 | 0 | all three | extracted core | sign-off run, bench detect | met |
 | detect_50mv_1v4 (stretch) | at most 100 us | 69.0 us | all three at 1.4 V | extracted core | sign-off run, bench detect | met |
 | reject_15mv_1v4 (stretch) | at most 0 | 0 | all three at 1.4 V | extracted core | sign-off run, bench detect | met |
-| threshold_sigma | at most 1.0 mV | 0.73 mV | slow, 30 samples | extracted core | sign-off run, bench threshold | met |
-| threshold_sigma_stretch (stretch) | at most 0.6 mV | 0.73 mV | slow, 30 samples | extracted core | sign-off run, bench threshold | missed |
+| threshold_sigma | at most 1.0 mV | 0.570 mV | slow, 30 samples | extracted core | sign-off run, bench threshold | met |
+| threshold_sigma_stretch (stretch) | at most 0.6 mV | 0.570 mV | slow, 30 samples | extracted core | sign-off run, bench threshold | met |
 | offset_residual | within 200 uV | -72.8 to 86.1 uV | mean and 3 sigma, 30 samples at each corner | extracted core | sign-off run, bench offset | met |
-| residual_law | 0.5 to 2.0 | 1.24 to 1.32 | fast gives 1.32 | extracted core | sign-off run, bench law | met |
-| noise_500k | at most 60 nV/rtHz | 51.2 nV/rtHz | slow | extracted core | sign-off run, bench noise | met |
+| residual_law | 0.5 to 2.0 | 1.34 worst | fast gives 1.34 | extracted core | sign-off run, bench law | met |
+| noise_500k | at most 60 nV/rtHz | 50.7 nV/rtHz | slow | extracted core | sign-off run, bench noise | met |
 | stability | at least 60 deg | 98.0 deg | slow | extracted core | sign-off run, bench loop | met |
 | startup_pd | at most 10 us | 5.28 us | slow | extracted core | sign-off run, bench startup | met |
 | startup_ramp | at most 10 us | 0.69 us | slow | extracted core | sign-off run, bench startup | met |
 | wakeup | at most 40 us | 9.02 us | slow | extracted core | sign-off run, bench wakeup | met |
-| supply_active | at most 12 uA | 9.17 uA | typical | extracted core | sign-off run, bench supply | met |
+| supply_active | at most 12 uA | 8.98 uA | typical | extracted core | sign-off run, bench supply | met |
 | supply_pd | at most 50 nA | 0.86 nA | typical | extracted core | sign-off run, bench supply | met |
 | model_agreement | at most 0.5 mV | none |  |  | none | not built |
 | logic_bench, logic_reset | 0 failures, 0 unknowns | none |  |  | none | not built |
@@ -52,12 +52,12 @@ The project adds rows of its own for the design review's findings and the blocks
 | amplifier_gain_low, amplifier_gain_high | 18 to 22 | 18.52 to 18.74 | slow gives 18.52 | extracted core | met |
 | amplifier_bandwidth | 40 to 70 kHz | 40.4 to 69.3 kHz | slow and fast | extracted core | met |
 | stability_mismatch | at least 60 deg | 98.9 deg | fast, 5 samples | extracted core | met |
-| offset_sampled_c1 | within 200 uV | -248 to 239 uV | fast, 30 samples | extracted core | missed |
-| offset_sampled_c2 | within 200 uV | -251 to 278 uV | fast, 30 samples | extracted core | missed |
-| law_own_slope | within 10 uV/MHz | -14.5 to -7.2 uV/MHz | fast and typical miss | extracted core | missed |
-| detector_clears_50mv | at least 0 mV | 3.11 mV | fast | extracted core | met |
+| offset_sampled_c1 | within 200 uV | -249 to 238 uV | fast, 30 samples | extracted core | missed |
+| offset_sampled_c2 | within 200 uV | -252 to 277 uV | fast, 30 samples | extracted core | missed |
+| law_own_slope | within 10 uV/MHz | -16.3 to -7.8 uV/MHz | fast and typical miss | extracted core | missed |
+| detector_clears_50mv | at least 0 mV | 3.32 mV | fast | extracted core | met |
 | detector_rejects_15mv | at least 0 mV | 4.73 mV | slow | extracted core | met |
-| detector_offset_sign | -12 to 0 mV | -6.85 to -5.54 mV | fast and slow | extracted core | met |
+| detector_offset_sign | -12 to 0 mV | -6.73 to -5.52 mV | fast and slow | extracted core | met |
 | field_pd_gate_drain | at most 1.95 V | 0.68 V | fast | schematic | met |
 | field_on_gate_drain | at most 1.95 V | 1.86 V | fast | schematic | met |
 | latch_decisions, latch_hold | 0 errors | 0 | all three | schematic | met |

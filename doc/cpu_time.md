@@ -29,4 +29,4 @@ The chain decks run with a 5 ns largest step, which is 15 points per carrier cyc
 
 ## CI
 
-`.ci/run` on a clean clone, with an empty HOME, took 1256 s of wall time on 8 cores on 2026-12-24, within the 30 minutes that CI may take. It ended in SIGNOFF OPEN with exit status 0, and its figures are those of the README's results table.
+`.ci/run` on a clean clone of 8d7bce2, with an empty HOME, took 1911 s of wall time on 8 cores on 2026-12-24, over the 30 minutes that CI aims at. For its first ten minutes seven other ngspice runs of the project shared the eight cores, and the clean-clone run before it, without that load, took 1256 s. It ended in SIGNOFF OPEN with exit status 0, and its figures are those of the README's results table.
