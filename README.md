@@ -31,7 +31,7 @@ The sign-off run is `signoff run signoff/teawake.toml -j 8` in `.ci/run` on a cl
 | reject_15mv_1v4 (stretch) | at most 0 | 0 | all three at 1.4 V | extracted core | sign-off run, bench detect | met |
 | threshold_sigma | at most 1.0 mV | 0.570 mV | slow, 30 samples | extracted core | sign-off run, bench threshold | met |
 | threshold_sigma_stretch (stretch) | at most 0.6 mV | 0.570 mV | slow, 30 samples | extracted core | sign-off run, bench threshold | met |
-| offset_residual | within 200 uV | -72.8 to 86.1 uV | mean and 3 sigma, 30 samples at each corner | extracted core | sign-off run, bench offset | met |
+| offset_residual | within 200 uV | 85.9 uV worst | mean and 3 sigma, 30 samples at each corner | extracted core | sign-off run, bench offset | met |
 | residual_law | 0.5 to 2.0 | 1.34 worst | fast gives 1.34 | extracted core | sign-off run, bench law | met |
 | noise_500k | at most 60 nV/rtHz | 50.7 nV/rtHz | slow | extracted core | sign-off run, bench noise | met |
 | stability | at least 60 deg | 98.0 deg | slow | extracted core | sign-off run, bench loop | met |
