@@ -121,7 +121,7 @@ The landed first chain was measured and read again, and its faults are listed be
    * - 5
      - The latch samples at mid-phase, where 210 and 232 uV stood at mean plus three sigma for the two phases at fast.
      - serious
-     - offset_residual is kept as it was, and two rows hold each phase's mid-phase sample, taken at the latch inputs behind the same filters as in the macro. The ripple at mid-phase grows with the square of the loop's bandwidth, and at fast the samples read -248 and 278 uV at mean and 3 sigma, so the rows are missed there and listed in signoff/pending. Cutting it needs less unchopped offset (1.06 mV sigma) or a narrower bandwidth spread.
+     - offset_residual is kept as it was, and two rows hold each phase's mid-phase sample, taken at the latch inputs behind the same filters as in the macro. The ripple at mid-phase grows with the square of the loop's bandwidth, and at fast the samples read -249 and 277 uV at mean and 3 sigma, so the rows are missed there and listed in signoff/pending. The input pair and the top sources set most of the unchopped offset of 1.04 mV sigma. Both at four times the area met the rows at fast but doubled the circuit's own law slope at typical, so that change is not kept ("Mid-phase samples at fast").
      - offset, rows offset_sampled_c1 and offset_sampled_c2 with 30 samples at three corners, extracted core.
    * - 6
      - The detector bench loads tw_det with a stand-in amplifier.
@@ -138,6 +138,11 @@ The landed first chain was measured and read again, and its faults are listed be
      - serious
      - One reviewer read the specification and the changed plan, findings R1 to R6.
      - this table.
+   * - 9
+     - The threshold margin at 50 mV is smallest at fast and the one at 15 mV smallest at slow, because the threshold UT ln 1.25 rises with temperature while the rise at a given field falls.
+     - minor
+     - The sink units grew to W 2.2 L 8, which cut the threshold's sigma at slow from 0.73 to 0.570 mV and so widened every margin in sigma. A 5:4 ratio of equal units cannot move one corner alone, so the balance at fast is open and listed in signoff/pending.
+     - threshold with 30 samples at slow in CI, and `make threshold-mismatch` at typical and fast, recorded in "Threshold mismatch at typical and fast" from before the sink change.
    * - R1
      - With vdr at 0.6 V the latch's pfet_01v8 input pair has about 0.9 V of source-gate voltage at slow and 1.5 V against a threshold near 1.0 V. The reviewer's StrongARM took 319 ns at slow, and none decided at slow and 1.4 V.
      - serious

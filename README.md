@@ -56,7 +56,7 @@ The project adds rows of its own for the design review's findings and the blocks
 | offset_sampled_c2 | within 200 uV | -252 to 277 uV | fast, 30 samples | extracted core | missed |
 | law_own_slope | within 10 uV/MHz | -16.3 to -7.8 uV/MHz | fast and typical miss | extracted core | missed |
 | detector_clears_50mv | at least 0 mV | 3.32 mV | fast | extracted core | met |
-| detector_rejects_15mv | at least 0 mV | 4.73 mV | slow | extracted core | met |
+| detector_rejects_15mv | at least 0 mV | 4.71 mV | slow | extracted core | met |
 | detector_offset_sign | -12 to 0 mV | -6.73 to -5.52 mV | fast and slow | extracted core | met |
 | field_pd_gate_drain | at most 1.95 V | 0.68 V | fast | schematic | met |
 | field_on_gate_drain | at most 1.95 V | 1.86 V | fast | schematic | met |
@@ -68,9 +68,9 @@ The project adds rows of its own for the design review's findings and the blocks
 | clock_delay_current | at most 50 nA | 23.7 nA | fast | schematic | met |
 | clock_latch_current | at most 500 nA | 807 nA | fast (571 at typical) | schematic | missed |
 | qualifier_cosim | 0 errors | 0 | all three | schematic | met |
-| stimulus_peak15, stimulus_peak50 | within 1 percent | 14.97 to 15.03 and 50.02 to 50.11 mV | all three | extracted core | met |
+| stimulus_peak15, stimulus_peak50 | within 1 percent | 15.04 and 50.10 mV worst | all three | extracted core | met |
 | detect_no_early_wake | at most 0 | 0 | all three | extracted core | met |
-| wakeup_rfb_carrier | at most 0.1 | 0.083 | fast | extracted core | met |
+| wakeup_rfb_carrier | at most 0.1 | 0.082 | fast | extracted core | met |
 | wakeup_above_nofield, wakeup_wake_nofield, wakeup_above_field15, wakeup_wake_field15 | at most 0 | 0 | all three | extracted core | met |
 
 `signoff run signoff/tw_ota.toml` signs off the drawn core on its own. It passes DRC and LVS, and its one row holds the loaded open-loop gain of the extracted core. The planted faults are caught: the demodulating chopper on the wrong phase by the loop bench, and the mirror's diode drawn to the wrong drain by LVS of tw_ota.
