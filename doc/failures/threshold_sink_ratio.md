@@ -17,7 +17,7 @@ Each row below comes from `signoff sim signoff/teawake.toml detector --corner sl
 | W 2.2 L 8 | 17.6 um² | 0.386 | 0.711 | 8.21 | yes |
 | W 3.1 L 12 | 37.2 um² | 0.336 | 0.726 | 11.55 | no |
 
-At equal W/L the longer unit carries 48 percent more current than the W 2 L 4 bias diode would give it, so W/L is set to keep the unit near 200 nA. The W 3.1 L 12 unit gains only 0.05 mV over W 2.2 L 8 and puts 2.6 pF of gate on vbn, which slows rfb's settling by more than 3 us at slow, inside the 16 decisions that the qualifier ignores only with less to spare.
+At equal W/L the longer unit carries 48 percent more current than the W 2 L 4 bias diode would give it, so W/L is set to keep the unit near 200 nA. The W 3.1 L 12 unit gains only 0.05 mV over W 2.2 L 8 and puts 2.6 pF of gate on vbn, which slows rfb's settling at slow by 2.7 us, time that comes out of the 16 decisions that the qualifier ignores after release.
 
 ## Fix
 
