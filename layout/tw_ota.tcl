@@ -361,14 +361,15 @@ row [list \
     [list DCASN2 $nfet $casn_dummy vss vss vss] \
     [list MTOPREF $nfet $topref vss topgate vbn]]
 
-channel {c1 c2 pd vss}
+# Demodulator make before break: each switch takes the other phase's complement
+channel {c1b c2b pd vss}
 row [list \
     [list MPDSINK $nfet $pdown diode vss pd] \
     [list DDM1 $nfet $demod vss vss vss] \
-    [list MDM1 $nfet $demod folda casna c1] \
-    [list MDM3 $nfet $demod folda casnb c2] \
-    [list MDM4 $nfet $demod casna foldb c2] \
-    [list MDM2 $nfet $demod casnb foldb c1] \
+    [list MDM1 $nfet $demod folda casna c2b] \
+    [list MDM3 $nfet $demod folda casnb c1b] \
+    [list MDM4 $nfet $demod casna foldb c1b] \
+    [list MDM2 $nfet $demod casnb foldb c2b] \
     [list DDM2 $nfet $demod vss vss vss] \
     [list MPDOUT $nfet $pdown vss out pd]]
 

@@ -177,11 +177,14 @@ def amplifier():
                       reason)
             x += 200
 
-    sheet.text(0, 1050, "demodulating chopper at the folding nodes")
-    demodulator = [("MDM1", "folda", "casna", "c1"), ("MDM2", "foldb", "casnb", "c1"),
-                   ("MDM3", "folda", "casnb", "c2"), ("MDM4", "foldb", "casna", "c2")]
+    sheet.text(0, 1000, "demodulating chopper at the folding nodes, make before break: each switch's gate is the\n"
+               "other phase's complement, so it also conducts in both dead times. A folding node left\n"
+               "open there fell 77 mV and dragged the diode node 26 mV, and the unequal recovery of the\n"
+               "two sides gave -11 to -14 uV/MHz of residual offset against chopping frequency.")
+    demodulator = [("MDM1", "folda", "casna", "c2b"), ("MDM2", "foldb", "casnb", "c2b"),
+                   ("MDM3", "folda", "casnb", "c1b"), ("MDM4", "foldb", "casna", "c1b")]
     for index, (name, left, right, phase) in enumerate(demodulator):
-        reason = "1 uA branch, small drop" if index == 0 else None
+        reason = "1 uA branch, small drop; on c2b, so on in c1 and both dead times" if index == 0 else None
         sheet.mos(name, "nfet_01v8", index * 200, 1200, 1, 0.15, [left, phase, right, "vss"], 1, reason)
 
     sheet.text(1000, 1050, "top source chopper, PMOS near vdd")
