@@ -11,7 +11,7 @@ SAMPLES ?= 0
 CELLS := tw_bias tw_det tw_ota tw_fb tw_latch tw_clkgen
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all build netlists rtl bench chain crossings threshold-mismatch test ci clean
+.PHONY: all build netlists rtl bench chain crossings threshold-mismatch offset-without-fb test ci clean
 
 all: build
 
@@ -63,6 +63,12 @@ threshold-mismatch: build
 	  signoff sim $(CONFIG) threshold -D threshold_deck=threshold_wide --corner $$corner --samples 30 -j $(JOBS) --out build/threshold-$$corner | grep -v "^ *$$"; \
 	  signoff sim $(CONFIG) detector --corner $$corner --out build/threshold-$$corner-detector | grep "^detector\|^row"; \
 	done
+
+# the offset deck's 30 samples with and without the fb capacitance at the three corners, outside CI
+offset-without-fb: build
+	for corner in slow typical fast; do for deck in offset offset_without_fb; do \
+	  signoff sim $(CONFIG) offset -D offset_deck=$$deck --corner $$corner -j $(JOBS) --out build/$$deck-$$corner | grep "^row"; \
+	done; done
 
 test:
 	$(PYTHON) -m pytest -q tests

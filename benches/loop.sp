@@ -76,6 +76,7 @@ meas ac bw_state when closed_3db=0 fall=1
 let divider = db(v(fb)/v(out))
 meas ac divider_dc_db find divider at=100
 meas ac divider_400k_db find divider at=400e3
+meas ac divider_min_db min divider from=100 to=400e3
 
 alterparam phase1 = 0
 reset
@@ -94,6 +95,7 @@ meas ac bw_state when closed_3db=0 fall=1
 let divider = db(v(fb)/v(out))
 meas ac divider_dc_db find divider at=100
 meas ac divider_400k_db find divider at=400e3
+meas ac divider_min_db min divider from=100 to=400e3
 
 let pm_c1_deg = ac1.pm_state
 let pm_c2_deg = ac2.pm_state
@@ -108,7 +110,12 @@ let loop_dc_c2_db = ac2.loop_dc_db
 let loop_gain = 10^(ac1.loop_dc_db / 20)
 let peaking_db = ac1.closed_max_db - ac1.closed_dc_db
 let divider_step_db = ac1.divider_400k_db - ac1.divider_dc_db
+* a pole at fb at or below 400 kHz puts the dip at -3 dB or lower; worse chopper state
+let divider_dip_db = ac1.divider_min_db - ac1.divider_dc_db
+if ac2.divider_min_db - ac2.divider_dc_db < divider_dip_db
+  let divider_dip_db = ac2.divider_min_db - ac2.divider_dc_db
+end
 let level_mv = op1.level * 1e3
-print level_mv pm_deg pm_c1_deg pm_c2_deg bw_khz bw_c2_khz peaking_db loop_gain loop_dc_c1_db loop_dc_c2_db divider_step_db
+print level_mv pm_deg pm_c1_deg pm_c2_deg bw_khz bw_c2_khz peaking_db loop_gain loop_dc_c1_db loop_dc_c2_db divider_step_db divider_dip_db
 .endc
 .end
