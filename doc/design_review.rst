@@ -33,13 +33,13 @@ First review
    * - 4
      - A PMOS-input StrongARM resets both outputs low, the forbidden state of a NAND SR latch, so dec races the clock edge that registers it.
      - serious
-     - An inverter on each StrongARM output ahead of the NAND latch, so that reset means hold.
+     - A hold stage that only an evaluation can set, so that reset means hold. It was first an inverter on each StrongARM output ahead of the NAND latch. It is now a pair of inv_1 keepers set and cleared by nfets on the two outputs, since the tail is gated off after each decision ("Clock generator and latch above their current line").
      - latch at three corners, which counts moves of dec through the reset half-cycle for both decisions (row latch_hold).
    * - 5
      - A residual offset sigma of 70 uV already breaks the 200 uV row at three sigma, and the input chopper joins vdm's large capacitance to fb's small one, so the injected charge does not cancel.
      - serious
      - Design to a mean under 50 uV and a sigma under 45 uV, a capacitance on fb matched to vdm, minimum switches with half-size dummies, and the pole at fb above 400 kHz.
-     - offset with 30 samples at three corners (row offset_residual). The run without the fb capacitance and the fb pole above 400 kHz are open and listed in signoff/pending.
+     - offset with 30 samples at three corners (row offset_residual), and the same samples without the fb capacitance from `make offset-without-fb`, recorded in "Offset without the fb capacitance". loop at three corners prints the feedback factor's lowest point up to 400 kHz against its value at 100 Hz (row fb_pole, -3 dB at least).
    * - 6
      - The benches add to about 230 CPU minutes, and faults aimed at the long chain benches take CI past its 30 minute aim.
      - serious
