@@ -1,0 +1,292 @@
+"""The model bench: block parameters from the transistors, the model's threshold
+in Icarus, and a transistor threshold run of its own, at one corner.
+
+Run by the sign-off as a command bench. It works in $SIGNOFF_DIR, builds each
+deck from the corner's header and netlist, and prints "name = number" lines.
+Benches share no results, so every parameter comes from a run made here.
+"""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import decisions  # noqa: E402
+
+
+class ModelError(Exception):
+    pass
+
+
+ROOT = Path(__file__).resolve().parent.parent
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FIGURE = re.compile(rf"^\s*(\w+)\s*=\s*({NUMBER})\s*$")
+STEP = re.compile(rf"^step ({NUMBER}) mV: rise ({NUMBER}) mV, vdm - vdr ({NUMBER}) mV$")
+INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
+
+# latch clock period
+PERIOD_S = 2e-6
+
+
+# Decks
+
+def inline(path, seen=()):
+    """Deck text with every .include replaced by the file's own text, resolved
+    from the including file's folder, and $ROOT by the project's root."""
+    path = Path(path).resolve()
+    if path in seen:
+        raise ModelError(f"{path}: includes itself")
+    if not path.is_file():
+        raise ModelError(f"{path}: no such deck")
+    lines = []
+    for line in path.read_text().splitlines():
+        match = INCLUDE.match(line)
+        if match and not match.group(1).startswith("/"):
+            lines.extend(inline(path.parent / match.group(1), seen + (path,)).splitlines())
+        else:
+            lines.append(line.replace("$ROOT", str(ROOT)))
+    return "\n".join(lines) + "\n"
+
+
+def compose(deck, header, netlist, replace=None):
+    """The deck with the corner's header and cells after its title line."""
+    text = inline(deck)
+    for old, new in (replace or {}).items():
+        if old not in text:
+            raise ModelError(f"{deck}: no line {old!r} to replace")
+        text = text.replace(old, new)
+    title, _, body = text.partition("\n")
+    return f"{title}\n.include {header}\n.include {netlist}\n{body}"
+
+
+def run_deck(name, text, folder):
+    """Runs one deck in its own folder under folder and returns its output."""
+    where = Path(folder) / name
+    where.mkdir(parents=True, exist_ok=True)
+    (where / "run.sp").write_text(text)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=where, env=environment,
+                            capture_output=True, text=True, timeout=3600)
+    output = result.stdout + result.stderr
+    (where / "run.log").write_text(output)
+    if result.returncode != 0:
+        raise ModelError(f"{name}: ngspice exited {result.returncode}, see {where / 'run.log'}")
+    return output
+
+
+# Reading
+
+def figures(text, names, deck):
+    """The last value printed under each name; a missing or unfinite one fails."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    result = {}
+    for name in names:
+        if name not in found:
+            raise ModelError(f"{deck}: printed no {name}")
+        if not math.isfinite(found[name]):
+            raise ModelError(f"{deck}: {name} is not finite")
+        result[name] = found[name]
+    return result
+
+
+def law(text):
+    """The detector staircase as (amplitude, rise, vdm - vdr) in mV, with the
+    no-carrier point first. Amplitudes must rise, and vdm - vdr must cross zero."""
+    offset = figures(text, ["offset_mv"], "detector")["offset_mv"]
+    points = [(0.0, 0.0, offset)]
+    for line in text.splitlines():
+        match = STEP.match(line.strip())
+        if match:
+            points.append(tuple(float(value) for value in match.groups()))
+    if len(points) < 4:
+        raise ModelError(f"detector: {len(points) - 1} staircase steps, too few for a law")
+    if len(points) > 32:
+        raise ModelError(f"detector: {len(points)} law points, more than the model holds")
+    amplitudes = [point[0] for point in points]
+    if any(b <= a for a, b in zip(amplitudes, amplitudes[1:])):
+        raise ModelError("detector: the staircase's amplitudes do not rise")
+    differences = [point[2] for point in points]
+    if not (differences[0] < 0 < max(differences)):
+        raise ModelError("detector: vdm - vdr does not change sign on the staircase")
+    return points
+
+
+def threshold_amplitude(points):
+    """Peak at which vdm - vdr crosses zero, interpolated in amplitude squared."""
+    for (a0, _, d0), (a1, _, d1) in zip(points, points[1:]):
+        if d0 < 0 <= d1:
+            share = -d0 / (d1 - d0)
+            return math.sqrt(a0 * a0 + share * (a1 * a1 - a0 * a0))
+    raise ModelError("detector: no zero of vdm - vdr")
+
+
+def ramp_limits(centre_mv, chain):
+    """alow and ahigh in mV: the sign-off threshold deck's span in amplitude
+    squared, centred on centre_mv, so that the ramp's rate is the same at every
+    corner and the crossing falls mid-ramp."""
+    low, high = chain["alow"] * 1e3, chain["ahigh"] * 1e3
+    half = (high * high - low * low) / 2
+    square = centre_mv * centre_mv
+    if square <= half:
+        raise ModelError(f"threshold amplitude {centre_mv:.3g} mV too low for the ramp")
+    return math.sqrt(square - half), math.sqrt(square + half)
+
+
+def chain_settings():
+    """The threshold bench's deck, its ramp and its windows, from the sign-off configuration."""
+    configuration = tomllib.loads((ROOT / "signoff/benches/chain.toml").read_text())
+    bench = [item for item in configuration["bench"] if item["name"] == "threshold"]
+    if len(bench) != 1:
+        raise ModelError("chain.toml: no single threshold bench")
+    times = {}
+    for word in bench[0]["post"].split():
+        name, equal, value = word.partition("=")
+        if equal:
+            times[name] = float(value)
+    for name in ("rest0", "rest1", "up0", "up1", "down0", "down1"):
+        if name not in times:
+            raise ModelError(f"chain.toml: the threshold bench gives no {name}")
+    deck = (ROOT / "benches/threshold.sp").read_text()
+    match = re.search(rf"^\.param alow=({NUMBER}) ahigh=({NUMBER})$", deck, re.MULTILINE)
+    if not match:
+        raise ModelError("threshold.sp: no alow and ahigh line")
+    return {"times": times, "ramp_line": match.group(0),
+            "alow": float(match.group(1)), "ahigh": float(match.group(2))}
+
+
+def correlation(bandwidth_hz):
+    """Noise correlation between decisions one period apart, for a first-order band."""
+    if bandwidth_hz <= 0:
+        raise ModelError("bandwidth not positive")
+    return math.exp(-2 * math.pi * bandwidth_hz * PERIOD_S)
+
+
+def model_threshold(folder, times):
+    """Threshold of the model's decisions, by the transistor bench's own method."""
+    wave = decisions.read_table(Path(folder) / "model_vdm.txt")
+    table = decisions.read_table(Path(folder) / "model_decisions.txt")
+    found = [(float(when), int(bit)) for when, bit in zip(table["time"], table["dec"])]
+    phases = decisions.ramp_threshold(wave["time"], wave["vdm"], found,
+                                      (times["rest0"], times["rest1"]), (times["up0"], times["up1"]),
+                                      (times["down0"], times["down1"]))
+    return 1e3 * float(np.mean([value for pair in phases.values() for value in pair]))
+
+
+def parameters_text(points, values):
+    """model_parameters.svh, generated for one corner."""
+    lines = [
+        "// Generated by tools/model_bench.py from the block benches of one corner. Do not edit.",
+        f"localparam int  LAW_POINTS    = {len(points)};",
+        f"localparam real GAIN          = {values['gain']:.9g};",
+        f"localparam real SAMPLED_C1_V  = {values['sampled_c1_uv'] * 1e-6:.9g};",
+        f"localparam real SAMPLED_C2_V  = {values['sampled_c2_uv'] * 1e-6:.9g};",
+        f"localparam real BANDWIDTH_HZ  = {values['bw_khz'] * 1e3:.9g};",
+        f"localparam real NOISE_SIGMA_V = {values['latch_noise_uv'] * 1e-6 / values['gain']:.9g};",
+        f"localparam real LATCH_TRIP_V  = {values['offset_mv'] * 1e-3:.9g};",
+        f"localparam real PERIOD_S      = {PERIOD_S:.9g};",
+        "",
+        "task automatic load_law;",
+    ]
+    for k, (amplitude, rise, difference) in enumerate(points):
+        lines.append(f"    law_square[{k}] = {amplitude * amplitude:.9g}; "
+                     f"law_difference[{k}] = {difference:.9g}; law_rise[{k}] = {rise:.9g};")
+    lines.append("endtask")
+    return "\n".join(lines) + "\n"
+
+
+def icarus(folder, top, arguments, timeout=3600):
+    """Compiles the model with one bench and runs it; returns its output."""
+    folder = Path(folder)
+    binary = folder / f"{top}.vvp"
+    sources = [ROOT / "model/teawake.sv", ROOT / f"model/{top}.sv", ROOT / "rtl/qualifier.sv"]
+    build = subprocess.run(["iverilog", "-g2012", "-I", str(folder), "-s", top, "-o", str(binary)]
+                           + [str(source) for source in sources], capture_output=True, text=True)
+    if build.returncode != 0:
+        raise ModelError(f"iverilog: {build.stdout}{build.stderr}")
+    result = subprocess.run(["vvp", "-n", str(binary)] + arguments, cwd=folder,
+                            capture_output=True, text=True, timeout=timeout)
+    if result.returncode != 0 or "error" in result.stdout.lower():
+        raise ModelError(f"vvp {top}: {result.stdout}{result.stderr}")
+    return result.stdout
+
+
+def short_records(folder, threshold_amp_mv):
+    """CI's short false-wake and detection records, their figures as lines."""
+    below = 0.8 * threshold_amp_mv
+    rate = figures(icarus(folder, "false_wake_tb", ["+mode=rate", f"+amplitude={below:.6g}", "+scale=1",
+                                                    "+decisions=100000", "+seed=11"]),
+                   ["decisions", "wakes"], "false_wake_tb")
+    detect = figures(icarus(folder, "false_wake_tb", ["+mode=detect", "+amplitude=50", "+scale=1",
+                                                      "+decisions=2900", "+seed=12"]),
+                     ["bursts", "detected"], "false_wake_tb")
+    if rate["decisions"] != 100000 or detect["bursts"] < 1:
+        raise ModelError("false_wake_tb: the records are short")
+    return [f"short_wakes_at_80_percent = {int(rate['wakes'])}",
+            f"short_detected_50mv = {detect['detected'] / detect['bursts']:.6g}"]
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    chain = chain_settings()
+
+    # block benches
+    detector_text = run_deck("detector", compose(ROOT / "benches/detector.sp", header, netlist), folder)
+    points = law(detector_text)
+    values = {}
+    values.update(figures(run_deck("offset", compose(ROOT / "benches/offset.sp", header, netlist), folder),
+                          ["gain", "sampled_c1_uv", "sampled_c2_uv", "residual_uv"], "offset"))
+    values.update(figures(run_deck("loop", compose(ROOT / "benches/loop.sp", header, netlist), folder),
+                          ["bw_khz"], "loop"))
+    values.update(figures(run_deck("latch", compose(ROOT / "benches/latch_offset.sp", header, netlist), folder),
+                          ["offset_mv"], "latch_offset"))
+    values.update(figures(run_deck("noise", compose(ROOT / "model/noise.sp", header, netlist), folder),
+                          ["latch_noise_uv", "detector_noise_uv"], "noise"))
+    (folder / "model_parameters.svh").write_text(parameters_text(points, values))
+
+    # the model's threshold, on the transistor deck's ramp
+    centre = threshold_amplitude(points)
+    alow, ahigh = ramp_limits(centre, chain)
+    icarus(folder, "threshold_tb", [f"+alow={alow:.6g}", f"+ahigh={ahigh:.6g}"])
+    model = model_threshold(folder, chain["times"])
+
+    # the transistors' threshold on the same ramp
+    ramp = f".param alow={alow * 1e-3:.6g} ahigh={ahigh * 1e-3:.6g}"
+    run_deck("threshold", compose(ROOT / "benches/threshold.sp", header, netlist,
+                                  {chain["ramp_line"]: ramp}), folder)
+    lines = decisions.threshold(folder / "threshold", vdd / 2, chain["times"])
+    transistors = figures("\n".join(lines), ["threshold_mv"], "threshold")["threshold_mv"]
+
+    for name in ("gain", "sampled_c1_uv", "sampled_c2_uv", "bw_khz", "latch_noise_uv", "detector_noise_uv"):
+        print(f"{name} = {values[name]:.6g}")
+    print(f"latch_trip_mv = {values['offset_mv']:.6g}")
+    print(f"detector_offset_mv = {points[0][2]:.6g}")
+    print(f"noise_correlation = {correlation(values['bw_khz'] * 1e3):.6g}")
+    print(f"ramp_low_mv = {alow:.6g}")
+    print(f"ramp_high_mv = {ahigh:.6g}")
+    print(f"model_threshold_mv = {model:.6g}")
+    print(f"transistor_threshold_mv = {transistors:.6g}")
+    for line in short_records(folder, centre):
+        print(line)
+    print(f"threshold_error_mv = {model - transistors:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ModelError, decisions.MeasureError, KeyError, ValueError, OSError,
+            subprocess.TimeoutExpired) as error:
+        print(f"Error: model_bench.py: {error}")
+        sys.exit(1)
