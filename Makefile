@@ -11,7 +11,7 @@ SAMPLES ?= 0
 CELLS := tw_bias tw_det tw_ota tw_fb tw_latch tw_clkgen
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all build netlists rtl bench chain crossings threshold-mismatch offset-without-fb test ci clean
+.PHONY: all build netlists rtl bench chain crossings threshold-mismatch offset-without-fb false-wake test ci clean
 
 all: build
 
@@ -69,6 +69,13 @@ offset-without-fb: build
 	for corner in slow typical fast; do for deck in offset offset_without_fb; do \
 	  signoff sim $(CONFIG) offset -D offset_deck=$$deck --corner $$corner -j $(JOBS) --out build/$$deck-$$corner | grep "^row"; \
 	done; done
+
+# the model's long noisy records at typical, outside CI: parameters from a model bench run, then 10^6 decisions a point
+DECISIONS ?= 1000000
+false-wake: build
+	@mkdir -p build/false-wake
+	signoff sim $(CONFIG) model --corner typical --out build/false-wake-parameters | grep "^model\|^row"
+	$(PYTHON) tools/false_wake.py build/false-wake-parameters/spec/model/typical build/false-wake $(DECISIONS) $(JOBS) | tee build/false-wake/records.txt
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -155,3 +155,30 @@ def test_model_threshold_without_a_change_fails(tmp_path):
 def test_model_threshold_with_a_missing_file_fails(tmp_path):
     with pytest.raises(model_bench.decisions.MeasureError):
         model_bench.model_threshold(tmp_path, TIMES)
+
+
+# long records
+
+import false_wake  # noqa: E402
+
+
+def test_wakes_per_hour():
+    # 1e6 decisions of 2 us are 2 s, so one wake is 1800 an hour
+    assert false_wake.per_hour(1, 1000000) == pytest.approx(1800.0, rel=1e-9)
+    assert false_wake.per_hour(0, 1000000) == 0.0
+    with pytest.raises(model_bench.ModelError):
+        false_wake.per_hour(1, 0)
+
+
+def test_records_need_the_parameter_file(tmp_path):
+    with pytest.raises(model_bench.ModelError):
+        false_wake.load(tmp_path)
+    (tmp_path / "model_parameters.json").write_text("{\"law\": [[0, 0]]")
+    with pytest.raises(model_bench.ModelError):
+        false_wake.load(tmp_path)
+
+
+def test_records_take_the_threshold_from_the_law(tmp_path):
+    (tmp_path / "model_parameters.json").write_text('{"law": [[0, 0, -6], [20, 8, 6]], "values": {}}')
+    _, threshold = false_wake.load(tmp_path)
+    assert threshold == pytest.approx(200.0 ** 0.5, rel=1e-9)

@@ -6,6 +6,7 @@ deck from the corner's header and netlist, and prints "name = number" lines.
 Benches share no results, so every parameter comes from a run made here.
 """
 
+import json
 import math
 import os
 import re
@@ -205,8 +206,8 @@ def parameters_text(points, values):
     return "\n".join(lines) + "\n"
 
 
-def icarus(folder, top, arguments, timeout=3600):
-    """Compiles the model with one bench and runs it; returns its output."""
+def compile_model(folder, top):
+    """Compiles the model with one of its benches into folder; returns the binary."""
     folder = Path(folder)
     binary = folder / f"{top}.vvp"
     sources = [ROOT / "model/teawake.sv", ROOT / f"model/{top}.sv", ROOT / "rtl/qualifier.sv"]
@@ -214,11 +215,21 @@ def icarus(folder, top, arguments, timeout=3600):
                            + [str(source) for source in sources], capture_output=True, text=True)
     if build.returncode != 0:
         raise ModelError(f"iverilog: {build.stdout}{build.stderr}")
+    return binary
+
+
+def run_model(binary, arguments, folder, timeout=3600):
+    """Runs a compiled model bench in folder; returns its output."""
     result = subprocess.run(["vvp", "-n", str(binary)] + arguments, cwd=folder,
                             capture_output=True, text=True, timeout=timeout)
     if result.returncode != 0 or "error" in result.stdout.lower():
-        raise ModelError(f"vvp {top}: {result.stdout}{result.stderr}")
+        raise ModelError(f"vvp {Path(binary).name}: {result.stdout}{result.stderr}")
     return result.stdout
+
+
+def icarus(folder, top, arguments, timeout=3600):
+    """Compiles the model with one bench and runs it in folder; returns its output."""
+    return run_model(compile_model(folder, top), arguments, folder, timeout)
 
 
 def short_records(folder, threshold_amp_mv):
@@ -255,6 +266,7 @@ def main():
     values.update(figures(run_deck("noise", compose(ROOT / "model/noise.sp", header, netlist), folder),
                           ["latch_noise_uv", "detector_noise_uv"], "noise"))
     (folder / "model_parameters.svh").write_text(parameters_text(points, values))
+    (folder / "model_parameters.json").write_text(json.dumps({"law": points, "values": values}, indent=1))
 
     # the model's threshold, on the transistor deck's ramp
     centre = threshold_amplitude(points)
@@ -274,6 +286,7 @@ def main():
     print(f"latch_trip_mv = {values['offset_mv']:.6g}")
     print(f"detector_offset_mv = {points[0][2]:.6g}")
     print(f"noise_correlation = {correlation(values['bw_khz'] * 1e3):.6g}")
+    print(f"threshold_amplitude_mv = {centre:.6g}")
     print(f"ramp_low_mv = {alow:.6g}")
     print(f"ramp_high_mv = {ahigh:.6g}")
     print(f"model_threshold_mv = {model:.6g}")
