@@ -90,5 +90,13 @@ let v_inj_uv = v_inj * 1e6
 let t0_ns = area / v_inj * 1e9
 let law_uv_per_mhz = 2 * area * 1e12
 print level_mv gain own_250k_uv injected_250k_uv own_slope_uv_per_mhz slope_uv_per_mhz v_inj_uv t0_ns law_uv_per_mhz ratio
+* each frequency's residual, for the datasheet's plot
+let own_125k_uv = own[0] * 1e6
+let own_500k_uv = own[2] * 1e6
+let own_1000k_uv = own[3] * 1e6
+let injected_125k_uv = injected[0] * 1e6
+let injected_500k_uv = injected[2] * 1e6
+let injected_1000k_uv = injected[3] * 1e6
+print own_125k_uv own_500k_uv own_1000k_uv injected_125k_uv injected_500k_uv injected_1000k_uv
 .endc
 .end
