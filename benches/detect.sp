@@ -8,7 +8,7 @@ vpd pd_source 0 pwl(0 {vdd} 2u {vdd} 2.003u 0)
 .param t15on=40u t15off=140u t50on=160u t50off=280u
 xantenna rfin rfb loop_antenna a1={15m/tank_gain} t1on={t15on} t1off={t15off} a2={50m/tank_gain} t2on={t50on} t2off={t50off}
 
-.save v(xdut.clkg) v(dec) v(wake) v(rfin)
+.save v(xdut.clkg) v(dec) v(wake) v(rfin) v(pd) v(xdut.vdm) v(xdut.vdr)
 
 .control
 tran 2n 270u 0 5n
@@ -20,5 +20,6 @@ let peak50_mv = rfin50_pp/2*1000
 print peak15_mv peak50_mv
 set wr_singlescale
 set wr_vecnames
-wrdata detect.txt v(xdut.clkg) v(dec) v(wake)
+* pd and the detector outputs are for the datasheet's wake-up plot
+wrdata detect.txt v(xdut.clkg) v(dec) v(wake) v(pd) v(xdut.vdm) v(xdut.vdr)
 .endc
