@@ -208,7 +208,7 @@ def parameters_text(points, values):
 
 def compile_model(folder, top):
     """Compiles the model with one of its benches into folder; returns the binary."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     binary = folder / f"{top}.vvp"
     sources = [ROOT / "model/teawake.sv", ROOT / f"model/{top}.sv", ROOT / "rtl/qualifier.sv"]
     build = subprocess.run(["iverilog", "-g2012", "-I", str(folder), "-s", top, "-o", str(binary)]

@@ -6,28 +6,30 @@ The threshold is the rise of vdm above its no-field level at which the chain's d
 
 ## Results
 
-The figures come from `signoff sim signoff/teawake.toml threshold --corner typical --samples 30` and `--corner fast` while the threshold deck itself had the 55 mV top. That ramp has since moved to a deck of its own, which `make threshold-mismatch` selects with `-D threshold_deck=threshold_wide` and whose netlist differs from the one run only in the place of the ramp's parameter line. The margins use `signoff sim signoff/teawake.toml detector --corner typical,fast,slow`, on 2026-12-24, with the extracted tw_ota and every other block on its schematic. The slow column comes from `signoff sim signoff/teawake.toml threshold --corner slow --samples 30` on the sign-off deck, the same day. The sigma is the one that signoff prints for each corner.
+The typical and fast columns come from `make threshold-mismatch JOBS=5` on 2026-12-24, on the tree of commit ad890b6, after the sink units were enlarged and with the latch tail gate and the make-before-break demodulator landed. That target runs `signoff sim signoff/teawake.toml threshold -D threshold_deck=threshold_wide --corner C --samples 30` and `signoff sim signoff/teawake.toml detector --corner C` for each corner. The wide deck's netlist differs from the sign-off deck only in the ramp's top, 55 mV in place of 42 mV. The slow column comes from the sign-off run's threshold bench (30 samples, sign-off deck) and detector bench in the clean-clone CI of 8d7bce2, after the sink change and before the latch and demodulator changes. Every sample found a crossing on both ramps at every corner. The tw_ota core is extracted and every other block is a schematic. The sigma is the sample standard deviation of the 30 thresholds.
 
 | Figure | slow | typical | fast |
 | --- | --- | --- | --- |
-| mean threshold, mV of vdm | 5.92 | 6.19 | 6.96 |
-| sigma, mV | 0.73 | 0.70 | 0.63 |
-| highest worse-phase threshold, mV | 7.26 | 7.48 | 8.28 |
-| lowest worse-phase threshold, mV | 4.33 | 4.68 | 5.18 |
-| rise of vdm at 50 mV, mV | 12.95 | 11.92 | 10.50 |
-| rise of vdm at 15 mV, mV | 1.27 | 1.16 | 1.01 |
-| margin at 50 mV, mV | 7.03 | 5.73 | 3.54 |
-| margin at 50 mV, sigma | 9.7 | 8.1 | 5.6 |
-| margin at 15 mV, mV | 4.66 | 5.03 | 5.95 |
-| margin at 15 mV, sigma | 6.4 | 7.2 | 9.5 |
-| margin at 50 mV from the highest worse-phase sample, mV | 5.70 | 4.44 | 2.22 |
+| mean threshold, mV of vdm | 5.77 | 6.43 | 7.29 |
+| sigma, mV | 0.57 | 0.50 | 0.44 |
+| highest worse-phase threshold, mV | 6.82 | 7.52 | 8.49 |
+| lowest worse-phase threshold, mV | 4.35 | 5.40 | 6.03 |
+| rise of vdm at 50 mV, mV | 13.01 | 12.03 | 10.65 |
+| rise of vdm at 15 mV, mV | 1.27 | 1.16 | 1.02 |
+| margin at 50 mV, mV | 7.25 | 5.60 | 3.35 |
+| margin at 50 mV, sigma | 12.7 | 11.3 | 7.7 |
+| margin at 15 mV, mV | 4.50 | 5.27 | 6.28 |
+| margin at 15 mV, sigma | 7.9 | 10.6 | 14.4 |
+| margin at 50 mV from the highest worse-phase sample, mV | 6.20 | 4.51 | 2.16 |
+
+Before the sink change the sigma was 0.73, 0.70 and 0.63 mV at slow, typical and fast, and the margin at 50 mV at fast was 5.6 sigma.
 
 ## Balance
 
-At typical the two margins are within one sigma of each other. At fast the margin at 50 mV is 5.6 sigma against 9.5 at 15 mV, so fast is the worst corner and the threshold sits too high there, while at slow it sits low (9.7 against 6.4 sigma). Moving it down by about 1.2 mV of vdm at fast alone would balance the two there at about 7.6 sigma.
+At typical the two margins are within one sigma of each other (11.3 and 10.6). At fast the margin at 50 mV is 7.7 sigma against 14.4 at 15 mV, so fast is the worst corner and the threshold sits too high there, while at slow it sits low (12.7 against 7.9 sigma). Moving it down by about 1.5 mV of vdm at fast alone would balance the two there at about 11 sigma.
 
 The threshold in vdm is UT ln 1.25 and grows with absolute temperature, while the rise at a given peak falls as 1/UT. From 0 C to 70 C the threshold should therefore fall by about a fifth to sit midway, and it rises by a fifth instead. A ratio of currents in weak inversion can't fall with temperature. A replica ratio of 1 + x, where x is a current of the form V_GS over R against the PTAT unit, would fall by about 40 percent over the range, but x would then follow the process spread of V_GS by about 15 percent, which the ratio of equal units avoids. That is a change of architecture and has had no review, so it is not built.
 
-With the ratio fixed at 5:4, the one balance open is across corners, the fast margin at 50 mV against the slow margin at 15 mV, and the lever is the threshold's sigma, which divides every margin. The sink units were enlarged for that (see "Threshold sigma set by the sink ratio"), which cut the detector's own offset sigma at slow from 0.576 to 0.386 mV. The typical and fast columns above are from before that change and have not been run again. The item threshold_mismatch stays in signoff/pending.
+With the ratio fixed at 5:4, the one balance open is across corners, the fast margin at 50 mV against the slow margin at 15 mV, and the lever is the threshold's sigma, which divides every margin. The sink units were enlarged for that (see "Threshold sigma set by the sink ratio"). The two worst margins are now 7.7 sigma at fast and 50 mV and 7.9 sigma at slow and 15 mV, so they are balanced across corners. Within the fast corner the margins are still 7.7 against 14.4 sigma, which only a ratio that falls with temperature would move. The item threshold_mismatch stays in signoff/pending for that reason.
 
 The sign-off deck ramps the peak from 15 to 42 mV, which suits the slow corner. The threshold sits at 41.6 mV of peak at fast, and with that deck 25 of the 30 fast samples and 4 of the typical ones found no crossing. These runs use a deck whose ramp goes up to 55 mV in the same time, and which is otherwise the same bench. At slow that steeper ramp left 10 of 30 samples without a crossing on the way down, so the slow column comes from the sign-off deck.
