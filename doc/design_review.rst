@@ -54,7 +54,7 @@ First review
      - At W/L 50 MD leaves weak inversion at the 50 mV peak, so the threshold lands about 20 percent above UT ln 1.25 and a model built on that law misses the agreement row.
      - minor
      - W/L about 100 at the same area, and the model takes its law from the detector bench.
-     - detector at three corners, which prints the threshold amplitude, the rises at 15 and 50 mV, the ratio to UT ln 1.25 and an estimate of MD's inversion coefficient, with rows detector_clears_50mv, detector_rejects_15mv and detector_offset_sign.
+     - detector at three corners, which prints the threshold amplitude, the rises at 15 and 50 mV, the ratio to UT ln 1.25 and an estimate of MD's inversion coefficient, with rows detector_clears_50mv, detector_rejects_15mv and detector_offset_sign. The model bench runs the detector bench's staircase at each corner and takes the model's law from it (row model_agreement).
    * - 9
      - A dead time made of hd delay cells spreads 3.6 to 1 between the fast and slow corners and draws about 0.4 uA.
      - minor
