@@ -10,9 +10,11 @@ Once the bias has settled, the delay stages give 22.8 to 23.0 ns at slow and 1.4
 
 ## Fix
 
-The sense now compares a copy of MN1's current with a copy of vbn's current. MN16, a tenth of MN1, feeds a pfet diode that MP6 mirrors onto the sense node, against MN6 on vbn as before. During the kick vbp is pulled down and vbn carries the kicked current, so the kick holds until the gate node carries about half of it. At the operating point the pull-up is about twice the pull-down. While the loop creeps up from a low current its pfets carry about four times MN1's current, so the sense should restart the kick there as well. No bench forces that state, so this rests on the sizes alone.
+The sense now compares a copy of MN1's current with a copy of vbn's current. MN16 copies MN1's current into a pfet diode, MP6 mirrors it onto the sense node, and MN6 on vbn pulls against it as before. During the kick vbp is pulled down and vbn carries the kicked current, so the kick holds until the gate node has charged. The start-up injector MN10 is longer, and a clamp holds the new mirror at vdd in power-down. The unit current, its law and the other power-down clamps are unchanged.
 
-The first attempt kept the L = 1 injector MN10. In the hand-run copy of the clkgen deck it drew 12 uA through MP1 at typical and threw vbpc to 0.03 V and vbnc to 1.64 V for about 100 ns, and the detector bench's no-carrier settling grew from 4.77 to 7.28 us. The second attempt lengthens MN10 to L = 8, which holds the kick near 5 uA at typical and brings that settling to 5.40 us. The second attempt is kept. The unit current and the power-down clamps are unchanged.
+The first attempt used a tenth of MN1 against a twentieth of vbn's current, with the mirror at W 0.42 L 4 and MN10 at L 1 as before. In a hand-run copy of the clkgen deck at typical the kick drew 12 uA through MP1 and threw vbpc to 0.03 V and vbnc to 1.64 V for about 100 ns, and the detector bench's no-carrier settling grew from 4.77 to 7.28 us. The second attempt lengthened MN10 to L 8, which holds the kick near 5 uA at typical and brought that settling to 5.40 us. Both met the rows. With 30 mismatch samples of the startup bench at slow, though, the second attempt gave 6 samples that settled 8.5 to 30 us after release, three of them at 284 to 836 nA against the unit's 196 nA, while the circuit as found gave 4.8 to 5.8 us in every sample. The narrow mirror and the short twofold margin at the operating point were to blame.
+
+The third attempt, which is kept, takes a fifth of MN1 (MN16 W 4 L 2) against a sixteenth of vbn's current (MN6 and MN6B, W 1 L 16 in series), with the mirror at W 2 L 8. The pull-up is about three times the pull-down at the operating point, and the kick ends once the gate node carries about a third of the kicked current. Its first run left the mirror gates to creep up through MP16 in power-down, which added 0.19 nA to supply_pd, so the clamp MP18 was added before the figures below were taken. While the loop creeps up from a low current its pfets carry about four times MN1's current, only a little above the new threshold, so the sense no longer counts on catching that state. The kick now ends only once the gate node is charged, which keeps the loop out of it.
 
 | Attempt | Row | Corner | Figure | Limit |
 | --- | --- | --- | --- | --- |
@@ -20,34 +22,38 @@ The first attempt kept the L = 1 injector MN10. In the hand-run copy of the clkg
 | none, as found | clock_dead_max_1v4 | slow | 173.45 ns | at most 30 ns |
 | one, sense on the gate node | clock_dead_min_1v4 | slow | 22.59 ns | at least 10 ns |
 | one, sense on the gate node | clock_dead_max_1v4 | slow | 23.00 ns | at most 30 ns |
-| two, and MN10 at L = 8 | clock_dead_min_1v4 | slow | 22.59 ns | at least 10 ns |
-| two, and MN10 at L = 8 | clock_dead_max_1v4 | slow | 23.00 ns | at most 30 ns |
+| two, and MN10 at L 8 | clock_dead_min_1v4 | slow | 22.59 ns | at least 10 ns |
+| two, and MN10 at L 8 | clock_dead_max_1v4 | slow | 23.00 ns | at most 30 ns |
+| two, 30 samples | startup_pd | slow | 3.14 to 29.96 us | 10 us |
+| three, kept | clock_dead_min_1v4 | slow | 22.59 ns | at least 10 ns |
+| three, kept | clock_dead_max_1v4 | slow | 23.00 ns | at most 30 ns |
+| three, 30 samples | startup_pd | slow | 3.27 to 3.70 us | 10 us |
 
 ## Other rows
 
-The figures below are from the same commands before the change and with each attempt. An empty cell was not run. The wakeup bench at typical also gives no above-threshold decision and no wake without a field or with the 15 mV field, before and after. The delay stages draw 10.1, 16.0 and 23.7 nA at slow, typical and fast, the figures that the note "Clock generator and latch above their current line" gives.
+The figures below come from the same commands before the change and with each attempt. An empty cell was not run.
 
-| Row | Corner | As found | Attempt one | Attempt two | Limit |
-| --- | --- | --- | --- | --- | --- |
-| startup_pd | slow | 5.28 us | 2.75 us | 3.31 us | 10 us |
-| startup_pd | typical | 3.25 us | 2.32 us | 2.68 us | 10 us |
-| startup_pd | fast | 2.11 us | 2.09 us | 2.41 us | 10 us |
-| startup_ramp | all three | 0.69, 0, 0 us | 0 us | 0 us | 10 us |
-| supply_active | typical | 8.635 uA | 8.656 uA | 8.655 uA | 12 uA |
-| supply_pd | typical | 0.861 nA | 0.890 nA | 0.890 nA | 50 nA |
-| detector_clears_50mv | typical | 5.535 mV | 5.534 mV | 5.535 mV | at least 0 |
-| detector_rejects_15mv | typical | 5.331 mV | 5.332 mV | 5.332 mV | at least 0 |
-| detector_offset_sign | typical | -5.961 mV | -5.962 mV | -5.962 mV | -12 to 0 mV |
-| wakeup | typical | 7.02 us | 7.02 us | 7.02 us | 40 us |
-| wakeup_rfb_carrier | typical | 0.0799 | | 0.0798 | 0.1 |
-| clock_dead_min, clock_dead_max | typical | | 20.6 to 20.8 ns | 20.6 to 20.8 ns | 10 to 30 ns |
-| clock_dead_min_1v4, clock_dead_max_1v4 | typical | | 19.2 to 19.9 ns | 19.2 to 19.9 ns | 10 to 30 ns |
-| clock_dead_min, clock_dead_max | fast | | 17.8 to 17.9 ns | 17.8 to 17.9 ns | 10 to 30 ns |
-| clock_dead_min_1v4, clock_dead_max_1v4 | fast | | 16.2 to 16.5 ns | 16.2 to 16.5 ns | 10 to 30 ns |
-| clock_dead_min, clock_dead_max | slow | 22.0 to 23.4 ns | 22.0 to 23.4 ns | 22.0 to 23.4 ns | 10 to 30 ns |
+| Row | Corner | As found | Attempt one | Attempt two | Attempt three | Limit |
+| --- | --- | --- | --- | --- | --- | --- |
+| startup_pd | slow | 5.28 us | 2.75 us | 3.31 us | 3.44 us | 10 us |
+| startup_pd | typical | 3.25 us | 2.32 us | 2.68 us | 2.68 us | 10 us |
+| startup_pd | fast | 2.11 us | 2.09 us | 2.41 us | 2.38 us | 10 us |
+| startup_ramp | slow, typical, fast | 0.69, 0, 0 us | 0 us | 0 us | 0 us | 10 us |
+| supply_active | typical | 8.635 uA | 8.656 uA | 8.655 uA | 8.679 uA | 12 uA |
+| supply_pd | typical | 0.861 nA | 0.890 nA | 0.890 nA | 0.862 nA | 50 nA |
+| detector_clears_50mv | typical | 5.535 mV | 5.534 mV | 5.535 mV | 5.535 mV | at least 0 |
+| detector_rejects_15mv | typical | 5.331 mV | 5.332 mV | 5.332 mV | 5.332 mV | at least 0 |
+| detector_offset_sign | typical | -5.961 mV | -5.962 mV | -5.962 mV | -5.960 mV | -12 to 0 mV |
+| wakeup | typical | 7.02 us | 7.02 us | 7.02 us | 5.02 us | 40 us |
+| wakeup_rfb_carrier | typical | 0.0799 | | 0.0798 | 0.0799 | 0.1 |
+| clock_dead_min, clock_dead_max | typical | | 20.6 to 20.8 ns | 20.6 to 20.8 ns | 20.6 to 20.8 ns | 10 to 30 ns |
+| clock_dead_min_1v4, clock_dead_max_1v4 | typical | | 19.2 to 19.9 ns | 19.2 to 19.9 ns | 19.2 to 19.9 ns | 10 to 30 ns |
+| clock_dead_min, clock_dead_max | fast | | 17.8 to 17.9 ns | 17.8 to 17.9 ns | 17.8 to 17.9 ns | 10 to 30 ns |
+| clock_dead_min_1v4, clock_dead_max_1v4 | fast | | 16.2 to 16.5 ns | 16.2 to 16.5 ns | 16.2 to 16.5 ns | 10 to 30 ns |
+| clock_dead_min, clock_dead_max | slow | 22.0 to 23.4 ns | 22.0 to 23.4 ns | 22.0 to 23.4 ns | 22.0 to 23.4 ns | 10 to 30 ns |
 
-The unit current reads 196.6, 249.4 and 324.1 nA at slow, typical and fast in the startup bench, as before. The supply bench reads 20 nA more at typical, which the added branch draws, and 0.03 nA more in power-down, the leakage of its off devices.
+The wakeup bench at typical gives no above-threshold decision and no wake without a field or with the 15 mV field in every column. The unit current reads 196.6, 249.4 and 324.1 nA at slow, typical and fast in the startup bench in every column, and 166 to 230 nA over the 30 samples at slow, against 161 to 239 nA as found. The detector bench's no-carrier settling, which is not a row, reads 12.6 us with the third attempt, against 4.77 us as found, and its 20 mV band 10.8 us against 4.09 us. In the hand-run clkgen copy at typical the third attempt kicks twice, from 2.00 to 2.13 us and from 2.20 to 2.40 us, because its larger mirror follows the gate node more slowly, and the second kick again pulls vbpc to 0.04 V. The wakeup row, which the same settling feeds, improved from 7.02 to 5.02 us. A faster mirror, or hysteresis on the sense, should remove the second kick, and is the next step. At slow the third attempt gives a wakeup of 7.02 us with no wrong decision, and the detector rows read 7.03, 4.71 and -5.48 mV with 10.0 us of no-carrier settling. Those two benches were not run at slow as found. The supply bench reads 44 nA more at typical in active mode, which the sense branches draw.
 
 ## Commands
 
-Every figure comes from `signoff sim signoff/teawake.toml BENCH --corner CORNER -j 1`, run on 2026-12-24 with tw_bias, tw_clkgen, tw_latch, tw_det and tw_fb on their schematics and the extracted tw_ota core. The 1.4 V figures are the bench's second case. The waveforms in the section on the cause come from a copy of the clkgen deck with the bias nodes saved, run by hand in ngspice at the same corners, on the schematic. Mismatch was not run, so the twofold margins of the sense rest on matched copies, not on samples.
+Every figure comes from `signoff sim signoff/teawake.toml BENCH --corner CORNER -j 1`, run on 2026-12-24 with tw_bias, tw_clkgen, tw_latch, tw_det and tw_fb on their schematics and the extracted tw_ota core. The mismatch figures add `--samples 30`. The 1.4 V figures are the bench's second case. The waveforms in the section on the cause, and the kick currents, come from a copy of the clkgen deck with the bias nodes saved, run by hand in ngspice at the same corners, on the schematic. Mismatch of the third attempt was run at slow alone.
