@@ -129,38 +129,16 @@ C {lab_pin.sym} 1580 300 0 0 {name=l70 lab=vbn}
 C {lab_pin.sym} 1620 330 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} 1620 300 0 1 {name=l72 lab=vss}
 
-T {start-up sense, a fifth of MN1's current up against a sixteenth of vbn's current down.
-The kick holds until the gate node carries about a third of the kicked current. A sense on vbp
-and vbn alone ended the kick within 50 ns, before the large gate node had charged, and the loop
-then crept up from a few nA for 25 us at slow and 1.4 V. The devices are large for mismatch, since
-with W = 0.42 in the mirror 6 of 30 samples at slow settled late or at up to four times the unit.} -200 560 0 0 0.2 0.2 {}
-T {gate copy, a fifth of MN1} -160 950 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} -200 1000 0 0 {name=MN16 L=2 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -180 970 0 1 {name=l200 lab=sense_pullup}
-C {lab_pin.sym} -220 1000 0 0 {name=l201 lab=gate}
-C {lab_pin.sym} -180 1030 0 1 {name=l202 lab=vss}
-C {lab_pin.sym} -180 1000 0 1 {name=l203 lab=vss}
-T {diode, matched to MP6} -160 750 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} -200 800 0 0 {name=MP16 L=8 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -180 770 0 1 {name=l204 lab=vdd}
-C {lab_pin.sym} -220 800 0 0 {name=l205 lab=sense_pullup}
-C {lab_pin.sym} -180 830 0 1 {name=l206 lab=sense_pullup}
-C {lab_pin.sym} -180 800 0 1 {name=l207 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MP6 L=8 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {start-up sense, 26 nA up against 13 nA down} 0 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MP6 L=4 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 770 0 1 {name=l73 lab=vdd}
-C {lab_pin.sym} -20 800 0 0 {name=l74 lab=sense_pullup}
+C {lab_pin.sym} -20 800 0 0 {name=l74 lab=vbp}
 C {lab_pin.sym} 20 830 0 1 {name=l75 lab=sense}
 C {lab_pin.sym} 20 800 0 1 {name=l76 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=MN6 L=16 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=MN6 L=16 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 970 0 1 {name=l77 lab=sense}
 C {lab_pin.sym} -20 1000 0 0 {name=l78 lab=vbn}
-C {lab_pin.sym} 20 1030 0 1 {name=l79 lab=sense_stack}
-T {vbn copy, two in series, L = 16 being the longest bin} 40 1100 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1150 0 0 {name=MN6B L=16 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1120 0 1 {name=l208 lab=sense_stack}
-C {lab_pin.sym} -20 1150 0 0 {name=l209 lab=vbn}
-C {lab_pin.sym} 20 1180 0 1 {name=l210 lab=vss}
-C {lab_pin.sym} 20 1150 0 1 {name=l211 lab=vss}
+C {lab_pin.sym} 20 1030 0 1 {name=l79 lab=vss}
 C {lab_pin.sym} 20 1000 0 1 {name=l80 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 200 1000 0 0 {name=MN7 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 970 0 1 {name=l81 lab=sense}
@@ -189,9 +167,8 @@ C {lab_pin.sym} 820 970 0 1 {name=l97 lab=kick}
 C {lab_pin.sym} 780 1000 0 0 {name=l98 lab=pd}
 C {lab_pin.sym} 820 1030 0 1 {name=l99 lab=vss}
 C {lab_pin.sym} 820 1000 0 1 {name=l100 lab=vss}
-T {start-up injector, long to hold the kick near 5 uA at typical.
-At L = 1 it drew 12 uA through MP1 there, and the detector took 2.5 us longer to settle.} 1000 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1000 0 0 {name=MN10 L=8 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {start-up injector} 1000 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1000 0 0 {name=MN10 L=1 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 970 0 1 {name=l101 lab=vbp}
 C {lab_pin.sym} 980 1000 0 0 {name=l102 lab=kick}
 C {lab_pin.sym} 1020 1030 0 1 {name=l103 lab=vss}
@@ -208,13 +185,6 @@ C {lab_pin.sym} 1420 770 0 1 {name=l109 lab=vdd}
 C {lab_pin.sym} 1380 800 0 0 {name=l110 lab=pdb}
 C {lab_pin.sym} 1420 830 0 1 {name=l111 lab=vbpc}
 C {lab_pin.sym} 1420 800 0 1 {name=l112 lab=vdd}
-T {sense mirror clamp. Unclamped, the mirror gates crept up to vdd
-through MP16 for tens of us and added 0.19 nA to the supply bench in power-down.} 1400 640 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 800 0 0 {name=MP18 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 770 0 1 {name=l212 lab=vdd}
-C {lab_pin.sym} 1480 800 0 0 {name=l213 lab=pdb}
-C {lab_pin.sym} 1520 830 0 1 {name=l214 lab=sense_pullup}
-C {lab_pin.sym} 1520 800 0 1 {name=l215 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1000 0 0 {name=MN13 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 970 0 1 {name=l113 lab=vbn}
 C {lab_pin.sym} 1180 1000 0 0 {name=l114 lab=pd}
@@ -274,12 +244,6 @@ C {lab_pin.sym} 2000 430 0 0 {name=l150 lab=vss}
 C {capa.sym} 2100 400 0 0 {name=CW14 value=2f m=1}
 C {lab_pin.sym} 2100 370 0 0 {name=l151 lab=kick}
 C {lab_pin.sym} 2100 430 0 0 {name=l152 lab=vss}
-C {capa.sym} 2200 400 0 0 {name=CW15 value=2f m=1}
-C {lab_pin.sym} 2200 370 0 0 {name=l153 lab=sense_pullup}
-C {lab_pin.sym} 2200 430 0 0 {name=l154 lab=vss}
-C {capa.sym} 2300 400 0 0 {name=CW16 value=1f m=1}
-C {lab_pin.sym} 2300 370 0 0 {name=l155 lab=sense_stack}
-C {lab_pin.sym} 2300 430 0 0 {name=l156 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2700 0 0 0 {name=MP5A2 L=16 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2720 -30 0 1 {name=l1000 lab=vdd}
 C {lab_pin.sym} 2680 0 0 0 {name=l1001 lab=vbpc}
