@@ -11,7 +11,7 @@ SAMPLES ?= 0
 CELLS := tw_bias tw_det tw_ota tw_fb tw_latch tw_clkgen
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all build netlists rtl bench chain crossings threshold-mismatch offset-without-fb false-wake test ci clean
+.PHONY: all build netlists rtl bench chain crossings threshold-mismatch offset-without-fb false-wake figures test ci clean
 
 all: build
 
@@ -76,6 +76,10 @@ false-wake: build
 	@mkdir -p build/false-wake
 	signoff sim $(CONFIG) model --corner typical --out build/false-wake-parameters | grep "^model\|^row"
 	$(PYTHON) tools/false_wake.py build/false-wake-parameters/spec/model/typical build/false-wake $(DECISIONS) $(JOBS) | tee build/false-wake/records.txt
+
+# the datasheet's schematic figures, outside CI; needs rsvg-convert (apt librsvg2-bin)
+figures:
+	$(PYTHON) tools/schematic_figures.py
 
 test:
 	$(PYTHON) -m pytest -q tests

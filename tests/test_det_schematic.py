@@ -14,7 +14,7 @@ import det_schematic  # noqa: E402
 
 def devices(text):
     found = {}
-    for name, fields in re.findall(r"^C \{sky130_fd_pr/\S+\.sym\} \S+ \S+ 0 0 \{name=(\S+) (.*)\}$", text, re.M):
+    for name, fields in re.findall(r"^C \{sky130_fd_pr/\S+\.sym\} \S+ \S+ [0-3] [01] \{name=(\S+) (.*)\}$", text, re.M):
         found[name] = dict(re.findall(r"(\w+)=(\S+)", fields))
     return found
 

@@ -16,6 +16,7 @@ PINS = [
 OFFSETS = {
     "nfet": {"d": (20, -30), "g": (-20, 0), "s": (20, 30), "b": (20, 0)},
     "pfet": {"s": (20, -30), "g": (-20, 0), "d": (20, 30), "b": (20, 0)},
+    "res": {"p": (0, -30), "m": (0, 30), "b": (-20, 0)},
     "mim": {"c0": (0, -30), "c1": (0, 30)},
     "capa": {"p": (0, -30), "m": (0, 30)},
 }
@@ -27,130 +28,266 @@ SYMBOLS = {
 }
 
 
+def terminals(kind, x, y, rot=0, flip=0):
+    """Pin points of a placed symbol, for rotation 0 or 2."""
+    points = {}
+    for terminal, (dx, dy) in OFFSETS[kind].items():
+        if flip:
+            dx = -dx
+        if rot == 2:
+            dx, dy = -dx, -dy
+        points[terminal] = (x + dx, y + dy)
+    return points
+
+
 class Sheet(schematic_sheet.Sheet):
-    def mos(self, x, y, name, model, w, l, nf, d, g, s, b, note):
+    def wire(self, net, *points):
+        # a polyline, one N line a segment
+        for (x1, y1), (x2, y2) in zip(points, points[1:]):
+            self.lines.append(f"N {x1} {y1} {x2} {y2} {{lab={net}}}")
+
+    def tag(self, point, net, right):
+        # a label whose text reads away from the device
+        self.label(point[0], point[1], net, 1 if right else 0)
+
+    def mos(self, x, y, name, model, w, l, nf, d, g, s, b, flip=0, labels="", rot=0, tie=True):
+        # body tied to the source by a wire where they share a net, else labelled
         symbol, kind = SYMBOLS[model]
         finger = w / nf
         ad = int((nf + 1) / 2) * finger * 0.29
         as_ = int((nf + 2) / 2) * finger * 0.29
         pd = 2 * int((nf + 1) / 2) * (finger + 0.29)
         ps = 2 * int((nf + 2) / 2) * (finger + 0.29)
-        self.text(x - 40, y - 90, note)
         self.lines.append(
-            f"C {{{symbol}}} {x} {y} 0 0 {{name={name} L={l:g} W={w:g} nf={nf} mult=1 "
+            f"C {{{symbol}}} {x} {y} {rot} {flip} {{name={name} L={l:g} W={w:g} nf={nf} mult=1 "
             f"ad={ad:.4g} pd={pd:.4g} as={as_:.4g} ps={ps:.4g} nrd=0 nrs=0 sa=0 sb=0 sd=0 "
             f"model={model} spiceprefix=X}}")
+        points = terminals(kind, x, y, rot, flip)
+        mirrored = bool(flip) != (rot == 2)
+        if b == s and tie:
+            self.wire(b, points["b"], points["s"])
+        elif b != s and "b" not in labels:
+            labels += "b"
         for terminal, net in (("d", d), ("g", g), ("s", s), ("b", b)):
-            dx, dy = OFFSETS[kind][terminal]
-            self.label(x + dx, y + dy, net, 0 if terminal == "g" else 1)
+            if terminal in labels:
+                self.tag(points[terminal], net, (terminal == "g") == mirrored)
+        return points
 
-    def resistor(self, x, y, name, length, plus, minus, note):
-        if note:
-            self.text(x - 40, y - 90, note)
+    def resistor(self, x, y, name, length, plus, minus, rot=0):
         self.lines.append(
-            f"C {{sky130_fd_pr/res_high_po.sym}} {x} {y} 0 0 {{name={name} W=0.35 L={length:g} "
+            f"C {{sky130_fd_pr/res_high_po.sym}} {x} {y} {rot} 0 {{name={name} W=0.35 L={length:g} "
             f"model=res_high_po spiceprefix=X mult=1}}")
-        self.label(x, y - 30, plus, 0)
-        self.label(x, y + 30, minus, 0)
-        self.label(x - 20, y, "vss", 0)
+        points = terminals("res", x, y, rot)
+        self.tag(points["b"], "vss", rot == 2)
+        return points
 
-    def string(self, x, y, prefix, top, bottom, units, note):
+    def string(self, x, y, prefix, top, bottom, units, pitch=240):
+        """A meander of equal resistors from top, at (x, y - 30), to bottom."""
         nets = [top] + [f"{top}{n}" for n in range(1, units)] + [bottom]
+        previous = None
         for n in range(units):
-            self.resistor(x + 100 * n, y, f"{prefix}{n + 1}", 75, nets[n], nets[n + 1], note if n == 0 else None)
+            points = self.resistor(x + pitch * n, y, f"{prefix}{n + 1}", 75, nets[n], nets[n + 1], 2 * (n % 2))
+            if previous:
+                self.wire(nets[n], previous, points["p"])
+                middle = ((previous[0] + points["p"][0]) // 2, previous[1])
+                self.wire(nets[n], middle, (middle[0], middle[1] + (20 if n % 2 else -20)))
+                self.lines.append(f"C {{lab_pin.sym}} {middle[0]} {middle[1] + (20 if n % 2 else -20)} "
+                                  f"{3 if n % 2 else 1} 0 {{name=l{self.labels + 1} lab={nets[n]}}}")
+                self.labels += 1
+            previous = points["m"]
+        return previous
 
-    def mim(self, x, y, name, w, l, top, bottom, note):
-        self.text(x - 40, y - 90, note)
+    def mim(self, x, y, name, w, l):
         self.lines.append(
             f"C {{sky130_fd_pr/cap_mim_m3_1.sym}} {x} {y} 0 0 {{name={name} model=cap_mim_m3_1 "
             f"W={w:g} L={l:g} MF=1 spiceprefix=X}}")
-        self.label(x, y - 30, top, 0)
-        self.label(x, y + 30, bottom, 0)
+        return terminals("mim", x, y)
+
+    def row(self, devices, drain, gate, bus, rail, below=50, undrained=0):
+        """Units in a row: drains up to a bus, gates on a shared wire below, sources down to a rail."""
+        gates = []
+        for n, points in enumerate(devices):
+            if n >= undrained:
+                self.wire(drain, points["d"], (points["d"][0], bus))
+            self.wire("vss", points["s"], (points["s"][0], rail))
+            self.wire(gate, points["g"], (points["g"][0], points["g"][1] + below))
+            gates.append(points["g"][0])
+        y = devices[0]["g"][1] + below
+        self.wire(gate, (min(gates), y), (max(gates), y))
+        return min(gates), y
 
 
 def build():
     sheet = Sheet()
-    sheet.text(-400, -700, "tw_det: weak-inversion envelope detector, replica and rfb generator", 0.4)
-    sheet.text(-400, -640, "Generated by xschem/det_schematic.py; edit the script, not this file.", 0.25)
+    sheet.text(-600, -820, "tw_det: weak-inversion envelope detector, replica and rfb generator", 0.4)
+    sheet.text(-600, -760, "Generated by xschem/det_schematic.py; edit the script, not this file.", 0.2)
+    # ports: rfin, rfb and the outputs sit on their wires, the rest in a list
+    places = {"vdd": (-560, -640), "vss": (-560, -600), "pd": (-560, -560), "pdb": (-560, -520),
+              "vbn": (-560, -480), "vbp": (-560, -440), "rfin": (-520, -120), "rfb": (3960, -200),
+              "vdm": (2000, 350), "vdr": (2000, 0)}
     for n, (kind, net) in enumerate(PINS):
-        sheet.lines.append(f"C {{{kind}.sym}} -600 {-500 + 40 * n} 0 0 {{name=p{n + 1} lab={net}}}")
+        x, y = places[net]
+        flip = 1 if net == "rfin" else 0
+        sheet.lines.append(f"C {{{kind}.sym}} {x} {y} 0 {flip} {{name=p{n + 1} lab={net}}}")
 
-    # detector and replica
-    sheet.text(0, -560, "detector MD and replica MR", 0.3)
-    follower = "W/L 100, WL 441 um2, IC near 0.02 at 1 uA"
-    sheet.mos(0, -400, "MD", "nfet_01v8_lvt", 210, 2.1, 10, "drain_md", "rfin", "vdm", "vss", follower)
-    sheet.mos(300, -400, "MR", "nfet_01v8_lvt", 210, 2.1, 10, "drain_mr", "rfb", "vdr", "vss", follower)
-    switch = "drain switch, open in pd"
-    sheet.mos(600, -400, "MSD", "pfet_01v8", 1, 0.15, 1, "drain_md", "pd", "vdd", "vdd", switch)
-    sheet.mos(900, -400, "MSR", "pfet_01v8", 1, 0.15, 1, "drain_mr", "pd", "vdd", "vdd", switch)
+    # devices, in the order the mismatch draws expect
+    follower = ("nfet_01v8_lvt", 210, 2.1, 10)
+    md = sheet.mos(0, -120, "MD", *follower, "drain_md", "rfin", "vdm", "vss", 0)
+    mr = sheet.mos(400, -120, "MR", *follower, "drain_mr", "rfb", "vdr", "vss", 1)
+    switch = ("pfet_01v8", 1, 0.15, 1)
+    msd = sheet.mos(0, -300, "MSD", *switch, "drain_md", "pd", "vdd", "vdd", 0, "g")
+    msr = sheet.mos(400, -300, "MSR", *switch, "drain_mr", "pd", "vdd", "vdd", 1, "g")
+    sink = ("nfet_01v8", 2.2, 8, 1)
+    mkd = [sheet.mos(600 + 200 * n, 450, f"MKD{n + 1}", *sink, "vdm", "vbn", "vss", "vss") for n in range(5)]
+    mkr = [sheet.mos(600 + 200 * n, 100, f"MKR{n + 1}", *sink, "vdr", "vbn", "vss", "vss") for n in range(4)]
+    cd = sheet.mim(1660, 450, "CD", 75, 75)
+    cr = sheet.mim(1660, 100, "CR", 75, 75)
+    pull = ("nfet_01v8", 0.42, 0.15, 1)
+    mpd = sheet.mos(1800, 450, "MPD", *pull, "vdm", "pd", "vss", "vss", 0, "g")
+    mpr = sheet.mos(1800, 100, "MPR", *pull, "vdr", "pd", "vss", "vss", 0, "g")
+    mzd = sheet.mos(0, 750, "MZD", *pull, "drain_md", "pd", "vss", "vss", 0, "dg")
+    mzr = sheet.mos(400, 750, "MZR", *pull, "drain_mr", "pd", "vss", "vss", 1, "dg")
+    mpb = sheet.mos(3800, -100, "MPB", "nfet_01v8", 1, 0.15, 1, "rfb", "pd", "vss", "vss", 0, "g")
+    mgf = sheet.mos(1900, 1250, "MGF", "nfet_01v8_lvt", 30, 2.1, 2, "rfb", "rfb", "level", "vss")
+    mgl = sheet.mos(1900, 1400, "MGL", "nfet_01v8_lvt", 2, 4, 1, "level", "level", "levelsource", "vss")
+    sheet.wire("levelsource", mgl["s"], (1920, 1460))
+    sheet.label(1920, 1460, "levelsource", 0)
+    rgl_end = sheet.string(1920, 1490, "RGL", "levelsource", "vss", 8)
+    mcb = [sheet.mos(2400 + 160 * n, -100, f"MCB{n + 1}", "nfet_01v8", 20, 12, 2, "vss", "rfb", "vss", "vss", 0, "", tie=False)
+           for n in range(9)]
+    ms = sheet.mos(0, 1300, "MS", "nfet_01v8_lvt", 2, 4, 1, "error", "level", "sensesource", "vss", 0, "g")
+    sheet.wire("sensesource", ms["s"], (20, 1470))
+    sheet.label(20, 1470, "sensesource", 0)
+    rs_end = sheet.string(20, 1500, "RS", "sensesource", "vss", 8)
+    mt = sheet.mos(0, 1050, "MT", "pfet_01v8", 1.6, 4, 1, "error", "vbp", "vdd", "vdd", 0, "g")
+    med = sheet.mos(300, 1250, "MED", "nfet_01v8", 0.42, 1, 1, "error", "error", "vss", "vss", 1)
+    mem = [sheet.mos(500 + 200 * n, 1250, f"MEM{n + 1}", "nfet_01v8", 0.42, 1, 1, "charge_gate", "error", "vss", "vss")
+           for n in range(4)]
+    mcd = sheet.mos(1700, 1050, "MCD", "pfet_01v8", 2, 1, 1, "charge_gate", "charge_gate", "vdd", "vdd", 1)
+    mc = sheet.mos(1900, 1050, "MC", "pfet_01v8", 10, 1, 5, "rfb", "charge_gate", "vdd", "vdd")
+    mcp = sheet.mos(1500, 1050, "MCP", "pfet_01v8", 0.42, 0.15, 1, "charge_gate", "pdb", "vdd", "vdd", 0, "g")
+    clamp = ("nfet_01v8", 20, 0.5, 4)
+    mcld = sheet.mos(-300, 20, "MCLD", *clamp, "rfb", "rfb", "rfin", "vss", 0, "", rot=2)
+    mclu = sheet.mos(-100, 20, "MCLU", *clamp, "rfin", "rfin", "rfb", "vss")
 
-    # sinks: five units under MD, four under MR
-    sheet.text(0, -160, "unit sinks, about 200 nA each off the W=2 L=4 bias diode", 0.3)
-    sink = "WL 17.6 um2 for the 5:4 ratio, W 2.2 keeps 200 nA at L 8"
-    for n in range(5):
-        sheet.mos(300 * n, 0, f"MKD{n + 1}", "nfet_01v8", 2.2, 8, 1, "vdm", "vbn", "vss", "vss", sink)
-    for n in range(4):
-        sheet.mos(300 * n, 250, f"MKR{n + 1}", "nfet_01v8", 2.2, 8, 1, "vdr", "vbn", "vss", "vss", sink)
+    # detector and replica, a mirrored pair under the vdd rail
+    sheet.text(-100, -560, "detector MD and replica MR", 0.2)
+    sheet.wire("vdd", (-60, -400), (460, -400))
+    sheet.label(-60, -400, "vdd", 0)
+    sheet.text(480, -370, "drain switches, open in pd", 0.2)
+    sheet.text(480, -240, "MD and MR: W/L 100, WL 441 um2,\nIC near 0.02 at 1 uA", 0.2)
+    for top, follower, net in ((msd, md, "drain_md"), (msr, mr, "drain_mr")):
+        sheet.wire("vdd", top["s"], (top["s"][0], -400))
+        sheet.wire(net, top["d"], (top["d"][0], -210), follower["d"])
+        side = -60 if follower is md else 60
+        sheet.wire(net, (top["d"][0], -210), (top["d"][0] + side, -210))
+        sheet.tag((top["d"][0] + side, -210), net, side > 0)
+    sheet.wire("rfin", (-520, -120), (-320, -120), (-80, -120), md["g"])
+    sheet.wire("rfb", mr["g"], (520, -120))
+    sheet.label(520, -120, "rfb", 1)
 
-    # source capacitors
-    sheet.text(1700, -160, "matched source capacitors, carrier ripple on vdm", 0.3)
-    sheet.mim(1700, 0, "CD", 75, 75, "vdm", "vss", "11.3 pF, carrier ripple on vdm under 3 mV")
-    sheet.mim(2000, 0, "CR", 75, 75, "vdr", "vss", "11.3 pF, matches vdm")
-    sheet.text(1700, 160, "power-down pulls", 0.3)
-    pull = "minimum, off in operation"
-    sheet.mos(1700, 250, "MPD", "nfet_01v8", 0.42, 0.15, 1, "vdm", "pd", "vss", "vss", pull)
-    sheet.mos(2000, 250, "MPR", "nfet_01v8", 0.42, 0.15, 1, "vdr", "pd", "vss", "vss", pull)
-    sheet.mos(2600, 250, "MZD", "nfet_01v8", 0.42, 0.15, 1, "drain_md", "pd", "vss", "vss",
-              "drain to vss in pd, field stress")
-    sheet.mos(2900, 250, "MZR", "nfet_01v8", 0.42, 0.15, 1, "drain_mr", "pd", "vss", "vss",
-              "drain to vss in pd, matches MZD")
-    sheet.mos(2300, 250, "MPB", "nfet_01v8", 1, 0.15, 1, "rfb", "pd", "vss", "vss", "empties rfb in pd")
+    # field clamp on the input
+    sheet.text(-560, 170, "field clamp from rfin to rfb, off below 0.3 V", 0.2)
+    sheet.text(-560, 210, "0.2 nA at 0.3 V, 0.3 mA at 0.85 V at fast,\nMCLU mirrors MCLD so the clamp pulls both ways", 0.2)
+    sheet.wire("rfin", (-320, -120), mcld["s"])
+    sheet.wire("rfin", (-80, -120), mclu["d"])
+    sheet.wire("rfin", mclu["d"], (-140, -10), (-140, 20), mclu["g"])
+    sheet.wire("rfb", mcld["d"], (-320, 110), (-80, 110), mclu["s"])
+    sheet.wire("rfb", mcld["g"], (-260, 20), (-260, 110))
+    sheet.label(-200, 110, "rfb", 1)
 
-    # rfb generator
-    sheet.text(0, 440, "rfb generator: a replica of MD at its current density over a diode, fed by a current loop", 0.3)
-    sheet.mos(0, 600, "MGF", "nfet_01v8_lvt", 30, 2.1, 2, "rfb", "rfb", "level", "vss",
-              "MD's density at 135 nA")
-    sheet.mos(300, 600, "MGL", "nfet_01v8_lvt", 2, 4, 1, "level", "level", "levelsource", "vss",
-              "a sink unit of the OTA's mirror, so that vdm and vdr track its diode node")
-    sheet.string(300, 760, "RGL", "levelsource", "vss", 8,
-                 "600 kOhm, the mirror's PTAT degeneration drop at this current")
-    sheet.text(600, 440, "rfb decoupling, nine nfet gate capacitors, over ten times rfin", 0.3)
-    for n in range(9):
-        sheet.mos(600 + 300 * n, 600, f"MCB{n + 1}", "nfet_01v8", 20, 12, 2, "vss", "rfb", "vss", "vss",
-                  "240 um2, about 2 pF")
+    # outputs: sinks, capacitor and pull hang off vdr and vdm
+    sheet.text(600, -110, "unit sinks, about 200 nA each off the W=2 L=4 bias diode", 0.2)
+    sheet.text(600, -60, "WL 17.6 um2 for the 5:4 ratio, W 2.2 keeps 200 nA at L 8", 0.2)
+    sheet.wire("vdr", mr["s"], (380, 0), (2000, 0))
+    sheet.wire("vdm", md["s"], (20, 350), (2000, 350))
+    for units, net, bus, rail in ((mkr, "vdr", 0, 200), (mkd, "vdm", 350, 550)):
+        x, y = sheet.row(units, net, "vbn", bus, rail)
+        sheet.wire("vbn", (x - 60, y), (x, y))
+        sheet.label(x - 60, y, "vbn", 0)
+        sheet.wire("vss", (620, rail), (1820, rail))
+        sheet.label(1820, rail, "vss", 1)
+    for cap, net, bus, rail in ((cd, "vdm", 350, 550), (cr, "vdr", 0, 200)):
+        sheet.wire(net, cap["c0"], (cap["c0"][0], bus))
+        sheet.wire("vss", cap["c1"], (cap["c1"][0], rail))
+    for device, net, bus, rail in ((mpd, "vdm", 350, 550), (mpr, "vdr", 0, 200)):
+        sheet.wire(net, device["d"], (device["d"][0], bus))
+        sheet.wire("vss", device["s"], (device["s"][0], rail))
+    sheet.text(1500, 230, "CD and CR: matched source capacitors, 11.3 pF,\ncarrier ripple on vdm under 3 mV", 0.2)
+    sheet.text(1500, 580, "MPD and MPR: power-down pulls,\nminimum, off in operation", 0.2)
 
-    # charge loop: sources 20 times the reference less the stack current
-    sheet.text(0, 820, "charge loop: about 3 uA into rfb at vss, the stack's own 135 nA at its level", 0.3)
-    sheet.mos(0, 1000, "MS", "nfet_01v8_lvt", 2, 4, 1, "error", "level", "sensesource", "vss",
-              "MGL copy, stack current")
-    sheet.string(0, 1160, "RS", "sensesource", "vss", 8, "matched to RGL")
-    sheet.mos(300, 1000, "MT", "pfet_01v8", 1.6, 4, 1, "error", "vbp", "vdd", "vdd", "0.4 unit, 140 nA reference")
-    sheet.mos(600, 1000, "MED", "nfet_01v8", 0.42, 1, 1, "error", "error", "vss", "vss",
-              "takes the difference, small for a fast node")
-    for n in range(4):
-        sheet.mos(900 + 300 * n, 1000, f"MEM{n + 1}", "nfet_01v8", 0.42, 1, 1, "charge_gate", "error", "vss", "vss",
-                  "gain 4, one unit")
-    sheet.mos(2100, 1000, "MCD", "pfet_01v8", 2, 1, 1, "charge_gate", "charge_gate", "vdd", "vdd",
-              "mirror diode, 600 nA at most")
-    sheet.mos(2400, 1000, "MC", "pfet_01v8", 10, 1, 5, "rfb", "charge_gate", "vdd", "vdd",
-              "gain 5 at equal finger width, 3 uA at most")
-    sheet.mos(2700, 1000, "MCP", "pfet_01v8", 0.42, 0.15, 1, "charge_gate", "pdb", "vdd", "vdd",
-              "holds the loop off in pd")
+    # drain pulls
+    sheet.text(-100, 640, "MZD and MZR: drain to vss in pd, field stress", 0.2)
+    for device in (mzd, mzr):
+        sheet.wire("vss", device["s"], (device["s"][0], 820))
+    sheet.wire("vss", (20, 820), (380, 820))
+    sheet.label(200, 820, "vss", 1)
 
-    # field clamp
-    sheet.text(0, 1300, "field clamp from rfin to rfb, off below 0.3 V", 0.3)
-    clamp = "0.2 nA at 0.3 V, 0.3 mA at 0.85 V at fast"
-    sheet.mos(0, 1460, "MCLD", "nfet_01v8", 20, 0.5, 4, "rfb", "rfb", "rfin", "vss", clamp)
-    sheet.mos(300, 1460, "MCLU", "nfet_01v8", 20, 0.5, 4, "rfin", "rfin", "rfb", "vss",
-              "mirror of MCLD, so the clamp pulls both ways")
+    # charge loop and rfb generator
+    sheet.text(-100, 840, "charge loop: about 3 uA into rfb at vss, the stack's own 135 nA at its level", 0.2)
+    sheet.text(-100, 890, "rfb generator: a replica of MD at its current density over a diode, fed by a current loop", 0.2)
+    sheet.wire("vdd", (-60, 950), (1920, 950))
+    sheet.label(-60, 950, "vdd", 0)
+    for device in (mt, mcp, mcd, mc):
+        sheet.wire("vdd", device["s"], (device["s"][0], 950))
+    sheet.text(130, 1045, "MT: 0.4 unit, 140 nA reference", 0.2)
+    sheet.wire("error", mt["d"], (20, 1160), ms["d"])
+    sheet.wire("error", (20, 1160), (280, 1160), (280, 1190), med["d"])
+    sheet.wire("error", (280, 1190), (320, 1190), med["g"])
+    sheet.row([med] + mem, "charge_gate", "error", 1130, 1380, undrained=1)
+    sheet.wire("vss", (280, 1380), (1120, 1380))
+    sheet.label(1120, 1380, "vss", 1)
+    sheet.label(20, 1160, "error", 0)
+    sheet.text(-240, 1210, "MS: MGL copy,\nstack current", 0.2)
+    sheet.text(240, 1400, "MED takes the difference, small for a fast node. MEM: gain 4, one unit each", 0.2)
+    sheet.wire("charge_gate", (520, 1130), (1680, 1130))
+    sheet.wire("charge_gate", mcp["d"], (1520, 1130))
+    sheet.wire("charge_gate", mcd["d"], (1680, 1100), (1680, 1130))
+    sheet.wire("charge_gate", (1680, 1100), (1800, 1100), (1800, 1050))
+    sheet.wire("charge_gate", mcd["g"], (1800, 1050), mc["g"])
+    sheet.label(900, 1130, "charge_gate", 1)
+    sheet.text(1440, 890, "MCP holds the loop off in pd. MCD: mirror diode, 600 nA at most.\n"
+                          "MC: gain 5 at equal finger width, 3 uA at most", 0.2)
+    sheet.wire("rfb", mc["d"], (1920, 1150), (1920, 1185), mgf["d"])
+    sheet.wire("rfb", (1920, 1185), (1860, 1185), (1860, 1250), mgf["g"])
+    sheet.wire("rfb", (1920, 1150), (2020, 1150))
+    sheet.label(2020, 1150, "rfb", 1)
+    sheet.wire("level", mgf["s"], (1920, 1320), mgl["d"])
+    sheet.wire("level", (1920, 1320), (1860, 1320), (1860, 1400), mgl["g"])
+    sheet.wire("level", (1920, 1320), (1980, 1320))
+    sheet.label(1980, 1320, "level", 1)
+    sheet.text(1500, 1220, "MGF: MD's density\nat 135 nA", 0.2)
+    sheet.text(1400, 1420, "MGL: a sink unit of the OTA's mirror,\nso that vdm and vdr track its diode node", 0.2)
+    sheet.text(1900, 1650, "RGL: 600 kOhm, the mirror's PTAT degeneration drop at this current", 0.2)
+    sheet.text(0, 1650, "RS: matched to RGL", 0.2)
+    for end in (rgl_end, rs_end):
+        sheet.wire("vss", end, (end[0] + 60, end[1]))
+        sheet.label(end[0] + 60, end[1], "vss", 1)
+
+    # rfb decoupling and its power-down pull
+    sheet.text(2300, -340, "rfb decoupling, nine nfet gate capacitors, over ten times rfin", 0.2)
+    sheet.text(2300, -300, "MCB: 240 um2, about 2 pF each", 0.2)
+    sheet.wire("rfb", (2300, -200), (3960, -200))
+    sheet.label(2300, -200, "rfb", 0)
+    for device in mcb:
+        sheet.wire("rfb", device["g"], (device["g"][0], -200))
+        sheet.wire("vss", device["d"], device["b"], device["s"], (device["s"][0], 0))
+    sheet.wire("rfb", mpb["d"], (mpb["d"][0], -200))
+    sheet.wire("vss", mpb["s"], (mpb["s"][0], 0))
+    sheet.wire("vss", (mcb[0]["s"][0], 0), (mpb["s"][0], 0))
+    sheet.label(mpb["s"][0], 0, "vss", 1)
+    sheet.text(3860, -80, "MPB empties\nrfb in pd", 0.2)
 
     # wire loads
-    sheet.text(2500, -560, "wire loads until drawn", 0.3)
+    sheet.text(-100, 1760, "wire loads until drawn", 0.2)
     loads = [("rfin", "20f"), ("rfb", "20f"), ("vdm", "10f"), ("vdr", "10f"), ("drain_md", "5f"),
              ("drain_mr", "5f"), ("level", "3f"), ("error", "2f"), ("charge_gate", "3f"),
              ("levelsource", "3f"), ("sensesource", "3f")]
     for n, (net, value) in enumerate(loads):
-        sheet.wire_load(f"CW{n + 1}", 2500 + 100 * (n % 6), -400 + 200 * (n // 6), net, value)
+        sheet.lines.append(f"C {{capa.sym}} {160 * n} 1880 0 0 {{name=CW{n + 1} value={value} m=1}}")
+        sheet.label(160 * n, 1850, net, 0)
+    sheet.wire("vss", (0, 1910), (160 * (len(loads) - 1), 1910))
+    sheet.label(160 * (len(loads) - 1), 1910, "vss", 1)
     return "\n".join(sheet.lines) + "\n"
 
 

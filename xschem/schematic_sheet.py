@@ -1,4 +1,4 @@
-"""An xschem schematic drawn without wires: labels on the device pins connect by name."""
+"""An xschem schematic: labels on the device pins connect by name, wires connect by their ends."""
 
 from pathlib import Path
 
@@ -16,6 +16,11 @@ class Sheet:
     def label(self, x, y, net, flip):
         self.labels += 1
         self.lines.append(f"C {{lab_pin.sym}} {x} {y} 0 {flip} {{name=l{self.labels} lab={net}}}")
+
+    def wire(self, net, *points):
+        # a polyline, one N line a segment
+        for (x1, y1), (x2, y2) in zip(points, points[1:]):
+            self.lines.append(f"N {x1} {y1} {x2} {y2} {{lab={net}}}")
 
     def wire_load(self, name, x, y, net, value):
         self.lines.append(f"C {{capa.sym}} {x} {y} 0 0 {{name={name} value={value} m=1}}")

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {tw_bias: weak-inversion beta multiplier, K = 4, unit 250 nA PTAT} -200 -400 0 0 0.3 0.3 {}
+T {tw_bias: weak-inversion beta multiplier, K = 4, unit 250 nA PTAT} -440 -330 0 0 0.3 0.3 {}
 T {vbn: gate of a diode nfet W=2 L=4 at one unit. vbp: gate of a diode pfet W=4 L=4 at one unit.
 vbnc: gate of two stacked diode nfet W=0.42 L=12 at a quarter unit. It puts the sources of
 the amplifier's nfet W=32 L=4 cascodes at 1 uA 0.25 V (slow) to 0.28 V (fast) above vss,
@@ -12,265 +12,331 @@ so its degenerated sinks stay saturated.
 vbpc: gate of two stacked diode pfet W=0.42 L=16 at a quarter unit. It puts the drains of
 pfet W=16 L=4 mirror devices under pfet W=16 L=2 cascodes at 1 uA 0.12 V (slow, 1.5 V, 0 C)
 to 0.26 V (fast) below vdd.
-With pd high vbn, vbnc sit at vss and vbp, vbpc at vdd.} -200 -360 0 0 0.2 0.2 {}
-C {iopin.sym} -300 -100 0 0 {name=p1 lab=vdd}
-C {iopin.sym} -300 -60 0 0 {name=p2 lab=vss}
-C {ipin.sym} -300 -20 0 0 {name=p3 lab=pd}
-C {ipin.sym} -300 20 0 0 {name=p4 lab=pdb}
-C {opin.sym} -300 60 0 0 {name=p5 lab=vbn}
-C {opin.sym} -300 100 0 0 {name=p6 lab=vbp}
-C {opin.sym} -300 140 0 0 {name=p7 lab=vbnc}
-C {opin.sym} -300 180 0 0 {name=p8 lab=vbpc}
-
-T {core mirror} 0 -100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP1 L=4 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vbp}
-C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vbp}
-C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MP2 L=4 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 -30 0 1 {name=l5 lab=vdd}
-C {lab_pin.sym} 180 0 0 0 {name=l6 lab=vbp}
-C {lab_pin.sym} 220 30 0 1 {name=l7 lab=gate}
-C {lab_pin.sym} 220 0 0 1 {name=l8 lab=vdd}
-
-T {weak inversion, IC about 0.05} 0 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 300 0 0 {name=MN1 L=2 W=20 nf=1 mult=1 ad=5.8 pd=40.58 as=5.8 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 270 0 1 {name=l9 lab=gate}
-C {lab_pin.sym} 180 300 0 0 {name=l10 lab=gate}
-C {lab_pin.sym} 220 330 0 1 {name=l11 lab=vss}
-C {lab_pin.sym} 220 300 0 1 {name=l12 lab=vss}
-T {K = 4, four separate units} 400 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=MN2A L=2 W=20 nf=1 mult=1 ad=5.8 pd=40.58 as=5.8 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 270 0 1 {name=l13 lab=vbp}
-C {lab_pin.sym} 380 300 0 0 {name=l14 lab=gate}
-C {lab_pin.sym} 420 330 0 1 {name=l15 lab=degen}
-C {lab_pin.sym} 420 300 0 1 {name=l16 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=MN2B L=2 W=20 nf=1 mult=1 ad=5.8 pd=40.58 as=5.8 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 270 0 1 {name=l17 lab=vbp}
-C {lab_pin.sym} 580 300 0 0 {name=l18 lab=gate}
-C {lab_pin.sym} 620 330 0 1 {name=l19 lab=degen}
-C {lab_pin.sym} 620 300 0 1 {name=l20 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=MN2C L=2 W=20 nf=1 mult=1 ad=5.8 pd=40.58 as=5.8 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 270 0 1 {name=l21 lab=vbp}
-C {lab_pin.sym} 780 300 0 0 {name=l22 lab=gate}
-C {lab_pin.sym} 820 330 0 1 {name=l23 lab=degen}
-C {lab_pin.sym} 820 300 0 1 {name=l24 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 300 0 0 {name=MN2D L=2 W=20 nf=1 mult=1 ad=5.8 pd=40.58 as=5.8 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 270 0 1 {name=l25 lab=vbp}
-C {lab_pin.sym} 980 300 0 0 {name=l26 lab=gate}
-C {lab_pin.sym} 1020 330 0 1 {name=l27 lab=degen}
-C {lab_pin.sym} 1020 300 0 1 {name=l28 lab=vss}
-
-T {180 um in four pieces, sets 250 nA at typical} 400 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 550 0 0 {name=R1 W=0.35 L=45 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 400 520 0 0 {name=l29 lab=degen}
-C {lab_pin.sym} 400 580 0 0 {name=l30 lab=degen1}
-C {lab_pin.sym} 380 550 0 0 {name=l31 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 600 550 0 0 {name=R2 W=0.35 L=45 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 600 520 0 0 {name=l32 lab=degen1}
-C {lab_pin.sym} 600 580 0 0 {name=l33 lab=degen2}
-C {lab_pin.sym} 580 550 0 0 {name=l34 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 800 550 0 0 {name=R3 W=0.35 L=45 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 800 520 0 0 {name=l35 lab=degen2}
-C {lab_pin.sym} 800 580 0 0 {name=l36 lab=degen3}
-C {lab_pin.sym} 780 550 0 0 {name=l37 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1000 550 0 0 {name=R4 W=0.35 L=45 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1000 520 0 0 {name=l38 lab=degen3}
-C {lab_pin.sym} 1000 580 0 0 {name=l39 lab=vss}
-C {lab_pin.sym} 980 550 0 0 {name=l40 lab=vss}
-
-T {vbn branch, contract diode} 1200 -100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MP3 L=4 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 -30 0 1 {name=l41 lab=vdd}
-C {lab_pin.sym} 1180 0 0 0 {name=l42 lab=vbp}
-C {lab_pin.sym} 1220 30 0 1 {name=l43 lab=vbn}
-C {lab_pin.sym} 1220 0 0 1 {name=l44 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=MN3 L=4 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 270 0 1 {name=l45 lab=vbn}
-C {lab_pin.sym} 1180 300 0 0 {name=l46 lab=vbn}
-C {lab_pin.sym} 1220 330 0 1 {name=l47 lab=vss}
-C {lab_pin.sym} 1220 300 0 1 {name=l48 lab=vss}
-
-T {vbnc branch, quarter unit} 1400 -100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=MP4 L=4 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 -30 0 1 {name=l49 lab=vdd}
-C {lab_pin.sym} 1380 0 0 0 {name=l50 lab=vbp}
-C {lab_pin.sym} 1420 30 0 1 {name=l51 lab=vbnc}
-C {lab_pin.sym} 1420 0 0 1 {name=l52 lab=vdd}
-T {long diode pair, about 0.2 V above the cascode VGS} 1400 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 300 0 0 {name=MN4A L=12 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 270 0 1 {name=l53 lab=vbnc}
-C {lab_pin.sym} 1380 300 0 0 {name=l54 lab=vbnc}
-C {lab_pin.sym} 1420 330 0 1 {name=l55 lab=vbnc_stack}
-C {lab_pin.sym} 1420 300 0 1 {name=l56 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 500 0 0 {name=MN4B L=12 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 470 0 1 {name=l57 lab=vbnc_stack}
-C {lab_pin.sym} 1380 500 0 0 {name=l58 lab=vbnc}
-C {lab_pin.sym} 1420 530 0 1 {name=l59 lab=vss}
-C {lab_pin.sym} 1420 500 0 1 {name=l60 lab=vss}
-
+With pd high vbn, vbnc sit at vss and vbp, vbpc at vdd.} -440 -290 0 0 0.2 0.2 {}
+T {core mirror} 860 -60 0 0 0.2 0.2 {}
+T {weak inversion, IC about 0.05} 560 320 0 0 0.2 0.2 {}
+T {K = 4, four separate units} 560 300 0 0 0.2 0.2 {}
+T {180 um in four pieces, sets 250 nA at typical} 620 680 0 0 0.2 0.2 {}
+T {vbn branch, contract diode} 1620 -60 0 0 0.2 0.2 {}
+T {vbnc branch, quarter unit} 2600 -60 0 0 0.2 0.2 {}
+T {long diode pair, about 0.2 V above the cascode VGS} 2190 500 0 0 0.2 0.2 {}
 T {vbpc branch, one unit into four stacks, so that vbpc reaches its level within a few us after power-down;
 the OTA's mirror only wakes once the PMOS cascodes conduct, and its tail step then disturbs vbp.
-Four narrow stacks, not one wide one, because the narrow devices' threshold sets vbpc's level.} 1600 -100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MP5A L=16 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 -30 0 1 {name=l61 lab=vdd}
-C {lab_pin.sym} 1580 0 0 0 {name=l62 lab=vbpc}
-C {lab_pin.sym} 1620 30 0 1 {name=l63 lab=vbpc_stack}
-C {lab_pin.sym} 1620 0 0 1 {name=l64 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 150 0 0 {name=MP5B L=16 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 120 0 1 {name=l65 lab=vbpc_stack}
-C {lab_pin.sym} 1580 150 0 0 {name=l66 lab=vbpc}
-C {lab_pin.sym} 1620 180 0 1 {name=l67 lab=vbpc}
-C {lab_pin.sym} 1620 150 0 1 {name=l68 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 300 0 0 {name=MN5 L=4 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 270 0 1 {name=l69 lab=vbpc}
-C {lab_pin.sym} 1580 300 0 0 {name=l70 lab=vbn}
-C {lab_pin.sym} 1620 330 0 1 {name=l71 lab=vss}
-C {lab_pin.sym} 1620 300 0 1 {name=l72 lab=vss}
-
-T {start-up sense, 26 nA up against 13 nA down} 0 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MP6 L=4 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 770 0 1 {name=l73 lab=vdd}
-C {lab_pin.sym} -20 800 0 0 {name=l74 lab=vbp}
-C {lab_pin.sym} 20 830 0 1 {name=l75 lab=sense}
-C {lab_pin.sym} 20 800 0 1 {name=l76 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=MN6 L=16 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 970 0 1 {name=l77 lab=sense}
-C {lab_pin.sym} -20 1000 0 0 {name=l78 lab=vbn}
-C {lab_pin.sym} 20 1030 0 1 {name=l79 lab=vss}
-C {lab_pin.sym} 20 1000 0 1 {name=l80 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1000 0 0 {name=MN7 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 970 0 1 {name=l81 lab=sense}
-C {lab_pin.sym} 180 1000 0 0 {name=l82 lab=pd}
-C {lab_pin.sym} 220 1030 0 1 {name=l83 lab=vss}
-C {lab_pin.sym} 220 1000 0 1 {name=l84 lab=vss}
-
-T {kick = NOR(sense, pd)} 400 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 800 0 0 {name=MP8 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 770 0 1 {name=l85 lab=vdd}
-C {lab_pin.sym} 380 800 0 0 {name=l86 lab=pd}
-C {lab_pin.sym} 420 830 0 1 {name=l87 lab=nor_stack}
-C {lab_pin.sym} 420 800 0 1 {name=l88 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 400 950 0 0 {name=MP9 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 920 0 1 {name=l89 lab=nor_stack}
-C {lab_pin.sym} 380 950 0 0 {name=l90 lab=sense}
-C {lab_pin.sym} 420 980 0 1 {name=l91 lab=kick}
-C {lab_pin.sym} 420 950 0 1 {name=l92 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1000 0 0 {name=MN8 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 970 0 1 {name=l93 lab=kick}
-C {lab_pin.sym} 580 1000 0 0 {name=l94 lab=sense}
-C {lab_pin.sym} 620 1030 0 1 {name=l95 lab=vss}
-C {lab_pin.sym} 620 1000 0 1 {name=l96 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1000 0 0 {name=MN9 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 970 0 1 {name=l97 lab=kick}
-C {lab_pin.sym} 780 1000 0 0 {name=l98 lab=pd}
-C {lab_pin.sym} 820 1030 0 1 {name=l99 lab=vss}
-C {lab_pin.sym} 820 1000 0 1 {name=l100 lab=vss}
-T {start-up injector} 1000 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1000 0 0 {name=MN10 L=1 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 970 0 1 {name=l101 lab=vbp}
-C {lab_pin.sym} 980 1000 0 0 {name=l102 lab=kick}
-C {lab_pin.sym} 1020 1030 0 1 {name=l103 lab=vss}
-C {lab_pin.sym} 1020 1000 0 1 {name=l104 lab=vss}
-
-T {power-down clamps} 1200 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 800 0 0 {name=MP11 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 770 0 1 {name=l105 lab=vdd}
-C {lab_pin.sym} 1180 800 0 0 {name=l106 lab=pdb}
-C {lab_pin.sym} 1220 830 0 1 {name=l107 lab=vbp}
-C {lab_pin.sym} 1220 800 0 1 {name=l108 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 800 0 0 {name=MP12 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 770 0 1 {name=l109 lab=vdd}
-C {lab_pin.sym} 1380 800 0 0 {name=l110 lab=pdb}
-C {lab_pin.sym} 1420 830 0 1 {name=l111 lab=vbpc}
-C {lab_pin.sym} 1420 800 0 1 {name=l112 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1000 0 0 {name=MN13 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 970 0 1 {name=l113 lab=vbn}
-C {lab_pin.sym} 1180 1000 0 0 {name=l114 lab=pd}
-C {lab_pin.sym} 1220 1030 0 1 {name=l115 lab=vss}
-C {lab_pin.sym} 1220 1000 0 1 {name=l116 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 1000 0 0 {name=MN14 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 970 0 1 {name=l117 lab=vbnc}
-C {lab_pin.sym} 1380 1000 0 0 {name=l118 lab=pd}
-C {lab_pin.sym} 1420 1030 0 1 {name=l119 lab=vss}
-C {lab_pin.sym} 1420 1000 0 1 {name=l120 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 1000 0 0 {name=MN15 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 970 0 1 {name=l121 lab=gate}
-C {lab_pin.sym} 1580 1000 0 0 {name=l122 lab=pd}
-C {lab_pin.sym} 1620 1030 0 1 {name=l123 lab=vss}
-C {lab_pin.sym} 1620 1000 0 1 {name=l124 lab=vss}
-
-T {wire loads until drawn} 1800 -100 0 0 0.2 0.2 {}
-C {capa.sym} 1800 0 0 0 {name=CW1 value=5f m=1}
-C {lab_pin.sym} 1800 -30 0 0 {name=l125 lab=vbp}
-C {lab_pin.sym} 1800 30 0 0 {name=l126 lab=vss}
-C {capa.sym} 1900 0 0 0 {name=CW2 value=5f m=1}
-C {lab_pin.sym} 1900 -30 0 0 {name=l127 lab=vbn}
-C {lab_pin.sym} 1900 30 0 0 {name=l128 lab=vss}
-C {capa.sym} 2000 0 0 0 {name=CW3 value=4f m=1}
-C {lab_pin.sym} 2000 -30 0 0 {name=l129 lab=vbnc}
-C {lab_pin.sym} 2000 30 0 0 {name=l130 lab=vss}
-C {capa.sym} 2100 0 0 0 {name=CW4 value=4f m=1}
-C {lab_pin.sym} 2100 -30 0 0 {name=l131 lab=vbpc}
-C {lab_pin.sym} 2100 30 0 0 {name=l132 lab=vss}
-C {capa.sym} 2200 0 0 0 {name=CW5 value=5f m=1}
-C {lab_pin.sym} 2200 -30 0 0 {name=l133 lab=gate}
-C {lab_pin.sym} 2200 30 0 0 {name=l134 lab=vss}
-C {capa.sym} 1800 200 0 0 {name=CW6 value=3f m=1}
-C {lab_pin.sym} 1800 170 0 0 {name=l135 lab=degen}
-C {lab_pin.sym} 1800 230 0 0 {name=l136 lab=vss}
-C {capa.sym} 1900 200 0 0 {name=CW7 value=2f m=1}
-C {lab_pin.sym} 1900 170 0 0 {name=l137 lab=degen1}
-C {lab_pin.sym} 1900 230 0 0 {name=l138 lab=vss}
-C {capa.sym} 2000 200 0 0 {name=CW8 value=2f m=1}
-C {lab_pin.sym} 2000 170 0 0 {name=l139 lab=degen2}
-C {lab_pin.sym} 2000 230 0 0 {name=l140 lab=vss}
-C {capa.sym} 2100 200 0 0 {name=CW9 value=2f m=1}
-C {lab_pin.sym} 2100 170 0 0 {name=l141 lab=degen3}
-C {lab_pin.sym} 2100 230 0 0 {name=l142 lab=vss}
-C {capa.sym} 2200 200 0 0 {name=CW10 value=1f m=1}
-C {lab_pin.sym} 2200 170 0 0 {name=l143 lab=vbnc_stack}
-C {lab_pin.sym} 2200 230 0 0 {name=l144 lab=vss}
-C {capa.sym} 1800 400 0 0 {name=CW11 value=1f m=1}
-C {lab_pin.sym} 1800 370 0 0 {name=l145 lab=vbpc_stack}
-C {lab_pin.sym} 1800 430 0 0 {name=l146 lab=vss}
-C {capa.sym} 1900 400 0 0 {name=CW12 value=2f m=1}
-C {lab_pin.sym} 1900 370 0 0 {name=l147 lab=sense}
-C {lab_pin.sym} 1900 430 0 0 {name=l148 lab=vss}
-C {capa.sym} 2000 400 0 0 {name=CW13 value=1f m=1}
-C {lab_pin.sym} 2000 370 0 0 {name=l149 lab=nor_stack}
-C {lab_pin.sym} 2000 430 0 0 {name=l150 lab=vss}
-C {capa.sym} 2100 400 0 0 {name=CW14 value=2f m=1}
-C {lab_pin.sym} 2100 370 0 0 {name=l151 lab=kick}
-C {lab_pin.sym} 2100 430 0 0 {name=l152 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 0 0 0 {name=MP5A2 L=16 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2720 -30 0 1 {name=l1000 lab=vdd}
-C {lab_pin.sym} 2680 0 0 0 {name=l1001 lab=vbpc}
-C {lab_pin.sym} 2720 30 0 1 {name=l1002 lab=vbpc_stack2}
-C {lab_pin.sym} 2720 0 0 1 {name=l1003 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 150 0 0 {name=MP5B2 L=16 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2720 120 0 1 {name=l1004 lab=vbpc_stack2}
-C {lab_pin.sym} 2680 150 0 0 {name=l1005 lab=vbpc}
-C {lab_pin.sym} 2720 180 0 1 {name=l1006 lab=vbpc}
-C {lab_pin.sym} 2720 150 0 1 {name=l1007 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2850 0 0 0 {name=MP5A3 L=16 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2870 -30 0 1 {name=l1008 lab=vdd}
-C {lab_pin.sym} 2830 0 0 0 {name=l1009 lab=vbpc}
-C {lab_pin.sym} 2870 30 0 1 {name=l1010 lab=vbpc_stack3}
-C {lab_pin.sym} 2870 0 0 1 {name=l1011 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2850 150 0 0 {name=MP5B3 L=16 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2870 120 0 1 {name=l1012 lab=vbpc_stack3}
-C {lab_pin.sym} 2830 150 0 0 {name=l1013 lab=vbpc}
-C {lab_pin.sym} 2870 180 0 1 {name=l1014 lab=vbpc}
-C {lab_pin.sym} 2870 150 0 1 {name=l1015 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 0 0 0 {name=MP5A4 L=16 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 -30 0 1 {name=l1016 lab=vdd}
-C {lab_pin.sym} 2980 0 0 0 {name=l1017 lab=vbpc}
-C {lab_pin.sym} 3020 30 0 1 {name=l1018 lab=vbpc_stack4}
-C {lab_pin.sym} 3020 0 0 1 {name=l1019 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 150 0 0 {name=MP5B4 L=16 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 120 0 1 {name=l1020 lab=vbpc_stack4}
-C {lab_pin.sym} 2980 150 0 0 {name=l1021 lab=vbpc}
-C {lab_pin.sym} 3020 180 0 1 {name=l1022 lab=vbpc}
-C {lab_pin.sym} 3020 150 0 1 {name=l1023 lab=vdd}
+Four narrow stacks, not one wide one, because the narrow devices' threshold sets vbpc's level.} 1760 -170 0 0 0.2 0.2 {}
+T {start-up sense, 26 nA up against 13 nA down} -360 -60 0 0 0.2 0.2 {}
+T {kick = NOR(sense, pd)} -20 -60 0 0 0.2 0.2 {}
+T {start-up injector} 240 -60 0 0 0.2 0.2 {}
+T {power-down clamps} 1200 480 0 0 0.2 0.2 {}
+T {wire loads until drawn} -300 960 0 0 0.2 0.2 {}
+C {iopin.sym} -440 0 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -440 900 0 0 {name=p2 lab=vss}
+C {ipin.sym} -600 100 0 0 {name=p3 lab=pd}
+C {ipin.sym} -600 140 0 0 {name=p4 lab=pdb}
+C {opin.sym} -600 180 0 0 {name=p5 lab=vbn}
+C {opin.sym} -600 220 0 0 {name=p6 lab=vbp}
+C {opin.sym} -600 260 0 0 {name=p7 lab=vbnc}
+C {opin.sym} -600 300 0 0 {name=p8 lab=vbpc}
+C {sky130_fd_pr/pfet_01v8.sym} 920 100 0 1 {name=MP1 L=4 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1060 100 0 0 {name=MP2 L=4 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1060 400 0 0 {name=MN1 L=2 W=20 nf=1 mult=1 ad=5.8 pd=40.58 as=5.8 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 560 400 0 1 {name=MN2A L=2 W=20 nf=1 mult=1 ad=5.8 pd=40.58 as=5.8 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 680 400 0 1 {name=MN2B L=2 W=20 nf=1 mult=1 ad=5.8 pd=40.58 as=5.8 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 1 {name=MN2C L=2 W=20 nf=1 mult=1 ad=5.8 pd=40.58 as=5.8 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 920 400 0 1 {name=MN2D L=2 W=20 nf=1 mult=1 ad=5.8 pd=40.58 as=5.8 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 540 540 0 1 {name=R1 W=0.35 L=45 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 540 640 0 1 {name=R2 W=0.35 L=45 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 540 740 0 1 {name=R3 W=0.35 L=45 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 540 840 0 1 {name=R4 W=0.35 L=45 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 1640 100 0 0 {name=MP3 L=4 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 400 0 1 {name=MN3 L=4 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2620 100 0 0 {name=MP4 L=4 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2620 400 0 0 {name=MN4A L=12 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2620 520 0 0 {name=MN4B L=12 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1780 100 0 0 {name=MP5A L=16 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1780 220 0 0 {name=MP5B L=16 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1780 400 0 0 {name=MN5 L=4 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -340 100 0 0 {name=MP6 L=4 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -340 400 0 0 {name=MN6 L=16 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -200 400 0 0 {name=MN7 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 100 0 0 {name=MP8 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 220 0 0 {name=MP9 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MN8 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 140 400 0 0 {name=MN9 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=MN10 L=1 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 100 0 0 {name=MP11 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2440 100 0 0 {name=MP12 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1420 400 0 0 {name=MN13 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2760 520 0 0 {name=MN14 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 400 0 0 {name=MN15 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {capa.sym} -300 1060 0 0 {name=CW1 value=5f m=1}
+C {capa.sym} -150 1060 0 0 {name=CW2 value=5f m=1}
+C {capa.sym} 0 1060 0 0 {name=CW3 value=4f m=1}
+C {capa.sym} 150 1060 0 0 {name=CW4 value=4f m=1}
+C {capa.sym} 300 1060 0 0 {name=CW5 value=5f m=1}
+C {capa.sym} 450 1060 0 0 {name=CW6 value=3f m=1}
+C {capa.sym} 600 1060 0 0 {name=CW7 value=2f m=1}
+C {capa.sym} 750 1060 0 0 {name=CW8 value=2f m=1}
+C {capa.sym} 900 1060 0 0 {name=CW9 value=2f m=1}
+C {capa.sym} 1050 1060 0 0 {name=CW10 value=1f m=1}
+C {capa.sym} 1200 1060 0 0 {name=CW11 value=1f m=1}
+C {capa.sym} 1350 1060 0 0 {name=CW12 value=2f m=1}
+C {capa.sym} 1500 1060 0 0 {name=CW13 value=1f m=1}
+C {capa.sym} 1650 1060 0 0 {name=CW14 value=2f m=1}
+C {sky130_fd_pr/pfet_01v8.sym} 1940 100 0 0 {name=MP5A2 L=16 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1940 220 0 0 {name=MP5B2 L=16 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 100 0 0 {name=MP5A3 L=16 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 220 0 0 {name=MP5B3 L=16 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2260 100 0 0 {name=MP5A4 L=16 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2260 220 0 0 {name=MP5B4 L=16 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -320 250 0 0 {name=l1 lab=sense}
+C {lab_pin.sym} 20 160 0 1 {name=l2 lab=nor_stack}
+C {lab_pin.sym} 220 300 0 1 {name=l3 lab=kick}
+C {lab_pin.sym} 540 480 0 0 {name=l4 lab=degen}
+C {lab_pin.sym} 540 570 0 1 {name=l5 lab=degen1}
+C {lab_pin.sym} 540 670 0 1 {name=l6 lab=degen2}
+C {lab_pin.sym} 540 770 0 1 {name=l7 lab=degen3}
+C {lab_pin.sym} 980 200 0 1 {name=l8 lab=vbp}
+C {lab_pin.sym} 1080 200 0 1 {name=l9 lab=gate}
+C {lab_pin.sym} 1660 200 0 0 {name=l10 lab=vbn}
+C {lab_pin.sym} 1800 160 0 1 {name=l11 lab=vbpc_stack}
+C {lab_pin.sym} 1960 160 0 1 {name=l12 lab=vbpc_stack2}
+C {lab_pin.sym} 2120 160 0 1 {name=l13 lab=vbpc_stack3}
+C {lab_pin.sym} 2280 160 0 1 {name=l14 lab=vbpc_stack4}
+C {lab_pin.sym} 2460 290 0 1 {name=l15 lab=vbpc}
+C {lab_pin.sym} 2640 200 0 1 {name=l16 lab=vbnc}
+C {lab_pin.sym} 2640 460 0 1 {name=l17 lab=vbnc_stack}
+C {lab_pin.sym} -300 1090 0 0 {name=l18 lab=vss}
+C {lab_pin.sym} 540 400 0 0 {name=l19 lab=vss}
+C {lab_pin.sym} 660 400 0 0 {name=l20 lab=vss}
+C {lab_pin.sym} 780 400 0 0 {name=l21 lab=vss}
+C {lab_pin.sym} 900 400 0 0 {name=l22 lab=vss}
+C {lab_pin.sym} 560 540 0 1 {name=l23 lab=vss}
+C {lab_pin.sym} 560 640 0 1 {name=l24 lab=vss}
+C {lab_pin.sym} 560 740 0 1 {name=l25 lab=vss}
+C {lab_pin.sym} 560 840 0 1 {name=l26 lab=vss}
+C {lab_pin.sym} 1620 100 0 0 {name=l27 lab=vbp}
+C {lab_pin.sym} 2600 100 0 0 {name=l28 lab=vbp}
+C {lab_pin.sym} 2640 400 0 1 {name=l29 lab=vss}
+C {lab_pin.sym} 1800 220 0 1 {name=l30 lab=vdd}
+C {lab_pin.sym} -360 100 0 0 {name=l31 lab=vbp}
+C {lab_pin.sym} -360 400 0 0 {name=l32 lab=vbn}
+C {lab_pin.sym} -220 400 0 0 {name=l33 lab=pd}
+C {lab_pin.sym} -20 100 0 0 {name=l34 lab=pd}
+C {lab_pin.sym} 20 220 0 1 {name=l35 lab=vdd}
+C {lab_pin.sym} 120 400 0 0 {name=l36 lab=pd}
+C {lab_pin.sym} 280 100 0 0 {name=l37 lab=pdb}
+C {lab_pin.sym} 2420 100 0 0 {name=l38 lab=pdb}
+C {lab_pin.sym} 1400 400 0 0 {name=l39 lab=pd}
+C {lab_pin.sym} 2740 520 0 0 {name=l40 lab=pd}
+C {lab_pin.sym} 1220 400 0 0 {name=l41 lab=pd}
+C {lab_pin.sym} -300 1030 0 0 {name=l42 lab=vbp}
+C {lab_pin.sym} -150 1030 0 0 {name=l43 lab=vbn}
+C {lab_pin.sym} 0 1030 0 0 {name=l44 lab=vbnc}
+C {lab_pin.sym} 150 1030 0 0 {name=l45 lab=vbpc}
+C {lab_pin.sym} 300 1030 0 0 {name=l46 lab=gate}
+C {lab_pin.sym} 450 1030 0 0 {name=l47 lab=degen}
+C {lab_pin.sym} 600 1030 0 0 {name=l48 lab=degen1}
+C {lab_pin.sym} 750 1030 0 0 {name=l49 lab=degen2}
+C {lab_pin.sym} 900 1030 0 0 {name=l50 lab=degen3}
+C {lab_pin.sym} 1050 1030 0 0 {name=l51 lab=vbnc_stack}
+C {lab_pin.sym} 1200 1030 0 0 {name=l52 lab=vbpc_stack}
+C {lab_pin.sym} 1350 1030 0 0 {name=l53 lab=sense}
+C {lab_pin.sym} 1500 1030 0 0 {name=l54 lab=nor_stack}
+C {lab_pin.sym} 1650 1030 0 0 {name=l55 lab=kick}
+C {lab_pin.sym} 1960 220 0 1 {name=l56 lab=vdd}
+C {lab_pin.sym} 2120 220 0 1 {name=l57 lab=vdd}
+C {lab_pin.sym} 2280 220 0 1 {name=l58 lab=vdd}
+N -320 70 -320 0 {lab=vdd}
+N 20 70 20 0 {lab=vdd}
+N -320 430 -320 900 {lab=vss}
+N -180 430 -180 900 {lab=vss}
+N 20 430 20 900 {lab=vss}
+N 160 430 160 900 {lab=vss}
+N 320 430 320 900 {lab=vss}
+N -320 130 -320 250 {lab=sense}
+N -320 250 -320 370 {lab=sense}
+N -320 250 -180 250 {lab=sense}
+N -180 250 -180 370 {lab=sense}
+N -180 250 -60 250 {lab=sense}
+N -20 220 -60 220 {lab=sense}
+N -60 220 -60 250 {lab=sense}
+N -60 250 -60 400 {lab=sense}
+N -60 400 -20 400 {lab=sense}
+N 20 130 20 160 {lab=nor_stack}
+N 20 160 20 190 {lab=nor_stack}
+N 20 250 20 300 {lab=kick}
+N 20 300 20 370 {lab=kick}
+N 20 300 160 300 {lab=kick}
+N 160 300 160 370 {lab=kick}
+N 160 300 220 300 {lab=kick}
+N 220 300 280 300 {lab=kick}
+N 280 300 280 400 {lab=kick}
+N 580 400 580 470 {lab=gate}
+N 700 400 700 470 {lab=gate}
+N 820 400 820 470 {lab=gate}
+N 940 400 940 470 {lab=gate}
+N 900 70 900 0 {lab=vdd}
+N 1080 70 1080 0 {lab=vdd}
+N 1080 430 1080 900 {lab=vss}
+N 320 370 540 370 {lab=vbp}
+N 540 370 660 370 {lab=vbp}
+N 660 370 780 370 {lab=vbp}
+N 780 370 900 370 {lab=vbp}
+N 900 130 900 200 {lab=vbp}
+N 900 200 900 370 {lab=vbp}
+N 900 200 980 200 {lab=vbp}
+N 980 200 980 100 {lab=vbp}
+N 940 100 980 100 {lab=vbp}
+N 980 100 1040 100 {lab=vbp}
+N 1080 130 1080 200 {lab=gate}
+N 1080 200 1080 250 {lab=gate}
+N 1080 250 1080 300 {lab=gate}
+N 1080 300 1080 370 {lab=gate}
+N 1080 300 1040 300 {lab=gate}
+N 1040 300 1040 400 {lab=gate}
+N 1040 400 1040 470 {lab=gate}
+N 1040 470 940 470 {lab=gate}
+N 940 470 820 470 {lab=gate}
+N 820 470 700 470 {lab=gate}
+N 700 470 580 470 {lab=gate}
+N 540 430 660 430 {lab=degen}
+N 660 430 780 430 {lab=degen}
+N 780 430 900 430 {lab=degen}
+N 540 430 540 480 {lab=degen}
+N 540 480 540 510 {lab=degen}
+N 540 570 540 610 {lab=degen1}
+N 540 670 540 710 {lab=degen2}
+N 540 770 540 810 {lab=degen3}
+N 540 870 540 900 {lab=vss}
+N 320 70 320 0 {lab=vdd}
+N 320 130 320 370 {lab=vbp}
+N 1260 430 1260 900 {lab=vss}
+N 1260 370 1260 250 {lab=gate}
+N 1260 250 1080 250 {lab=gate}
+N 1660 70 1660 0 {lab=vdd}
+N 1660 430 1660 900 {lab=vss}
+N 1800 430 1800 900 {lab=vss}
+N 1660 130 1660 200 {lab=vbn}
+N 1660 200 1660 250 {lab=vbn}
+N 1660 250 1660 320 {lab=vbn}
+N 1660 320 1660 370 {lab=vbn}
+N 1660 320 1730 320 {lab=vbn}
+N 1730 320 1730 400 {lab=vbn}
+N 1700 400 1730 400 {lab=vbn}
+N 1730 400 1760 400 {lab=vbn}
+N 1440 430 1440 900 {lab=vss}
+N 1440 370 1440 250 {lab=vbn}
+N 1440 250 1660 250 {lab=vbn}
+N 1800 70 1800 0 {lab=vdd}
+N 1800 130 1800 160 {lab=vbpc_stack}
+N 1800 160 1800 190 {lab=vbpc_stack}
+N 1760 100 1760 220 {lab=vbpc}
+N 1760 220 1760 290 {lab=vbpc}
+N 1800 250 1800 290 {lab=vbpc}
+N 1960 70 1960 0 {lab=vdd}
+N 1960 130 1960 160 {lab=vbpc_stack2}
+N 1960 160 1960 190 {lab=vbpc_stack2}
+N 1920 100 1920 220 {lab=vbpc}
+N 1920 220 1920 290 {lab=vbpc}
+N 1960 250 1960 290 {lab=vbpc}
+N 2120 70 2120 0 {lab=vdd}
+N 2120 130 2120 160 {lab=vbpc_stack3}
+N 2120 160 2120 190 {lab=vbpc_stack3}
+N 2080 100 2080 220 {lab=vbpc}
+N 2080 220 2080 290 {lab=vbpc}
+N 2120 250 2120 290 {lab=vbpc}
+N 2280 70 2280 0 {lab=vdd}
+N 2280 130 2280 160 {lab=vbpc_stack4}
+N 2280 160 2280 190 {lab=vbpc_stack4}
+N 2240 100 2240 220 {lab=vbpc}
+N 2240 220 2240 290 {lab=vbpc}
+N 2280 250 2280 290 {lab=vbpc}
+N 2460 70 2460 0 {lab=vdd}
+N 1760 290 1800 290 {lab=vbpc}
+N 1800 290 1920 290 {lab=vbpc}
+N 1920 290 1960 290 {lab=vbpc}
+N 1960 290 2080 290 {lab=vbpc}
+N 2080 290 2120 290 {lab=vbpc}
+N 2120 290 2240 290 {lab=vbpc}
+N 2240 290 2280 290 {lab=vbpc}
+N 2280 290 2460 290 {lab=vbpc}
+N 2460 290 2460 130 {lab=vbpc}
+N 1800 290 1800 370 {lab=vbpc}
+N 2640 70 2640 0 {lab=vdd}
+N 2640 550 2640 900 {lab=vss}
+N 2640 130 2640 200 {lab=vbnc}
+N 2640 200 2640 250 {lab=vbnc}
+N 2640 250 2640 320 {lab=vbnc}
+N 2640 320 2640 370 {lab=vbnc}
+N 2640 320 2600 320 {lab=vbnc}
+N 2600 320 2600 400 {lab=vbnc}
+N 2600 400 2600 520 {lab=vbnc}
+N 2640 430 2640 460 {lab=vbnc_stack}
+N 2640 460 2640 490 {lab=vbnc_stack}
+N 2780 550 2780 900 {lab=vss}
+N 2780 490 2780 250 {lab=vbnc}
+N 2780 250 2640 250 {lab=vbnc}
+N 900 100 900 70 {lab=vdd}
+N 1080 100 1080 70 {lab=vdd}
+N 1080 400 1080 430 {lab=vss}
+N 1660 100 1660 70 {lab=vdd}
+N 1660 400 1660 430 {lab=vss}
+N 2640 100 2640 70 {lab=vdd}
+N 2640 520 2640 550 {lab=vss}
+N 1800 100 1800 70 {lab=vdd}
+N 1800 400 1800 430 {lab=vss}
+N -320 100 -320 70 {lab=vdd}
+N -320 400 -320 430 {lab=vss}
+N -180 400 -180 430 {lab=vss}
+N 20 100 20 70 {lab=vdd}
+N 20 400 20 430 {lab=vss}
+N 160 400 160 430 {lab=vss}
+N 320 400 320 430 {lab=vss}
+N 320 100 320 70 {lab=vdd}
+N 2460 100 2460 70 {lab=vdd}
+N 1440 400 1440 430 {lab=vss}
+N 2780 520 2780 550 {lab=vss}
+N 1260 400 1260 430 {lab=vss}
+N 1960 100 1960 70 {lab=vdd}
+N 2120 100 2120 70 {lab=vdd}
+N 2280 100 2280 70 {lab=vdd}
+N -440 0 -320 0 {lab=vdd}
+N -320 0 20 0 {lab=vdd}
+N 20 0 320 0 {lab=vdd}
+N 320 0 900 0 {lab=vdd}
+N 900 0 1080 0 {lab=vdd}
+N 1080 0 1660 0 {lab=vdd}
+N 1660 0 1800 0 {lab=vdd}
+N 1800 0 1960 0 {lab=vdd}
+N 1960 0 2120 0 {lab=vdd}
+N 2120 0 2280 0 {lab=vdd}
+N 2280 0 2460 0 {lab=vdd}
+N 2460 0 2640 0 {lab=vdd}
+N 2640 0 2830 0 {lab=vdd}
+N -440 900 -320 900 {lab=vss}
+N -320 900 -180 900 {lab=vss}
+N -180 900 20 900 {lab=vss}
+N 20 900 160 900 {lab=vss}
+N 160 900 320 900 {lab=vss}
+N 320 900 540 900 {lab=vss}
+N 540 900 1080 900 {lab=vss}
+N 1080 900 1260 900 {lab=vss}
+N 1260 900 1440 900 {lab=vss}
+N 1440 900 1660 900 {lab=vss}
+N 1660 900 1800 900 {lab=vss}
+N 1800 900 2640 900 {lab=vss}
+N 2640 900 2780 900 {lab=vss}
+N 2780 900 2830 900 {lab=vss}
+N -300 1090 -150 1090 {lab=vss}
+N -150 1090 0 1090 {lab=vss}
+N 0 1090 150 1090 {lab=vss}
+N 150 1090 300 1090 {lab=vss}
+N 300 1090 450 1090 {lab=vss}
+N 450 1090 600 1090 {lab=vss}
+N 600 1090 750 1090 {lab=vss}
+N 750 1090 900 1090 {lab=vss}
+N 900 1090 1050 1090 {lab=vss}
+N 1050 1090 1200 1090 {lab=vss}
+N 1200 1090 1350 1090 {lab=vss}
+N 1350 1090 1500 1090 {lab=vss}
+N 1500 1090 1650 1090 {lab=vss}
