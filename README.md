@@ -90,7 +90,7 @@ The project adds rows of its own for the design review's findings and the blocks
 
 ## Tools
 
-The project needs these tools on PATH, as installed on the build machine: `signoff` (the project's sign-off command), ngspice 45 with its XSPICE code models and Icarus's `ivlng` bridge, xschem, Icarus Verilog 13, Magic and Netgen for the drawn core, the SKY130 kit under `$PDK_ROOT` (sky130A), and Python 3 with NumPy and pytest. The layout picture is drawn by KLayout's Python module (`$PYTHON_EXE tools/layout_picture.py`), outside CI.
+The project needs these tools on PATH, as installed on the build machine: `signoff` (the project's sign-off command), ngspice 45 with its XSPICE code models and Icarus's `ivlng` bridge, xschem, Icarus Verilog 13, Magic and Netgen for the drawn core, OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow) with OpenROAD, Yosys and KLayout for the qualifier's flow, the SKY130 kit under `$PDK_ROOT` (sky130A), and Python 3.11 or newer with NumPy and pytest. Outside CI, the layout picture is drawn by KLayout's Python module (`$PYTHON_EXE tools/layout_picture.py`) and the datasheet's plots by tools/datasheet_plots.py, which needs matplotlib.
 
 `signoff run signoff/teawake.toml` judges the project. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, and SIGNOFF FAIL means that something failed outside it. The project is not signed off: the run above ends in SIGNOFF OPEN, with the rows and parts of signoff/pending still open.
 
@@ -103,7 +103,7 @@ make chain     # builds the netlists and the qualifier, runs the detect chain de
 make ci        # everything CI runs: build, signoff run on tw_ota and on the whole macro, the pending list, the pytest tests
 ```
 
-`.ci/run` installs what it needs and calls `make ci`. While designing, `make bench BENCH=offset CORNER=slow` runs one bench at one corner, and `SAMPLES=30` adds the mismatch samples. Outside CI, `make crossings` runs each block's shortest bench at the crossings of the ranges, and `make threshold-mismatch` runs the threshold's 30 samples at typical and fast.
+`.ci/run` installs what it needs and calls `make ci`. While designing, `make bench BENCH=offset CORNER=slow` runs one bench at one corner, and `SAMPLES=30` adds the mismatch samples. Outside CI, `make crossings` runs each block's shortest bench at the crossings of the ranges, `make threshold-mismatch` runs the threshold's 30 samples at typical and fast, `make offset-without-fb` runs the offset samples with and without the fb capacitance, and `make false-wake` runs the model's long noisy records.
 
 ## Layout of the repository
 
@@ -112,10 +112,12 @@ make ci        # everything CI runs: build, signoff run on tw_ota and on the who
 | xschem/ | leaf cells tw_bias, tw_det, tw_ota, tw_fb, tw_latch, tw_clkgen, and the generators of the tw_ota, tw_fb and tw_det sheets |
 | spice/ | tw_amp, the top cell and the qualifier's d_cosim wrapper |
 | rtl/ | the burst qualifier |
+| model/ | the real-number model, its threshold and long-record benches, and its noise deck |
+| flow/ | the qualifier's stock OpenROAD flow script, its configuration, constraints and report readers |
 | layout/ | the Magic Tcl script that draws the tw_ota core |
-| benches/ | ngspice decks, the loop antenna model and the rigs of the chain and amplifier benches |
+| benches/ | ngspice decks, the loop antenna model, the rigs of the chain and amplifier benches, and the qualifier's Icarus benches |
 | signoff/ | the sign-off configurations of the macro and of tw_ota, the locked limits, the project's own rows and the pending list |
 | crossings/ | the extra corners of `make crossings` |
-| tools/ | the chain decks' decision script and the layout picture script |
+| tools/ | the chain decks' decision script, the model bench and its long records, the datasheet's plots and the layout picture script |
 | tests/ | pytest tests of the scripts and generators, and the planted faults |
-| doc/ | the design review table, the crossings, CPU times, the layout picture and the notes on design failures |
+| doc/ | the datasheet and its plots, the model, the design review table, the crossings, CPU times, the studies and the notes on design failures |

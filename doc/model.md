@@ -20,3 +20,40 @@ The noise is an estimate. model/noise.sp runs .noise from 10 kHz to 100 MHz at t
 ## Threshold agreement
 
 The threshold is the rise of vdm above its no-field value where the decisions change, as the mean of the up and down ramps and of the two chopper phases. The transistors' figure comes from benches/threshold.sp with its ramp moved so that it is centred on the detector bench's threshold peak. The span in peak squared is the sign-off deck's, so the ramp's rate is the same at every corner. The model runs the same ramp in model/threshold_tb.sv and its decisions go through the same function of tools/decisions.py.
+
+The table gives the parameters and the agreement at each corner, from `signoff sim signoff/teawake.toml model --corner C` on 2026-12-24 on the tree of commit 1883ff6. The transistor figures are from the extracted tw_ota core with every other block on its schematic, and the model's from Icarus.
+
+| Figure | slow | typical | fast |
+| --- | --- | --- | --- |
+| replica offset d(0), mV | -5.517 | -5.961 | -6.730 |
+| threshold peak from the staircase, mV | 33.08 | 36.10 | 41.09 |
+| gain G | 18.53 | 18.65 | 18.73 |
+| mid-phase residual, phase c1 and c2, uV | 2.55 and 2.19 | 3.56 and 2.78 | 5.49 and 3.95 |
+| closed-loop bandwidth f_bw, kHz | 40.4 | 52.8 | 69.3 |
+| noise at the latch inputs, uV rms | 267 | 315 | 377 |
+| noise referred to the amplifier input, uV rms | 14.4 | 16.9 | 20.1 |
+| detector noise alone at vdm - vdr, uV rms | 36.3 | 39.9 | 44.8 |
+| latch trip point, mV | -0.007 | 0.007 | 0.007 |
+| ramp, mV of peak | 18.0 to 43.2 | 23.1 to 45.5 | 30.3 to 49.6 |
+| model threshold, mV of vdm | 5.976 | 6.494 | 7.329 |
+| transistor threshold, mV of vdm | 5.940 | 6.461 | 7.374 |
+| model_threshold_error, mV, against 0.5 | 0.035 | 0.033 | -0.046 |
+
+The transistors' threshold sits 0.42 to 0.64 mV above the size of the replica offset. The model reproduces this, because it takes the rise of vdm and vdm - vdr separately from the staircase and runs the same ramp through the same loop lag.
+
+## A planted fault through the model
+
+With the replica fault of tests/faults/replica_units.patch applied to a copy (a replica sink unit drawn to vss), the model bench at typical reads a replica offset of -13.28 mV, a model threshold of 14.82 mV and a transistor threshold of 14.84 mV, and the model's short detection record at 50 mV finds none of its bursts. The threshold moves by 8.3 mV in both, so the model's figure moves with the fault. The sign-off catches this fault on the detector bench's offset row, which reads -13.28 mV against -12 mV at typical.
+
+## Long records
+
+`make false-wake` runs the model bench at typical for its parameters, then tools/false_wake.py runs records of 10^6 decisions (2 s of operation) at field peaks from zero to 95 percent of the threshold peak, and detection records of bursts of 50 decisions (100 us) each, after 8 decisions with no field. It repeats both with the model's noise scaled by 10, 30 and 100. The figures below come from that target on 2026-12-24 on the tree of commit 6168201. CI runs a short version in the model bench, with 10^5 decisions at 80 percent of the threshold peak and 50 bursts at 50 mV, and prints short_wakes_at_80_percent and short_detected_50mv.
+
+| Noise scale | Wakes in 10^6 decisions, peak 0 to 34.3 mV | Detection at 35 mV | at 37 mV | at 40 mV | at 45 mV | at 50 mV |
+| --- | --- | --- | --- | --- | --- | --- |
+| 1 | 0 at every peak | 0 | 1 | 1 | 1 | 1 |
+| 10 | 0 at every peak | 0 | 0.496 | 1 | 1 | 1 |
+| 30 | 0 at every peak | 0 | 0.006 | 0.920 | 1 | 1 |
+| 100 | 1 at 34.3 mV, 0 below | 0 | 0 | 0.027 | 0.612 | 0.977 |
+
+Each detection figure is the share of 1724 bursts. With the model's own noise no record gives a wake below 95 percent of the threshold peak, so the false-wake rate is under one in 2 s at every point measured, which is 1800 an hour, and 10^6 decisions cannot bound it lower. Wakes appear only with the noise 100 times larger, at 95 percent of the threshold peak. The noise referred to the input is about 17 uV against a margin of about 6 mV of vdm at no field, so noise alone would need over 300 sigma. More noise lowers the detection probability near the threshold, because the qualifier needs 32 decisions in a row and one low decision clears it. The plot doc/model_records.png shows both records.
