@@ -1,0 +1,134 @@
+# teawake datasheet
+
+teawake is a 13.56 MHz wake-up receiver macro in SKY130 for a body-worn sensor patch. It sleeps in power-down at under a nanoampere and, once released, draws about 9 uA while it watches the reader's field. It raises wake when a carrier of 50 mV peak at its detector input has been present for 32 decisions in a row, and it never does so for a carrier of 15 mV. The threshold needs no trim.
+
+## Design
+
+A loop antenna of Q 20 outside the core drives rfin, the gate of MD, an nfet_01v8_lvt source follower held in weak inversion. The source rises by about A squared over 4 n squared UT with the carrier peak A. A matched replica MR, biased alike but without the carrier, carries four fifths of MD's sink current, so the two outputs differ by UT ln 1.25 with no field and cross at the threshold, near 36 mV of peak at typical. The rfb generator sets the gate bias of both and pre-charges rfb after power-down.
+
+A chopped PMOS-input folded-cascode OTA in a gain-of-20 loop amplifies vdm - vdr. The loop's divider tw_fb is a row of 20 res_high_po units of 500 kOhm, 10 MOhm in all, so that it barely loads the single-stage OTA. A 0.6 pF lead capacitor across the upper 19 units cancels the pole that the string makes with the 11.3 pF from fb to vdr, and the loop gain stays between 13.6 and 16.1 at the three corners. Its input chopper moves the offset to 250 kHz, and a demodulating chopper ahead of the unswitched cascodes brings the signal back, so the residual offset follows twice the input spike's area times the chopping frequency. A StrongARM latch behind a 500 kOhm and 2 pF filter on each input samples out against vdr once a clock period, half-way through each chopper phase. The SystemVerilog qualifier counts its decisions. A weak-inversion beta multiplier with a start-up sense and power-down feeds every block, and tw_clkgen makes the non-overlapping chopper phases and the latch clock from the 500 kHz clock.
+
+The amplifier core tw_ota is drawn in Magic with a common-centroid input pair and mirror, and every figure that involves the amplifier comes from its extracted netlist. The other blocks are simulated from their schematics with junction areas and estimated wire loads.
+
+## Pins
+
+| Pin | Direction | Function |
+| --- | --- | --- |
+| vdd | supply | 1.5 to 1.95 V |
+| vss | supply | ground and substrate |
+| rfin | analog in | detector gate, hot end of the antenna tank |
+| rfb | analog out | RF bias, 0.91 to 1.05 V over the corners, cold end of the antenna tank |
+| clk | digital in | 500 kHz, 50 percent duty cycle |
+| pd | digital in | power-down, active high, asynchronous |
+| wake | digital out | high after 32 consecutive above-threshold decisions, cleared by a miss or by pd |
+| dec | digital out | latest latch decision, for test |
+
+## Operating sequence
+
+| Time after pd falls | Event |
+| --- | --- |
+| 0 to 3.5 us | the bias starts, its sense holding the start-up kick until the core carries current |
+| 0 to 13 us | the rfb generator pre-charges rfb, and vdm and vdr come to their levels |
+| 0 to 32 us | the qualifier ignores the first 16 decisions and holds its count at zero |
+| from 32 us | each decision counts; wake rises on the 32nd above-threshold decision in a row |
+
+With a 50 mV burst present at release, the decisions are all correct from 5.0 to 13.0 us after pd falls, against the 40 us limit. With no field or a 15 mV field, no decision after the ignored ones reads above the threshold and wake stays low. A burst that starts after the ignored decisions raises wake about 70 us after its start, and the 32nd decision falls at 69 us.
+
+## Electrical characteristics
+
+The figures below are the worst over the corners that each row covers. Unless the Run column says otherwise they come from the sign-off run of the README, `signoff run signoff/teawake.toml -j 8` on a clean clone of 8d7bce2 on 2026-12-24. "Extracted core" means the extracted tw_ota with the other blocks on their schematics.
+
+| Row | Limit | Figure | Corner | Source | Run | Status |
+| --- | --- | --- | --- | --- | --- | --- |
+| wake_typical | at most 100 us | 70.0 us | typical | extracted core | sign-off run, bench detect | met |
+| wake | at most 100 us | 70.0 us | all three | extracted core | sign-off run, bench detect | met |
+| detect_50mv | at most 100 us | 69.0 us | all three | extracted core | sign-off run, bench detect | met |
+| reject_15mv | at most 0 | 0 | all three | extracted core | sign-off run, bench detect | met |
+| detect_50mv_1v4 (stretch) | at most 100 us | 69.0 us | all three at 1.4 V | extracted core | sign-off run, bench detect | met |
+| reject_15mv_1v4 (stretch) | at most 0 | 0 | all three at 1.4 V | extracted core | sign-off run, bench detect | met |
+| threshold_sigma | at most 1.0 mV | 0.570 mV | slow, 30 samples | extracted core | sign-off run, bench threshold | met |
+| threshold_sigma_stretch (stretch) | at most 0.6 mV | 0.570 mV | slow, 30 samples | extracted core | sign-off run, bench threshold | met |
+| offset_residual | within 200 uV | -77.9 to 91.6 uV | slow, 30 samples | extracted core | `signoff sim` offset with 30 samples at each corner, tree of the demodulator change | met |
+| residual_law | 0.5 to 2.0 | 1.162 to 1.188 | all three | extracted core | `signoff sim` law at each corner, tree of the demodulator change | met |
+| noise_500k | at most 60 nV/rtHz | 51.2 nV/rtHz | slow | extracted core, estimate from .noise | `signoff sim` noise at each corner, tree of the demodulator change | met |
+| stability | at least 60 deg | 98.0 deg | slow | extracted core | `signoff sim` loop at each corner, tree of the demodulator change | met |
+| startup_pd | at most 10 us | 5.28 us | slow | extracted core | sign-off run, bench startup | met |
+| startup_ramp | at most 10 us | 0.69 us | slow | extracted core | sign-off run, bench startup | met |
+| wakeup | at most 40 us | 9.02 us | slow | extracted core | sign-off run, bench wakeup | met |
+| supply_active | at most 12 uA | 8.98 uA | typical | extracted core | sign-off run, bench supply | met |
+| supply_pd | at most 50 nA | 0.86 nA | typical | extracted core | sign-off run, bench supply | met |
+| model_agreement | at most 0.5 mV | -0.046 mV | fast (0.035 slow, 0.033 typical) | model against extracted core | `signoff sim` model at each corner, tree of 1883ff6 | met |
+| logic_bench | 0 failures | 0 | no corners | model, Icarus | `signoff sim` logic, 2026-12-24 | met |
+| logic_reset | 0 unknowns | 0 | no corners | Icarus | `signoff sim` logic, 2026-12-24 | met |
+| flow_violations | 0 | 0 | slow and fast, 5 percent derate | OpenROAD flow | `signoff sim` flow, 2026-12-24 | met |
+| flow_setup | at least 0 ns | 495.86 ns | slow and fast | OpenROAD flow | `signoff sim` flow, 2026-12-24 | met |
+| flow_hold | at least 0 ns | 0.203 ns | slow and fast | OpenROAD flow | `signoff sim` flow, 2026-12-24 | met |
+
+The demodulator change is the kept attempt of the failure note "Residual offset slope from the demodulator's dead time". The offset, law, noise and loop figures after it are from single-bench runs on the extracted core, and the last clean-clone sign-off run before it is the one named above.
+
+## Noise
+
+The input noise at 500 kHz is an estimate from .noise with the choppers held in one phase, since ngspice has no periodic noise analysis and its devices are silent in transient. The noise bench drives vdm directly and keeps the replica's source impedance noiseless, so the figure is the amplifier's and the divider's. The model adds the detector's own noise from a separate .noise run, as "Real-number model" describes.
+
+## Schematics
+
+The leaf cells are drawn with the rails at top and bottom and the signal from left to right. The figures are generated by tools/schematic_figures.py from xschem/CELL.sch (`make figures`), and the sheets of tw_ota, tw_fb and tw_det are themselves generated by the scripts in xschem/ named on each sheet.
+
+![tw_det schematic](schematic_tw_det.png)
+
+tw_det, the detector MD with its five sink units, the replica MR with four, and the rfb generator.
+
+![tw_ota schematic](schematic_tw_ota.png)
+
+tw_ota, the chopped folded-cascode OTA with its input chopper, mirror chopper and demodulating chopper.
+
+![tw_fb schematic](schematic_tw_fb.png)
+
+tw_fb, the 20-unit divider with its lead capacitor.
+
+![tw_latch schematic](schematic_tw_latch.png)
+
+tw_latch, the PMOS-input StrongARM latch with its self-timed tail and its NMOS-set hold latch.
+
+![tw_bias schematic](schematic_tw_bias.png)
+
+tw_bias, the weak-inversion beta multiplier with its start-up sense and power-down switches.
+
+![tw_clkgen schematic](schematic_tw_clkgen.png)
+
+tw_clkgen, the power-down gate, the divider by two, the non-overlap of c1 and c2 and the latch clock.
+
+## Curves
+
+![Detector rise against carrier peak at the three corners, with the threshold](detector_rise.png)
+
+The rise of vdm against the carrier peak at rfin, from the detector bench's staircase at each corner, with each corner's threshold rise dashed. The dotted lines mark the 15 mV and 50 mV peaks. The figures come from the detector bench of a sign-off run on the tree of 21fbd18, on the extracted core.
+
+![Residual offset against chopping frequency](residual_law.png)
+
+The residual offset referred to the input at four chopping frequencies, as built and with a spike of known size injected at the amplifier's input through the detector's source impedance. The dashed lines are 2 V_inj T_0 f_ch with V_inj and T_0 measured in the same run, the law bench of a sign-off run on the tree of 21fbd18, on the extracted core.
+
+![Wake-up waveform](wakeup.png)
+
+pd, vdm - vdr, dec and wake in the detect bench at typical, with a 15 mV burst from 40 to 140 us and a 50 mV burst from 160 us, from a sign-off run on the tree of 21fbd18, on the extracted core.
+
+![Detection probability and false-wake rate from the model](model_records.png)
+
+Detection probability for bursts of 100 us and false wakes per hour against the carrier peak, from the model's long records at typical, with its noise scaled by 1, 10, 30 and 100. The records come from `make false-wake` on the tree of 6168201, and the figures are the model's.
+
+![tw_ota drawn core](tw_ota_layout.png)
+
+The drawn tw_ota core, from KLayout, drawn by tools/layout_picture.py from the GDS that layout/tw_ota.tcl writes.
+
+## Open items
+
+Four items of the specification and the project's own rows are not met. They are listed in signoff/pending, which CI prints, and the sign-off ends in SIGNOFF OPEN until they close.
+
+| Item | Best figure | Limit | Reason |
+| --- | --- | --- | --- |
+| offset_sampled_c1 (project row) | -247 uV at fast, -219 uV at typical, 181 uV at slow | within 200 uV | the unchopped offset of 1.04 mV sigma leaves a ripple at mid-phase that grows with the square of the loop bandwidth. A pair and top sources of four times the area met it at fast but doubled the residual's own slope, so that attempt is not kept |
+| offset_sampled_c2 (project row) | 284 uV at fast, 258 uV at typical, 229 uV at slow | within 200 uV | the same as offset_sampled_c1 |
+| threshold_mismatch | 7.7 sigma of margin at 50 mV against 14.4 at 15 mV, within the fast corner | balanced margins | the threshold UT ln 1.25 rises with temperature while the rise at a given field falls. A 5:4 ratio of equal units cannot move one corner alone. Across corners the two worst margins are balanced at 7.7 and 7.9 sigma |
+| clock_dead_time_1v4 (stretch) | 0.11 to 173 ns at slow and 1.4 V | 10 to 30 ns | the bias falls back almost to zero after its start-up kick at slow and 1.4 V and creeps up for about 28 us. A start-up sense that met the rows widened the mid-phase offset samples, so it was taken back |
+
+The chain still decides correctly at slow and 1.4 V, where detect_50mv_1v4 and reject_15mv_1v4 are met.
