@@ -17,7 +17,7 @@ The leaf cells are xschem schematics in xschem/, netlisted by the build. The lev
 
 ## Results
 
-The tw_ota core is drawn in Magic (layout/tw_ota.tcl) and extracted, and every bench that holds the amplifier simulates that extracted core. The other blocks are simulated from their schematics with estimated wire loads. The Source column says which of the two a figure rests on: "extracted core" means the extracted tw_ota with the other blocks on their schematics. The model is not built. Rows of the specification that are not met, and parts that are not built, are listed in signoff/pending, which CI prints.
+The tw_ota core is drawn in Magic (layout/tw_ota.tcl) and extracted, and every bench that holds the amplifier simulates that extracted core. The other blocks are simulated from their schematics with estimated wire loads. The Source column says which of the two a figure rests on: "extracted core" means the extracted tw_ota with the other blocks on their schematics. The model_agreement row compares the real-number model with the transistors, and the logic and flow rows come from Icarus Verilog and the OpenROAD flow. Rows of the specification that are not met, and parts that are not built, are listed in signoff/pending, which CI prints.
 
 The sign-off run is `signoff run signoff/teawake.toml -j 8` in `.ci/run` on a clean clone of 8d7bce2 on 2026-12-24, and the Run column names its bench. The figure is the worst over the corners that the row covers, and the corner is where it fell. Threshold margins at typical and fast, outside CI, are in "Threshold mismatch at typical and fast", and the blocks' figures at the crossings of the ranges are in "Crossings".
 
@@ -40,9 +40,12 @@ The sign-off run is `signoff run signoff/teawake.toml -j 8` in `.ci/run` on a cl
 | wakeup | at most 40 us | 9.02 us | slow | extracted core | sign-off run, bench wakeup | met |
 | supply_active | at most 12 uA | 8.98 uA | typical | extracted core | sign-off run, bench supply | met |
 | supply_pd | at most 50 nA | 0.86 nA | typical | extracted core | sign-off run, bench supply | met |
-| model_agreement | at most 0.5 mV | none |  |  | none | not built |
-| logic_bench, logic_reset | 0 failures, 0 unknowns | none |  |  | none | not built |
-| flow_violations, flow_setup, flow_hold | 0, at least 0 ns | none |  |  | none | not built |
+| model_agreement | at most 0.5 mV | -0.046 mV | fast (0.035 slow, 0.033 typical) | model against extracted core | `signoff sim` model at each corner, tree of 1883ff6 | met |
+| logic_bench | 0 failures | 0 | no corners | model, Icarus | `signoff sim` logic | met |
+| logic_reset | 0 unknowns | 0 | no corners | Icarus | `signoff sim` logic | met |
+| flow_violations | 0 | 0 | slow and fast, 5 percent derate | OpenROAD flow | `signoff sim` flow | met |
+| flow_setup | at least 0 ns | 495.86 ns | slow and fast | OpenROAD flow | `signoff sim` flow | met |
+| flow_hold | at least 0 ns | 0.203 ns | slow and fast | OpenROAD flow | `signoff sim` flow | met |
 
 The project adds rows of its own for the design review's findings and the blocks' targets. They come from the same run.
 
@@ -73,7 +76,7 @@ The project adds rows of its own for the design review's findings and the blocks
 | wakeup_rfb_carrier | at most 0.1 | 0.082 | fast | extracted core | met |
 | wakeup_above_nofield, wakeup_wake_nofield, wakeup_above_field15, wakeup_wake_field15 | at most 0 | 0 | all three | extracted core | met |
 
-`signoff run signoff/tw_ota.toml` signs off the drawn core on its own. It passes DRC and LVS, and its one row holds the loaded open-loop gain of the extracted core. The planted faults are caught: the demodulating chopper on the wrong phase by the loop bench, and the mirror's diode drawn to the wrong drain by LVS of tw_ota.
+`signoff run signoff/tw_ota.toml` signs off the drawn core on its own. It passes DRC and LVS, and its one row holds the loaded open-loop gain of the extracted core. The four planted faults are patches that the sign-off applies to a copy, and each is caught. The demodulating chopper on the wrong phase fails stability in the loop bench, and the mirror's diode drawn to the wrong drain fails LVS of tw_ota. The replica with three sink units fails detector_offset_sign in the detector bench, and the qualifier that lets one miss pass fails logic_bench.
 
 ## Ports
 
