@@ -1,6 +1,6 @@
 # teawake datasheet
 
-teawake is a 13.56 MHz wake-up receiver macro in SKY130 for a body-worn sensor patch. It sleeps in power-down at under a nanoampere and, once released, draws about 9 uA while it watches the reader's field. It raises wake when a carrier of 50 mV peak at its detector input has been present for 32 decisions in a row, and it never does so for a carrier of 15 mV. The threshold needs no trim.
+teawake is a 13.56 MHz wake-up receiver macro in SKY130 for a body-worn sensor patch. It sleeps in power-down at under a nanoampere and, once released, draws about 9 uA while it watches the reader's field. It raises wake when a carrier of 50 mV peak at its detector input has been present for 32 decisions in a row, and at none of the three corners does it do so for a carrier of 15 mV. The threshold needs no trim.
 
 ## Design
 
@@ -30,7 +30,7 @@ The amplifier core tw_ota is drawn in Magic with a common-centroid input pair an
 | 0 to 3.5 us | the bias starts, its sense holding the start-up kick until the core carries current |
 | 0 to 13 us | the rfb generator pre-charges rfb, and vdm and vdr come to their levels |
 | 0 to 32 us | the qualifier ignores the first 16 decisions and holds its count at zero |
-| from 32 us | each decision counts; wake rises on the 32nd above-threshold decision in a row |
+| from 32 us | each decision counts, and wake rises on the 32nd above-threshold decision in a row |
 
 With a 50 mV burst present at release, the decisions are all correct from 5.0 to 13.0 us after pd falls, against the 40 us limit. With no field or a 15 mV field, no decision after the ignored ones reads above the threshold and wake stays low. A burst that starts after the ignored decisions raises wake about 70 us after its start, and the 32nd decision falls at 69 us.
 
