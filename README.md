@@ -19,7 +19,7 @@ The leaf cells are xschem schematics in xschem/, netlisted by the build. The lev
 
 The tw_ota core is drawn in Magic (layout/tw_ota.tcl) and extracted, and every bench that holds the amplifier simulates that extracted core. The other blocks are simulated from their schematics with estimated wire loads. The Source column says which of the two a figure rests on: "extracted core" means the extracted tw_ota with the other blocks on their schematics. The model_agreement row compares the real-number model with the transistors, and the logic and flow rows come from Icarus Verilog and the OpenROAD flow. Rows of the specification that are not met, and parts that are not built, are listed in signoff/pending, which CI prints.
 
-The sign-off run is `signoff run signoff/teawake.toml -j 8` in `.ci/run` on a clean clone of 8d7bce2 on 2026-12-24, and the Run column names its bench. The figure is the worst over the corners that the row covers, and the corner is where it fell. Threshold margins at typical and fast, outside CI, are in "Threshold mismatch at typical and fast", and the blocks' figures at the crossings of the ranges are in "Crossings".
+The sign-off run is `signoff run signoff/teawake.toml -j 8` in `.ci/run` on a clean clone of f0fead9 on 2026-12-24, and the Run column names its bench. That run ended in SIGNOFF FAIL because the planted replica fault's patch no longer applied to the regenerated detector sheet. Its figures stand for c7a10b9, which changes only that patch. The figure is the worst over the corners that the row covers, and the corner is where it fell. Threshold margins at typical and fast, outside CI, are in "Threshold mismatch at typical and fast", and the blocks' figures at the crossings of the ranges are in "Crossings".
 
 | Row | Limit | Figure | Corner | Source | Run | Status |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -29,23 +29,23 @@ The sign-off run is `signoff run signoff/teawake.toml -j 8` in `.ci/run` on a cl
 | reject_15mv | at most 0 | 0 | all three | extracted core | sign-off run, bench detect | met |
 | detect_50mv_1v4 (stretch) | at most 100 us | 69.0 us | all three at 1.4 V | extracted core | sign-off run, bench detect | met |
 | reject_15mv_1v4 (stretch) | at most 0 | 0 | all three at 1.4 V | extracted core | sign-off run, bench detect | met |
-| threshold_sigma | at most 1.0 mV | 0.570 mV | slow, 30 samples | extracted core | sign-off run, bench threshold | met |
-| threshold_sigma_stretch (stretch) | at most 0.6 mV | 0.570 mV | slow, 30 samples | extracted core | sign-off run, bench threshold | met |
-| offset_residual | within 200 uV | 85.9 uV worst | mean and 3 sigma, 30 samples at each corner | extracted core | sign-off run, bench offset | met |
-| residual_law | 0.5 to 2.0 | 1.34 worst | fast gives 1.34 | extracted core | sign-off run, bench law | met |
-| noise_500k | at most 60 nV/rtHz | 50.7 nV/rtHz | slow | extracted core | sign-off run, bench noise | met |
+| threshold_sigma | at most 1.0 mV | 0.558 mV | slow, 30 samples | extracted core | sign-off run, bench threshold | met |
+| threshold_sigma_stretch (stretch) | at most 0.6 mV | 0.558 mV | slow, 30 samples | extracted core | sign-off run, bench threshold | met |
+| offset_residual | within 200 uV | -78.2 to 91.3 uV | slow, mean and 3 sigma of 30 samples at each corner | extracted core | sign-off run, bench offset | met |
+| residual_law | 0.5 to 2.0 | 1.173 to 1.203 | all three | extracted core | sign-off run, bench law | met |
+| noise_500k | at most 60 nV/rtHz | 50.7 nV/rtHz | slow | extracted core, estimate from .noise | sign-off run, bench noise | met |
 | stability | at least 60 deg | 98.0 deg | slow | extracted core | sign-off run, bench loop | met |
 | startup_pd | at most 10 us | 5.28 us | slow | extracted core | sign-off run, bench startup | met |
 | startup_ramp | at most 10 us | 0.69 us | slow | extracted core | sign-off run, bench startup | met |
 | wakeup | at most 40 us | 9.02 us | slow | extracted core | sign-off run, bench wakeup | met |
-| supply_active | at most 12 uA | 8.98 uA | typical | extracted core | sign-off run, bench supply | met |
+| supply_active | at most 12 uA | 8.64 uA | typical | extracted core | sign-off run, bench supply | met |
 | supply_pd | at most 50 nA | 0.86 nA | typical | extracted core | sign-off run, bench supply | met |
-| model_agreement | at most 0.5 mV | -0.046 mV | fast (0.035 slow, 0.033 typical) | model against extracted core | `signoff sim` model at each corner, tree of 1883ff6 | met |
-| logic_bench | 0 failures | 0 | no corners | model, Icarus | `signoff sim` logic | met |
-| logic_reset | 0 unknowns | 0 | no corners | Icarus | `signoff sim` logic | met |
-| flow_violations | 0 | 0 | slow and fast, 5 percent derate | OpenROAD flow | `signoff sim` flow | met |
-| flow_setup | at least 0 ns | 495.86 ns | slow and fast | OpenROAD flow | `signoff sim` flow | met |
-| flow_hold | at least 0 ns | 0.203 ns | slow and fast | OpenROAD flow | `signoff sim` flow | met |
+| model_agreement | at most 0.5 mV | -0.046 mV | fast (0.035 slow, 0.033 typical) | model against extracted core | sign-off run, bench model | met |
+| logic_bench | 0 failures | 0 | no corner | model in Icarus | sign-off run, bench qualifier | met |
+| logic_reset | 0 unknowns | 0 | no corner | Icarus | sign-off run, bench qualifier | met |
+| flow_violations | 0 | 0 | slow and fast, 5 percent derate | OpenROAD flow | sign-off run, bench flow | met |
+| flow_setup | at least 0 ns | 495.86 ns | slow and fast | OpenROAD flow | sign-off run, bench flow | met |
+| flow_hold | at least 0 ns | 0.203 ns | slow and fast | OpenROAD flow | sign-off run, bench flow | met |
 
 The project adds rows of its own for the design review's findings and the blocks' targets. They come from the same run.
 
@@ -54,26 +54,28 @@ The project adds rows of its own for the design review's findings and the blocks
 | amplifier_gain | 18 to 22 | 18.53 to 18.73 | slow gives 18.53 | extracted core | met |
 | amplifier_gain_low, amplifier_gain_high | 18 to 22 | 18.52 to 18.74 | slow gives 18.52 | extracted core | met |
 | amplifier_bandwidth | 40 to 70 kHz | 40.4 to 69.3 kHz | slow and fast | extracted core | met |
+| fb_pole | at least -3 dB | -0.33 dB | slow | extracted core | met |
 | stability_mismatch | at least 60 deg | 98.9 deg | fast, 5 samples | extracted core | met |
-| offset_sampled_c1 | within 200 uV | -249 to 238 uV | fast, 30 samples | extracted core | missed |
-| offset_sampled_c2 | within 200 uV | -252 to 277 uV | fast, 30 samples | extracted core | missed |
-| law_own_slope | within 10 uV/MHz | -16.3 to -7.8 uV/MHz | fast and typical miss | extracted core | missed |
+| startup_pd_mismatch | at most 10 us | 4.79 to 5.82 us | slow, 30 samples | extracted core | met |
+| offset_sampled_c1 | within 200 uV | -247 to 241 uV | fast, 30 samples | extracted core | missed |
+| offset_sampled_c2 | within 200 uV | -254 to 284 uV | fast, 30 samples | extracted core | missed |
+| law_own_slope | within 10 uV/MHz | -3.05 to 0.81 uV/MHz | typical and fast | extracted core | met |
 | detector_clears_50mv | at least 0 mV | 3.32 mV | fast | extracted core | met |
 | detector_rejects_15mv | at least 0 mV | 4.71 mV | slow | extracted core | met |
 | detector_offset_sign | -12 to 0 mV | -6.73 to -5.52 mV | fast and slow | extracted core | met |
 | field_pd_gate_drain | at most 1.95 V | 0.68 V | fast | schematic | met |
 | field_on_gate_drain | at most 1.95 V | 1.86 V | fast | schematic | met |
 | latch_decisions, latch_hold | 0 errors | 0 | all three | schematic | met |
-| latch_resolve | at most 100 ns | 11.6 ns | slow | schematic | met |
-| latch_offset_sigma | at most 3 mV | 2.27 mV | typical, 30 samples | schematic | met |
-| clock_dead_min, clock_dead_max | 10 to 30 ns | 17.7 to 23.2 ns | fast and slow | schematic | met |
-| clock_dead_min_1v4, clock_dead_max_1v4 (stretch) | 10 to 30 ns | 0.12 to 174 ns | slow at 1.4 V | schematic | missed |
+| latch_resolve | at most 100 ns | 35.4 ns | slow | schematic | met |
+| latch_offset_sigma | at most 3 mV | 2.04 mV | typical, 30 samples | schematic | met |
+| clock_dead_min, clock_dead_max | 10 to 30 ns | 17.8 to 23.4 ns | fast and slow | schematic | met |
+| clock_dead_min_1v4, clock_dead_max_1v4 (stretch) | 10 to 30 ns | 0.11 to 173 ns | slow at 1.4 V | schematic | missed |
 | clock_delay_current | at most 50 nA | 23.7 nA | fast | schematic | met |
-| clock_latch_current | at most 500 nA | 807 nA | fast (571 at typical) | schematic | missed |
-| qualifier_cosim | 0 errors | 0 | all three | schematic | met |
-| stimulus_peak15, stimulus_peak50 | within 1 percent | 15.04 and 50.10 mV worst | all three | extracted core | met |
+| clock_latch_current | at most 500 nA | 343 nA | fast | schematic | met |
+| qualifier_cosim | 0 errors | 0 | typical | schematic and Icarus | met |
+| stimulus_peak15, stimulus_peak50 | within 1 percent | 14.98 and 50.12 mV worst | all three | extracted core | met |
 | detect_no_early_wake | at most 0 | 0 | all three | extracted core | met |
-| wakeup_rfb_carrier | at most 0.1 | 0.082 | fast | extracted core | met |
+| wakeup_rfb_carrier | at most 0.1 | 0.082 | slow | extracted core | met |
 | wakeup_above_nofield, wakeup_wake_nofield, wakeup_above_field15, wakeup_wake_field15 | at most 0 | 0 | all three | extracted core | met |
 
 `signoff run signoff/tw_ota.toml` signs off the drawn core on its own. It passes DRC and LVS, and its one row holds the loaded open-loop gain of the extracted core. The four planted faults are patches that the sign-off applies to a copy, and each is caught. The demodulating chopper on the wrong phase fails stability in the loop bench, and the mirror's diode drawn to the wrong drain fails LVS of tw_ota. The replica with three sink units fails detector_offset_sign in the detector bench, and the qualifier that lets one miss pass fails logic_bench.
