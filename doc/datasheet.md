@@ -36,35 +36,33 @@ With a 50 mV burst present at release, the decisions are all correct from 5.0 to
 
 ## Electrical characteristics
 
-The figures below are the worst over the corners that each row covers. Unless the Run column says otherwise they come from the sign-off run of the README, `signoff run signoff/teawake.toml -j 8` on a clean clone of 8d7bce2 on 2026-12-24. "Extracted core" means the extracted tw_ota with the other blocks on their schematics.
+The figures are the worst over the corners that each row covers, from the sign-off run `signoff run signoff/teawake.toml -j 8` in CI on a clean clone of f0fead9 on 2026-12-24. The circuits of c7a10b9 are the same. "Extracted core" means the extracted tw_ota with the other blocks on their schematics. The project's own rows, such as the amplifier's closed-loop gain of 18.53 to 18.73 and its bandwidth of 40.4 to 69.3 kHz, are in the README's results.
 
 | Row | Limit | Figure | Corner | Source | Run | Status |
 | --- | --- | --- | --- | --- | --- | --- |
 | wake_typical | at most 100 us | 70.0 us | typical | extracted core | sign-off run, bench detect | met |
-| wake | at most 100 us | 70.0 us | all three | extracted core | sign-off run, bench detect | met |
-| detect_50mv | at most 100 us | 69.0 us | all three | extracted core | sign-off run, bench detect | met |
+| wake | at most 100 us | 70.0 us | slow (70.0 at all three) | extracted core | sign-off run, bench detect | met |
+| detect_50mv | at most 100 us | 69.0 us | slow (69.0 at all three) | extracted core | sign-off run, bench detect | met |
 | reject_15mv | at most 0 | 0 | all three | extracted core | sign-off run, bench detect | met |
 | detect_50mv_1v4 (stretch) | at most 100 us | 69.0 us | all three at 1.4 V | extracted core | sign-off run, bench detect | met |
 | reject_15mv_1v4 (stretch) | at most 0 | 0 | all three at 1.4 V | extracted core | sign-off run, bench detect | met |
-| threshold_sigma | at most 1.0 mV | 0.570 mV | slow, 30 samples | extracted core | sign-off run, bench threshold | met |
-| threshold_sigma_stretch (stretch) | at most 0.6 mV | 0.570 mV | slow, 30 samples | extracted core | sign-off run, bench threshold | met |
-| offset_residual | within 200 uV | -77.9 to 91.6 uV | slow, 30 samples | extracted core | `signoff sim` offset with 30 samples at each corner, tree of the demodulator change | met |
-| residual_law | 0.5 to 2.0 | 1.162 to 1.188 | all three | extracted core | `signoff sim` law at each corner, tree of the demodulator change | met |
-| noise_500k | at most 60 nV/rtHz | 51.2 nV/rtHz | slow | extracted core, estimate from .noise | `signoff sim` noise at each corner, tree of the demodulator change | met |
-| stability | at least 60 deg | 98.0 deg | slow | extracted core | `signoff sim` loop at each corner, tree of the demodulator change | met |
+| threshold_sigma | at most 1.0 mV | 0.558 mV | slow, 30 samples | extracted core | sign-off run, bench threshold | met |
+| threshold_sigma_stretch (stretch) | at most 0.6 mV | 0.558 mV | slow, 30 samples | extracted core | sign-off run, bench threshold | met |
+| offset_residual | within 200 uV | -78.2 to 91.3 uV | slow, mean and 3 sigma of 30 samples at each corner | extracted core | sign-off run, bench offset | met |
+| residual_law | 0.5 to 2.0 | 1.173 to 1.203 | all three | extracted core | sign-off run, bench law | met |
+| noise_500k | at most 60 nV/rtHz | 50.7 nV/rtHz | slow | extracted core, estimate from .noise | sign-off run, bench noise | met |
+| stability | at least 60 deg | 98.0 deg | slow | extracted core | sign-off run, bench loop | met |
 | startup_pd | at most 10 us | 5.28 us | slow | extracted core | sign-off run, bench startup | met |
 | startup_ramp | at most 10 us | 0.69 us | slow | extracted core | sign-off run, bench startup | met |
 | wakeup | at most 40 us | 9.02 us | slow | extracted core | sign-off run, bench wakeup | met |
-| supply_active | at most 12 uA | 8.98 uA | typical | extracted core | sign-off run, bench supply | met |
+| supply_active | at most 12 uA | 8.64 uA | typical | extracted core | sign-off run, bench supply | met |
 | supply_pd | at most 50 nA | 0.86 nA | typical | extracted core | sign-off run, bench supply | met |
-| model_agreement | at most 0.5 mV | -0.046 mV | fast (0.035 slow, 0.033 typical) | model against extracted core | `signoff sim` model at each corner, tree of 1883ff6 | met |
-| logic_bench | 0 failures | 0 | no corners | model, Icarus | `signoff sim` logic, 2026-12-24 | met |
-| logic_reset | 0 unknowns | 0 | no corners | Icarus | `signoff sim` logic, 2026-12-24 | met |
-| flow_violations | 0 | 0 | slow and fast, 5 percent derate | OpenROAD flow | `signoff sim` flow, 2026-12-24 | met |
-| flow_setup | at least 0 ns | 495.86 ns | slow and fast | OpenROAD flow | `signoff sim` flow, 2026-12-24 | met |
-| flow_hold | at least 0 ns | 0.203 ns | slow and fast | OpenROAD flow | `signoff sim` flow, 2026-12-24 | met |
-
-The demodulator change is the kept attempt of the failure note "Residual offset slope from the demodulator's dead time". The offset, law, noise and loop figures after it are from single-bench runs on the extracted core, and the last clean-clone sign-off run before it is the one named above.
+| model_agreement | at most 0.5 mV | -0.046 mV | fast (0.035 slow, 0.033 typical) | model against extracted core | sign-off run, bench model | met |
+| logic_bench | 0 failures | 0 | no corner | model in Icarus | sign-off run, bench qualifier | met |
+| logic_reset | 0 unknowns | 0 | no corner | Icarus | sign-off run, bench qualifier | met |
+| flow_violations | 0 | 0 | slow and fast, 5 percent derate | OpenROAD flow | sign-off run, bench flow | met |
+| flow_setup | at least 0 ns | 495.86 ns | slow and fast | OpenROAD flow | sign-off run, bench flow | met |
+| flow_hold | at least 0 ns | 0.203 ns | slow and fast | OpenROAD flow | sign-off run, bench flow | met |
 
 ## Noise
 
