@@ -100,15 +100,15 @@ tw_clkgen, the power-down gate, the divider by two, the non-overlap of c1 and c2
 
 ![Detector rise against carrier peak at the three corners, with the threshold](detector_rise.png)
 
-The rise of vdm against the carrier peak at rfin, from the detector bench's staircase at each corner, with each corner's threshold rise dashed. The dotted lines mark the 15 mV and 50 mV peaks. The figures come from the detector bench of a sign-off run on the tree of 21fbd18, on the extracted core.
+The rise of vdm against the carrier peak at rfin, from the detector bench's staircase at each corner, with each corner's threshold rise dashed. The dotted lines mark the 15 mV and 50 mV peaks. The figures come from the detector bench of the sign-off run of f0fead9 above, on the extracted core.
 
 ![Residual offset against chopping frequency](residual_law.png)
 
-The residual offset referred to the input at four chopping frequencies, as built and with a spike of known size injected at the amplifier's input through the detector's source impedance. The dashed lines are 2 V_inj T_0 f_ch with V_inj and T_0 measured in the same run, the law bench of a sign-off run on the tree of 21fbd18, on the extracted core.
+The residual offset referred to the input at four chopping frequencies, as built and with a spike of known size injected at the amplifier's input through the detector's source impedance. The dashed lines are 2 V_inj T_0 f_ch with V_inj and T_0 measured in the same run, the law bench of the sign-off run of f0fead9 above, on the extracted core.
 
 ![Wake-up waveform](wakeup.png)
 
-pd, vdm - vdr, dec and wake in the detect bench at typical, with a 15 mV burst from 40 to 140 us and a 50 mV burst from 160 us, from a sign-off run on the tree of 21fbd18, on the extracted core.
+pd, vdm - vdr, dec and wake in the detect bench at typical, with a 15 mV burst from 40 to 140 us and a 50 mV burst from 160 us, from the same run, on the extracted core.
 
 ![Detection probability and false-wake rate from the model](model_records.png)
 
