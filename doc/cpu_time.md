@@ -1,27 +1,30 @@
 # CPU time of the benches
 
-Each ngspice run is single-threaded, so the time from a run's deck being written to its log being closed is its CPU time to within the wait for a free core. With eight runs at once each run takes longer than it would alone. The figures below come from the run folders of `signoff run signoff/teawake.toml -j 8` on 2026-12-24, the last whole run before CI, with the extracted tw_ota and every other block on its schematic. The threshold row comes from `signoff sim signoff/teawake.toml threshold --corner slow --samples 30 -j 7` on the sign-off deck, the same day, because that run's threshold deck had a steeper ramp.
+Each ngspice run is single-threaded, so the time from a run's deck being written to its log being closed is its CPU time to within the wait for a free core. With eight runs at once each run takes longer than it would alone. The figures below come from the run folders of `signoff run signoff/teawake.toml -j 8` in `.ci/run` on a clean clone of f0fead9 on 2026-12-24, with the extracted tw_ota and every other block on its schematic. The model, qualifier and flow rows are commands, timed from their first file to their last, and the model's time holds its 18 ngspice runs.
 
 | Bench | Runs | Per run | In all | Plan per run |
 | --- | --- | --- | --- | --- |
-| detect | 6 | 299 s | 29.9 min | 5 min |
-| threshold | 30 | 115 s | 57.4 min | 3 min |
-| wakeup | 3 | 254 s | 12.7 min | 3 min |
-| supply | 1 | 43 s | 0.7 min | 1 min |
-| detector | 3 | 48 s | 2.4 min | 1 min |
-| field | 1 | 9 s | 0.1 min | |
-| offset | 93 | 21 s | 31.9 min | 20 s |
-| law | 3 | 49 s | 2.4 min | 3 min |
-| noise | 3 | 1.2 s | 0.1 min | 20 s |
-| loop | 8 | 2.6 s | 0.3 min | 20 s |
-| startup | 3 | 3.8 s | 0.2 min | 20 s |
-| latch | 3 | 224 s | 11.2 min | |
-| latch_offset | 30 | 6.3 s | 3.2 min | |
-| clkgen | 6 | 60 s | 6.0 min | |
+| detect | 6 | 317 s | 31.7 min | 5 min |
+| threshold | 30 | 129 s | 64.7 min | 3 min |
+| wakeup | 3 | 283 s | 14.2 min | 3 min |
+| supply | 1 | 48 s | 0.8 min | 1 min |
+| detector | 3 | 62 s | 3.1 min | 1 min |
+| field | 1 | 11 s | 0.2 min | |
+| offset | 93 | 25 s | 38.3 min | 20 s |
+| law | 3 | 59 s | 2.9 min | 3 min |
+| noise | 3 | 1.4 s | 0.1 min | 20 s |
+| loop | 8 | 3.3 s | 0.4 min | 20 s |
+| startup | 33 | 4.7 s | 2.6 min | 20 s |
+| latch | 3 | 293 s | 14.7 min | |
+| latch_offset | 30 | 8.7 s | 4.3 min | |
+| clkgen | 6 | 74 s | 7.4 min | |
 | qualifier_cosim | 3 | 0.6 s | 0.0 min | |
-| total | | | 158 min | |
+| model | 3 | 222 s | 11.1 min | |
+| qualifier | 1 | 1 s | 0.0 min | |
+| flow | 1 | 71 s | 1.2 min | |
+| total | | | 198 min | |
 
-The offset bench holds 93 runs because its rows take 30 samples at each of three corners beside the three runs without mismatch, and the loop bench adds 5 samples at fast for stability_mismatch. The latch bench holds two copies of the latch on 88 us, so that each input level settles behind the latch's input filters.
+The offset bench holds 93 runs because its rows take 30 samples at each of three corners beside the three runs without mismatch, and the loop bench adds 5 samples at fast for stability_mismatch. The startup bench adds 30 samples at slow for startup_pd_mismatch. The latch bench holds two copies of the latch on 88 us, so that each input level settles behind the latch's input filters.
 
 ## Time step of the chain decks
 
@@ -29,4 +32,4 @@ The chain decks run with a 5 ns largest step, which is 15 points per carrier cyc
 
 ## CI
 
-`.ci/run` on a clean clone of 8d7bce2, with an empty HOME, took 1911 s of wall time on 8 cores on 2026-12-24, over the 30 minutes that CI aims at. For its first ten minutes seven other ngspice runs of the project shared the eight cores, and the clean-clone run before it, without that load, took 1256 s. It ended in SIGNOFF OPEN with exit status 0, and its figures are those of the README's results table.
+`.ci/run` on a clean clone of f0fead9, with an empty HOME, ran from 22:54:53 to 23:23 on 2026-12-24, about 28 minutes on 8 cores. It ended in SIGNOFF FAIL because the planted replica fault's patch no longer applied to the regenerated detector sheet, and c7a10b9 mends that patch. A clean-clone run of c7a10b9 was started at 23:24:43.
