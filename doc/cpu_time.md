@@ -32,4 +32,4 @@ The chain decks run with a 5 ns largest step, which is 15 points per carrier cyc
 
 ## CI
 
-`.ci/run` on a clean clone of f0fead9, with an empty HOME, ran from 22:54:53 to 23:23 on 2026-12-24, about 28 minutes on 8 cores. It ended in SIGNOFF FAIL because the planted replica fault's patch no longer applied to the regenerated detector sheet, and c7a10b9 mends that patch. A clean-clone run of c7a10b9 was started at 23:24:43.
+`.ci/run` on a clean clone of f0fead9, with an empty HOME, ran from 22:54:53 to 23:23 on 2026-12-24, about 28 minutes on 8 cores. It ended in SIGNOFF FAIL because the planted replica fault's patch no longer applied to the regenerated detector sheet, and c7a10b9 mends that patch. The clean-clone run of c7a10b9 that followed took 1737 s of wall time, under the 30 minutes that CI aims at, and ended in SIGNOFF OPEN with exit status 0. Its figures equal those of the run before.

@@ -36,7 +36,7 @@ With a 50 mV burst present at release, the decisions are all correct from 5.0 to
 
 ## Electrical characteristics
 
-The figures are the worst over the corners that each row covers, from the sign-off run `signoff run signoff/teawake.toml -j 8` in CI on a clean clone of f0fead9 on 2026-12-24. The circuits of c7a10b9 are the same. "Extracted core" means the extracted tw_ota with the other blocks on their schematics. The project's own rows, such as the amplifier's closed-loop gain of 18.53 to 18.73 and its bandwidth of 40.4 to 69.3 kHz, are in the README's results.
+The figures are the worst over the corners that each row covers, from the sign-off run `signoff run signoff/teawake.toml -j 8` in CI on a clean clone of c7a10b9 on 2026-12-24. The run of f0fead9 before it gave the same figures, and the plots below come from that run. "Extracted core" means the extracted tw_ota with the other blocks on their schematics. The project's own rows, such as the amplifier's closed-loop gain of 18.53 to 18.73 and its bandwidth of 40.4 to 69.3 kHz, are in the README's results.
 
 | Row | Limit | Figure | Corner | Source | Run | Status |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -100,11 +100,11 @@ tw_clkgen, the power-down gate, the divider by two, the non-overlap of c1 and c2
 
 ![Detector rise against carrier peak at the three corners, with the threshold](detector_rise.png)
 
-The rise of vdm against the carrier peak at rfin, from the detector bench's staircase at each corner, with each corner's threshold rise dashed. The dotted lines mark the 15 mV and 50 mV peaks. The figures come from the detector bench of the sign-off run of f0fead9 above, on the extracted core.
+The rise of vdm against the carrier peak at rfin, from the detector bench's staircase at each corner, with each corner's threshold rise dashed. The dotted lines mark the 15 mV and 50 mV peaks. The figures come from the detector bench of the sign-off run of f0fead9, on the extracted core.
 
 ![Residual offset against chopping frequency](residual_law.png)
 
-The residual offset referred to the input at four chopping frequencies, as built and with a spike of known size injected at the amplifier's input through the detector's source impedance. The dashed lines are 2 V_inj T_0 f_ch with V_inj and T_0 measured in the same run, the law bench of the sign-off run of f0fead9 above, on the extracted core.
+The residual offset referred to the input at four chopping frequencies, as built and with a spike of known size injected at the amplifier's input through the detector's source impedance. The dashed lines are 2 V_inj T_0 f_ch with V_inj and T_0 measured in the same run, the law bench of the sign-off run of f0fead9, on the extracted core.
 
 ![Wake-up waveform](wakeup.png)
 
