@@ -10,40 +10,41 @@ The sign-off corners put slow transistors with cold, low supply and high passive
 | slow_low_passives | ss | 1.5 V | 0 C | low |
 | fast_high_passives | ff | 1.95 V | 70 C | high |
 
-The figures come from `make crossings` on 2026-12-24, on the schematic of every block except tw_ota, which is its extracted core. The latch and clkgen benches were run again at slow_high_supply and fast_high_passives after the latch's output reset switches were enlarged and its benches took the latch input filters (`signoff sim crossings/crossings.toml latch` and `clkgen` at those two corners, the same day), and their columns give the new figures. The latch's other three columns are from before that change. The detector bench was run again at all five crossings after its sink units became W 2.2 L 8 (`signoff sim crossings/crossings.toml detector`, the same day), and its rows give the new figures. Each figure is the row's own, and its limit is that of the row in the sign-off configuration.
+The figures come from `make crossings` on the tree of fa698f2 on 2026-12-25, on the schematic of every block except tw_ota, which is its extracted core. Each figure is the row's own, and its limit is that of the row in the sign-off configuration.
 
 ## Results
 
 | Row | Limit | slow | fast_low_supply | slow_high_supply | slow_low_passives | fast_high_passives |
 | --- | --- | --- | --- | --- | --- | --- |
-| startup_pd | at most 10 us | 5.28 | 3.38 | 3.31 | 4.83 | 2.72 |
+| startup_pd | at most 10 us | 5.28 | 3.42 | 3.32 | 4.83 | 2.68 |
 | startup_ramp | at most 10 us | 0.69 | 0 | 0 | 0 | 0 |
-| detector_clears_50mv | at least 0 mV | 7.03 | 3.29 | 7.09 | 6.34 | 3.85 |
+| detector_clears_50mv | at least 0 mV | 7.03 | 3.29 | 7.09 | 6.34 | 3.84 |
 | detector_rejects_15mv | at least 0 mV | 4.71 | 6.31 | 4.70 | 4.87 | 6.19 |
 | detector_offset_sign | -12 to 0 mV | -5.52 | -6.70 | -5.51 | -5.56 | -6.67 |
 | amplifier_gain | 18 to 22 | 18.53 | 18.66 | 18.62 | 18.51 | 18.74 |
-| amplifier_gain_low | 18 to 22 | 18.52 | 18.55 | 18.61 | 18.49 | 18.66 |
+| amplifier_gain_low | 18 to 22 | 18.52 | 18.56 | 18.61 | 18.49 | 18.67 |
 | amplifier_gain_high | 18 to 22 | 18.53 | 18.67 | 18.62 | 18.51 | 18.75 |
 | amplifier_bandwidth | 40 to 70 kHz | 40.4 | 66.6 | 42.6 | 66.7 | 42.1 |
+| fb_pole | at least -3 dB | -0.33 | -0.25 | -0.33 | -0.26 | -0.30 |
 | stability | at least 60 deg | 98.0 | 98.8 | 98.2 | 98.7 | 98.2 |
 | latch_decisions | at most 0 errors | 0 | 0 | 0 | 0 | 0 |
 | latch_hold | at most 0 errors | 0 | 0 | 0 | 0 | 0 |
-| latch_resolve | at most 100 ns | 16.6 | 18.4 | 5.87 | 16.6 | 6.34 |
-| clock_dead_min | at least 10 ns | 22.0 | 16.4 | 23.8 | 18.2 | 21.8 |
-| clock_dead_max | at most 30 ns | 23.3 | 16.6 | 24.1 | 19.4 | 21.9 |
-| clock_dead_min_1v4 (stretch) | at least 10 ns | 0.12 | 16.3 | 0.12 | 0.13 | 19.9 |
-| clock_dead_max_1v4 (stretch) | at most 30 ns | 174 | 16.5 | 174 | 172 | 20.1 |
-| clock_delay_current | at most 50 nA | 10.0 | 13.6 | 17.9 | 10.2 | 24.4 |
-| clock_latch_current | at most 500 nA | 263 | 440 | 597 | 263 | 810 |
+| latch_resolve | at most 100 ns | 35.4 | 28.3 | 13.1 | 35.5 | 14.5 |
+| clock_dead_min | at least 10 ns | 22.0 | 16.4 | 23.7 | 18.2 | 21.9 |
+| clock_dead_max | at most 30 ns | 23.4 | 16.6 | 24.0 | 19.4 | 22.0 |
+| clock_dead_min_1v4 (stretch) | at least 10 ns | 0.11 | 16.2 | 0.11 | 0.11 | 19.9 |
+| clock_dead_max_1v4 (stretch) | at most 30 ns | 173 | 16.5 | 173 | 171 | 20.1 |
+| clock_delay_current | at most 50 nA | 10.1 | 13.6 | 18.2 | 10.2 | 24.5 |
+| clock_latch_current | at most 500 nA | 191 | 217 | 258 | 191 | 344 |
 
 The offset rows need mismatch samples and are not run here.
 
 ## Failures
 
-In the first run the latch failed at 1.95 V with slow transistors and with fast transistors and high passives. In each case one of the nine decisions was lost, and latch_resolve read the 2 us to the next decision. The sign-off corners at 1.8 and 1.95 V failed in the same way, and the design failure note "Latch offset and decisions at 1.8 V and above" gives the cause and the fix. In the second run the latch meets every row at both crossings.
+In an earlier run the latch failed at 1.95 V with slow transistors and with fast transistors and high passives. In each case one of the nine decisions was lost, and latch_resolve read the 2 us to the next decision. The sign-off corners at 1.8 and 1.95 V failed in the same way, and the design failure note "Latch offset and decisions at 1.8 V and above" gives the cause and the fix. The latch now meets every row at every crossing.
 
-The latch and clock generator still draw 597 and 810 nA against 500 nA at those two crossings, as at the sign-off corners at 1.8 and 1.95 V. It is the pending row clock_latch_current.
+The latch and clock generator drew 597 and 810 nA against 500 nA at slow_high_supply and fast_high_passives before the third attempt of the design failure note "Clock generator and latch above their current line", which is kept. They now draw 258 and 344 nA there.
 
-The 1.4 V dead time fails at slow as it does at the sign-off corner, because tw_bias takes about 27 us to settle there. It is the pending item clock_dead_time_1v4.
+The 1.4 V dead time fails at slow, slow_high_supply and slow_low_passives as it does at the sign-off corner, because tw_bias takes about 27 us to settle with slow transistors at 1.4 V. It is the pending item clock_dead_time_1v4.
 
 Every other block meets every row at every crossing. The amplifier's bandwidth spreads from 40.4 kHz with high resistors to 66.7 kHz with low ones, and the supply and temperature move it little, because the bias current follows the bias resistor and the loop's capacitors are MIM.
