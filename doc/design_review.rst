@@ -44,7 +44,7 @@ First review
      - The benches add to about 230 CPU minutes, and faults aimed at the long chain benches take CI past its 30 minute aim.
      - serious
      - Faults aimed at short benches, no delay-cell chains, and each bench's CPU time measured.
-     - "CPU time of the benches" records each bench's CPU time per run and the CI wall time.
+     - "CPU time of the benches" records each bench's CPU time per run and the CI wall time, 1737 s in the clean-clone run of c7a10b9. The four planted faults are aimed at short checks: the demodulator's phase at stability in loop, the mirror's diode at LVS of tw_ota, the replica's units at detector_offset_sign in detector, and the qualifier's miss at logic_bench in qualifier. They took 122 s in that run.
    * - 7
      - The feedback factor includes the replica's source impedance, so with 5 pF on out the loop closes at 75 to 140 kHz and too much unchopped offset leaks into the mid-phase sample.
      - minor

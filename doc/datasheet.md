@@ -1,12 +1,12 @@
 # teawake datasheet
 
-teawake is a 13.56 MHz wake-up receiver macro in SKY130 for a body-worn sensor patch. It sleeps in power-down at under a nanoampere and, once released, draws about 9 uA while it watches the reader's field. It raises wake when a carrier of 50 mV peak at its detector input has been present for 32 decisions in a row, and at none of the three corners does it do so for a carrier of 15 mV. The threshold needs no trim.
+teawake is a 13.56 MHz wake-up receiver macro in SKY130 for a body-worn sensor patch. It raises wake when a carrier of 50 mV peak at its detector input has been present for 32 decisions in a row, and at none of the three corners does it do so for a carrier of 15 mV (detect bench of the sign-off run, extracted core). The threshold needs no trim. In the sign-off run named under "Electrical characteristics", on the extracted core, it draws 0.86 nA in power-down and 8.64 uA once released, at typical.
 
 ## Design
 
-A loop antenna of Q 20 outside the core drives rfin, the gate of MD, an nfet_01v8_lvt source follower held in weak inversion. The source rises by about A squared over 4 n squared UT with the carrier peak A. A matched replica MR, biased alike but without the carrier, carries four fifths of MD's sink current, so the two outputs differ by UT ln 1.25 with no field and cross at the threshold, near 36 mV of peak at typical. The rfb generator sets the gate bias of both and pre-charges rfb after power-down.
+A loop antenna of Q 20 outside the core drives rfin, the gate of MD, an nfet_01v8_lvt source follower held in weak inversion. The source rises by about A squared over 4 n squared UT with the carrier peak A. A matched replica MR, biased alike but without the carrier, carries four fifths of MD's sink current, so the two outputs differ by UT ln 1.25 with no field and cross at the threshold. The detector bench of the sign-off run puts the threshold at 33.1, 36.1 and 41.1 mV of peak at slow, typical and fast, on the extracted core. The rfb generator sets the gate bias of both and pre-charges rfb after power-down.
 
-A chopped PMOS-input folded-cascode OTA in a gain-of-20 loop amplifies vdm - vdr. The loop's divider tw_fb is a row of 20 res_high_po units of 500 kOhm, 10 MOhm in all, so that it barely loads the single-stage OTA. A 0.6 pF lead capacitor across the upper 19 units cancels the pole that the string makes with the 11.3 pF from fb to vdr, and the loop gain stays between 13.6 and 16.1 at the three corners. Its input chopper moves the offset to 250 kHz, and a demodulating chopper ahead of the unswitched cascodes brings the signal back, so the residual offset follows twice the input spike's area times the chopping frequency. A StrongARM latch behind a 500 kOhm and 2 pF filter on each input samples out against vdr once a clock period, half-way through each chopper phase. The SystemVerilog qualifier counts its decisions. A weak-inversion beta multiplier with a start-up sense and power-down feeds every block, and tw_clkgen makes the non-overlapping chopper phases and the latch clock from the 500 kHz clock.
+A chopped PMOS-input folded-cascode OTA in a gain-of-20 loop amplifies vdm - vdr. The loop's divider tw_fb is a row of 20 res_high_po units of 500 kOhm, 10 MOhm in all, so that it barely loads the single-stage OTA. A 0.6 pF lead capacitor across the upper 19 units cancels the pole that the string makes with the 11.3 pF from fb to vdr, and the loop bench of the sign-off run gives a loop gain of 13.6 to 16.1 over the three corners, on the extracted core. Its input chopper moves the offset to 250 kHz, and a demodulating chopper ahead of the unswitched cascodes brings the signal back, so the residual offset follows twice the input spike's area times the chopping frequency. A StrongARM latch behind a 500 kOhm and 2 pF filter on each input samples out against vdr once a clock period, half-way through each chopper phase. The SystemVerilog qualifier counts its decisions. A weak-inversion beta multiplier with a start-up sense and power-down feeds every block, and tw_clkgen makes the non-overlapping chopper phases and the latch clock from the 500 kHz clock.
 
 The amplifier core tw_ota is drawn in Magic with a common-centroid input pair and mirror, and every figure that involves the amplifier comes from its extracted netlist. The other blocks are simulated from their schematics with junction areas and estimated wire loads.
 
@@ -17,7 +17,7 @@ The amplifier core tw_ota is drawn in Magic with a common-centroid input pair an
 | vdd | supply | 1.5 to 1.95 V |
 | vss | supply | ground and substrate |
 | rfin | analog in | detector gate, hot end of the antenna tank |
-| rfb | analog out | RF bias, 0.91 to 1.05 V over the corners, cold end of the antenna tank |
+| rfb | analog out | RF bias, 0.91 to 1.05 V over the corners (detector bench of the sign-off run, extracted core), cold end of the antenna tank |
 | clk | digital in | 500 kHz, 50 percent duty cycle |
 | pd | digital in | power-down, active high, asynchronous |
 | wake | digital out | high after 32 consecutive above-threshold decisions, cleared by a miss or by pd |
@@ -27,12 +27,12 @@ The amplifier core tw_ota is drawn in Magic with a common-centroid input pair an
 
 | Time after pd falls | Event |
 | --- | --- |
-| 0 to 3.5 us | the bias starts, its sense holding the start-up kick until the core carries current |
-| 0 to 13 us | the rfb generator pre-charges rfb, and vdm and vdr come to their levels |
+| 0 to 5.3 us | the bias starts, its sense holding the start-up kick until the core carries current |
+| 0 to 8.2 us | the rfb generator pre-charges rfb, and vdm and vdr come to their levels |
 | 0 to 32 us | the qualifier ignores the first 16 decisions and holds its count at zero |
 | from 32 us | each decision counts, and wake rises on the 32nd above-threshold decision in a row |
 
-With a 50 mV burst present at release, the decisions are all correct from 5.0 to 13.0 us after pd falls, against the 40 us limit. With no field or a 15 mV field, no decision after the ignored ones reads above the threshold and wake stays low. A burst that starts after the ignored decisions raises wake about 70 us after its start, and the 32nd decision falls at 69 us.
+The times in the table come from the sign-off run on the extracted core. The bias settles within 10 percent in 2.1 to 5.3 us over the corners (startup bench), and rfb, vdm and vdr come within 5 mV of their levels in 4.8 to 8.2 us (detector bench). The ignored decisions are set by the qualifier. With a 50 mV burst present at release, the decisions are all correct from 5.0 to 9.0 us after pd falls over the corners, against the 40 us limit (wakeup bench). With no field or a 15 mV field, no decision after the ignored ones reads above the threshold and wake stays low. A burst that starts after the ignored decisions raises wake 70.0 us after its start, and the 32nd decision falls at 69.0 us (detect bench).
 
 ## Electrical characteristics
 
@@ -120,7 +120,7 @@ The drawn tw_ota core, from KLayout, drawn by tools/layout_picture.py from the G
 
 ## Open items
 
-Four items of the specification and the project's own rows are not met. They are listed in signoff/pending, which CI prints, and the sign-off ends in SIGNOFF OPEN until they close.
+Four items of the specification and the project's own rows are not met. They are listed in signoff/pending, which CI prints, and the sign-off ends in SIGNOFF OPEN until they close. The mid-phase offsets come from the sign-off run on the extracted core and the dead time from the same run on the schematic of tw_clkgen and tw_bias. The threshold margins come from `make threshold-mismatch` and the sign-off run's slow samples, on the extracted core, as "Threshold mismatch at typical and fast" records.
 
 | Item | Best figure | Limit | Reason |
 | --- | --- | --- | --- |

@@ -43,7 +43,7 @@ The transistors' threshold sits 0.42 to 0.64 mV above the size of the replica of
 
 ## A planted fault through the model
 
-With the replica fault of tests/faults/replica_units.patch applied to a copy (a replica sink unit drawn to vss), the model bench at typical reads a replica offset of -13.28 mV, a model threshold of 14.82 mV and a transistor threshold of 14.84 mV, and the model's short detection record at 50 mV finds none of its bursts. The threshold moves by 8.3 mV in both, so the model's figure moves with the fault. The sign-off catches this fault on the detector bench's offset row, which reads -13.28 mV against -12 mV at typical.
+With the replica fault of tests/faults/replica_units.patch applied to a copy (a replica sink unit drawn to vss), `signoff sim signoff/teawake.toml model --corner typical` on that copy on 2026-12-24, on the extracted core and in the model, reads a replica offset of -13.28 mV, a model threshold of 14.82 mV and a transistor threshold of 14.84 mV, and the model's short detection record at 50 mV finds none of its bursts. The threshold moves by 8.3 mV in both, so the model's figure moves with the fault. The sign-off catches this fault on the detector bench's offset row. After the detector sheet was redrawn, the patch was redrawn with it, and `signoff sim signoff/teawake.toml detector --corner typical` on a patched copy of c7a10b9 reads -13.28 mV against -12 mV on the extracted core. The clean-clone sign-off run of c7a10b9 passes its fault check.
 
 ## Long records
 
