@@ -82,16 +82,7 @@ The project adds rows of its own for the design review's findings and the blocks
 
 ## Ports
 
-| Pin | Direction | Function |
-| --- | --- | --- |
-| vdd | supply | 1.5 to 1.95 V |
-| vss | supply | ground and substrate |
-| rfin | analog in | detector gate, hot end of the antenna tank |
-| rfb | analog out | RF bias, 0.91 to 1.05 V over the corners (detector bench of the sign-off run, extracted core), cold end of the antenna tank |
-| clk | digital in | 500 kHz, 50 percent duty cycle |
-| pd | digital in | power-down, active high, asynchronous |
-| wake | digital out | high after 32 consecutive above-threshold decisions, cleared by a miss or by pd |
-| dec | digital out | latest latch decision, for test |
+The pins and the operating sequence from power-down release are in the "Pins" and "Operating sequence" sections of the teawake datasheet.
 
 ## Tools
 
