@@ -15,7 +15,7 @@ xbias vdd 0 pd pdb vbn vbp vbnc vbpc tw_bias
 * A tw_det with no carrier (its tank is a short at DC) and no load. The control script reads its
 * vdr from an operating point and puts both amplifier inputs there, which is where the
 * decisions change.
-xlevel vdd 0 pd pdb vbn vbp levelrfb levelrfb levelvdm levelvdr tw_det
+xlevel vdd 0 pd pdb vbn vbp levelrfb levelrfb levelvdm levelvdr 0 vdd tw_det
 
 * The operating point can find the bias and the rfb loop with no current, as at power-up before
 * the start-up kick, so it is pointed at the running state.

@@ -1,5 +1,6 @@
 * chain bench rig: supply, clock and pd drivers, the macro and its loads
-* The deck supplies tclk (first clock rise) and the pd waveform at node pd_source.
+* The deck supplies tclk (first clock rise) and the pd, thr1 and thr0 waveforms at nodes
+* pd_source, thr1_source and thr0_source.
 
 vsupply vdd 0 {vdd}
 
@@ -13,6 +14,12 @@ rpd pd_source pd 1k
 cpd pd 0 5f
 
 * macro and the logic it drives
-xdut vdd 0 rfin rfb clk pd wake dec teawake
+* threshold select, static
+rthr1 thr1_source thr1 1k
+cthr1 thr1 0 5f
+rthr0 thr0_source thr0 1k
+cthr0 thr0 0 5f
+
+xdut vdd 0 rfin rfb clk pd wake dec thr1 thr0 teawake
 cwake wake 0 10f
 cdec dec 0 10f

@@ -5,6 +5,9 @@ teawake detect: a 15 mV burst, then a 50 mV burst
 
 .param tclk=1u
 vpd pd_source 0 pwl(0 {vdd} 2u {vdd} 2.003u 0)
+* threshold select code 01
+vthr1 thr1_source 0 0
+vthr0 thr0_source 0 {vdd}
 .param t15on=40u t15off=140u t50on=160u t50off=280u
 xantenna rfin rfb loop_antenna a1={15m/tank_gain} t1on={t15on} t1off={t15off} a2={50m/tank_gain} t2on={t50on} t2off={t50off}
 

@@ -4,24 +4,11 @@ teawake detector: tw_det with its loads, power-up, no-carrier offset and an ampl
 
 * The run starts in power-down, releases pd at trelease, rests with no carrier
 * until tstep0, then climbs a staircase of carrier amplitudes, one per tstep.
-.param trelease=2u tstep0=30u tstep=4u emfscale=0 pdhigh=1
+.param trelease=2u tstep0=30u tstep=4u emfscale=0 pdhigh=1 code1=0 code0=1 tperiod=4u
 
-vsupply vdd 0 {vdd}
+.include detector_rig.spice
 
-* pd and pdb through a real source impedance
-vpdsource pdsource 0 pwl(0 {vdd*pdhigh} {trelease} {vdd*pdhigh} {trelease+3n} 0)
-rpd pdsource pd 1k
-cpd pd 0 5f
-vpdbsource pdbsource 0 pwl(0 {vdd*(1-pdhigh)} {trelease} {vdd*(1-pdhigh)} {trelease+3n} {vdd})
-rpdb pdbsource pdb 1k
-cpdb pdb 0 5f
-
-* bias and detector, the detector on its own supply branch
-xbias vdd 0 pd pdb vbn vbp vbnc vbpc tw_bias
-vdetector vdd vdd_detector 0
-xdet vdd_detector 0 pd pdb vbn vbp rfin rfb vdm vdr tw_det
-
-* antenna tank, EMF staircase in millivolts of peak at rfin before emfscale
+* EMF staircase in millivolts of peak at rfin before emfscale
 venvelope envelope_mv 0 pwl(0 0 {tstep0} 0
 + {tstep0+0*tstep+0.01u} 10 {tstep0+1*tstep} 10
 + {tstep0+1*tstep+0.01u} 15 {tstep0+2*tstep} 15
@@ -38,18 +25,10 @@ venvelope envelope_mv 0 pwl(0 0 {tstep0} 0
 + {tstep0+12*tstep+0.01u} 62 {tstep0+13*tstep} 62
 + {tstep0+13*tstep+0.01u} 70 {tstep0+14*tstep} 70)
 benvelope envelope 0 v = v(envelope_mv) * 1e-3 * {emfscale}
-xantenna rfin rfb envelope loop_antenna_env
-
-* the detector's load: the amplifier itself, chopping at 250 kHz, and the latch gates
-.param tperiod=4u
-.include chopper_clocks.spice
-xamp vdd 0 pd pdb vbn vbp vbnc vbpc c1 c1b c2 c2b vdm vdr out tw_amp
-xlatchp vdd out vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xlatchn vdd vdr vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * probes for the inversion coefficient, apart from the circuit: a sink unit at vdm's
 * level, and a copy of MD whose gate and source current the control script sets
-xunit unit vbn 0 0 sky130_fd_pr__nfet_01v8 W=2.2 L=8 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xunit unit vbn 0 0 sky130_fd_pr__nfet_01v8 W=1.1 L=8 ad=0.319 as=0.319 pd=2.78 ps=2.78
 vunit unit 0 0.59
 vprobegate probegate 0 0.88
 xprobe vdd probegate probesource 0 sky130_fd_pr__nfet_01v8_lvt W=210 L=2.1 nf=10 ad=30.45 as=36.54 pd=212.9 ps=255.5
@@ -71,13 +50,52 @@ let scale = 1 / tank_gain
 print tank_gain rfb_share
 alterparam emfscale = $&scale
 
+* no-field offset at each threshold code, from operating points. Vectors do not outlive
+* an op's plot, so each value is kept as a variable. A unit current under 20 nA means
+* the point found the bias off, and voids the codes' figures.
+alterparam code1 = 0
+alterparam code0 = 0
+reset
+op
+let value = (v(vdm) - v(vdr)) * 1e3
+set offset00 = "$&value"
+let value = -i(vunit) lt 20e-9
+set dead00 = "$&value"
+alterparam code1 = 0
+alterparam code0 = 1
+reset
+op
+let value = (v(vdm) - v(vdr)) * 1e3
+set offset01 = "$&value"
+let value = -i(vunit) lt 20e-9
+set dead01 = "$&value"
+alterparam code1 = 1
+alterparam code0 = 0
+reset
+op
+let value = (v(vdm) - v(vdr)) * 1e3
+set offset10 = "$&value"
+let value = -i(vunit) lt 20e-9
+set dead10 = "$&value"
+alterparam code1 = 1
+alterparam code0 = 1
+reset
+op
+let value = (v(vdm) - v(vdr)) * 1e3
+set offset11 = "$&value"
+let value = -i(vunit) lt 20e-9
+set dead11 = "$&value"
+alterparam code1 = 0
+alterparam code0 = 1
+reset
+
 * probe copy of MD at rfb's level: n from a gate step at MD's current, and the
 * slope of source voltage over log current at 30 uA against 10 nA, for the specific current
 op
 let ut = 1.380649e-23 * (v(temperature) + 273.15) / 1.602176634e-19
 let gate = v(rfb)
 let high_gate = gate + 10m
-let md_current = -5 * i(vunit)
+let md_current = -10 * i(vunit)
 set ut = "$&ut"
 set gate = "$&gate"
 set high_gate = "$&high_gate"
@@ -203,7 +221,47 @@ end
 
 let ut = 1.380649e-23 * (v(temperature)[0] + 273.15) / 1.602176634e-19
 let ut_ln125_mv = ut * ln(1.25) * 1e3
-let offset_ratio = -offset_mv / ut_ln125_mv
+
+* each code: the transient's offset moved by the code's change at the operating point,
+* over UT ln(N_D / N_R), and the staircase shifted by that change
+let offset_op = vector(4)
+let offset_op[0] = $offset00
+let offset_op[1] = $offset01
+let offset_op[2] = $offset10
+let offset_op[3] = $offset11
+let dead_points = $dead00 + $dead01 + $dead10 + $dead11
+let code_offset = offset_mv + offset_op - offset_op[1]
+let code_ratio = -code_offset / (ut * 1e3 * ln(10 / (9 - vector(4))))
+let code_peak = vector(4) * 0
+let code_rise = vector(4) * 0
+let found_codes = 0
+let c = 0
+while c < 4
+  let shift = code_offset[c] - offset_mv
+  let code_crossing = -1
+  if difference_step[0] + shift lt 0
+    let k = 1
+    while k < steps
+      if code_crossing lt 0
+        if difference_step[k] + shift ge 0
+          let code_crossing = k
+        end
+      end
+      let k = k + 1
+    end
+  end
+  if code_crossing ge 1
+    let code_below = code_crossing - 1
+    let low_value = difference_step[code_below] + shift
+    let high_value = difference_step[code_crossing] + shift
+    let code_share = -low_value / (high_value - low_value)
+    let code_square = amplitude_mv[code_below]^2 + code_share * (amplitude_mv[code_crossing]^2 - amplitude_mv[code_below]^2)
+    let code_peak[c] = sqrt(code_square)
+    let code_rise[c] = rise_step[code_below] + code_share * (rise_step[code_crossing] - rise_step[code_below])
+    let found_codes = found_codes + 1
+  end
+  let c = c + 1
+end
 
 * inversion coefficient of MD at the crest of a 50 mV carrier, from the weak-inversion
 * current waveform exp(a cos) / I0(a) with a = A / (n UT)
@@ -221,12 +279,48 @@ let md_ic_dc = $md_current / $specific_current
 let md_ic50 = crest_current / $specific_current
 
 print supply_ua detector_ua rfb_v vdm_v vdr_v rfb_settle_us settle20_us
-print offset_mv offset_ratio ut_ln125_mv peak15_mv peak50_mv ripple50_mv rise15_mv rise50_mv md_ic_dc md_ic50
+print offset_mv ut_ln125_mv peak15_mv peak50_mv ripple50_mv rise15_mv rise50_mv md_ic_dc md_ic50
 if crossing ge 1
   let ratio = threshold_mv / ut_ln125_mv
   let margin50_mv = rise50_mv - threshold_mv
   let margin15_mv = threshold_mv - rise15_mv
   print threshold_amp_mv threshold_mv ratio margin50_mv margin15_mv
+end
+
+* threshold select
+if dead_points gt 0
+  echo "an operating point found the bias off, so no figures for the threshold codes"
+else
+  let offset_00_mv = code_offset[0]
+  let offset_01_mv = code_offset[1]
+  let offset_10_mv = code_offset[2]
+  let offset_11_mv = code_offset[3]
+  let offset_ratio_00 = code_ratio[0]
+  let offset_ratio_01 = code_ratio[1]
+  let offset_ratio_10 = code_ratio[2]
+  let offset_ratio_11 = code_ratio[3]
+  print offset_00_mv offset_01_mv offset_10_mv offset_11_mv
+  print offset_ratio_00 offset_ratio_01 offset_ratio_10 offset_ratio_11
+  if found_codes eq 4
+    let threshold_peak_00_mv = code_peak[0]
+    let threshold_peak_01_mv = code_peak[1]
+    let threshold_peak_10_mv = code_peak[2]
+    let threshold_peak_11_mv = code_peak[3]
+    let threshold_rise_00_mv = code_rise[0]
+    let threshold_rise_01_mv = code_rise[1]
+    let threshold_rise_10_mv = code_rise[2]
+    let threshold_rise_11_mv = code_rise[3]
+    let code_steps = vector(3)
+    let code_steps[0] = code_peak[1] / code_peak[0]
+    let code_steps[1] = code_peak[2] / code_peak[1]
+    let code_steps[2] = code_peak[3] / code_peak[2]
+    let code_step_ratio = vecmin(code_steps)
+    print threshold_peak_00_mv threshold_peak_01_mv threshold_peak_10_mv threshold_peak_11_mv
+    print threshold_rise_00_mv threshold_rise_01_mv threshold_rise_10_mv threshold_rise_11_mv
+    print code_step_ratio
+  else
+    echo "a threshold code's crossing lies off the staircase"
+  end
 end
 .endc
 .end

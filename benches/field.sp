@@ -17,7 +17,7 @@ cpdb pdb 0 5f
 
 * bias, detector and the amplifier's input pair, its second gate on vdr
 xbias vdd 0 pd pdb vbn vbp vbnc vbpc tw_bias
-xdet vdd 0 pd pdb vbn vbp rfin rfb vdm vdr tw_det
+xdet vdd 0 pd pdb vbn vbp rfin rfb vdm vdr 0 vdd tw_det
 xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=48 L=4 nf=12 ad=13.92 as=13.92 pd=96.58 ps=96.58
 xpairp 0 vdm tail vdd sky130_fd_pr__pfet_01v8 W=20 L=1 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
 xpairn 0 vdr tail vdd sky130_fd_pr__pfet_01v8 W=20 L=1 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32

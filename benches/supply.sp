@@ -5,6 +5,9 @@ teawake supply: active, then power-down with the clock running
 
 .param tclk=1u
 vpd pd_source 0 pwl(0 {vdd} 2u {vdd} 2.003u 0 55u 0 55.003u {vdd})
+* threshold select code 01
+vthr1 thr1_source 0 0
+vthr0 thr0_source 0 {vdd}
 xantenna rfin rfb loop_antenna
 
 .save i(vsupply) v(dec)

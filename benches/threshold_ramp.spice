@@ -6,6 +6,9 @@
 
 .param tclk=1u
 vpd pd_source 0 pwl(0 {vdd} 2u {vdd} 2.003u 0)
+* threshold select code 01
+vthr1 thr1_source 0 0
+vthr0 thr0_source 0 {vdd}
 
 * peak at rfin squared rises linearly, so the detector output ramps at an even rate
 vramp ramp 0 pwl(0 0 28u 0 68u 1 108u 0)

@@ -11,6 +11,9 @@ vpd pd_source 0 pwl(0 {vdd} 3.5u {vdd} 3.503u 0
 + 58u 0 58.003u {vdd} 65.5u {vdd} 65.503u 0
 + 120u 0 120.003u {vdd} 127.98u {vdd} 127.983u 0
 + 182u 0 182.003u {vdd} 190.02u {vdd} 190.023u 0)
+* threshold select code 01
+vthr1 thr1_source 0 0
+vthr0 thr0_source 0 {vdd}
 
 * field through power-down and release: none, 15 mV, then 50 mV for two releases
 vfield field 0 pwl(0 0 58u 0 58.003u 15m 120u 15m 120.003u 50m)

@@ -4,7 +4,8 @@
 // +amplitude= mV for +decisions= decisions and counts the rises of wake. With
 // +mode=detect it repeats bursts of 50 decisions (100 us) at that amplitude,
 // each after 8 decisions with no field, and counts the bursts that raise wake.
-// The noise is the model's, times +scale=, from the seed +seed=.
+// The noise is the model's, times +scale=, from the seed +seed=. +code= sets thr,
+// 01 when it is not given.
 module false_wake_tb;
 
     logic clk = 1'b0;
@@ -27,7 +28,9 @@ module false_wake_tb;
     localparam int BURST = 50;
     localparam int GAP   = 8;
 
-    teawake_model model (.clk(clk), .pd(pd), .dec(dec), .wake(wake));
+    logic [1:0] thr = 2'b01;
+
+    teawake_model model (.clk(clk), .pd(pd), .thr(thr), .dec(dec), .wake(wake));
 
     initial begin
         if (!$value$plusargs("amplitude=%f", amplitude) || !$value$plusargs("scale=%f", scale)
@@ -36,6 +39,8 @@ module false_wake_tb;
             $display("error: give +mode=rate|detect +amplitude= +scale= +decisions= +seed=");
             $finish(1);
         end
+        if ($value$plusargs("code=%b", thr))
+            $display("threshold code %b", thr);
         model.seed = seed;
         model.noise_scale = scale;
         model.amplitude_mv = mode == "rate" ? amplitude : 0.0;

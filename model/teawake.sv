@@ -4,7 +4,8 @@
 // terms of the transistor chain:
 //
 //   detector   d(A)  = vdm - vdr, interpolated in A squared from the
-//                      detector bench's staircase, d(0) the replica offset
+//                      detector bench's staircase, d(0) the replica offset,
+//                      moved by the change of that offset at the code thr
 //   amplifier  y[k]  = y[k-1] + (1 - exp(-T / tau)) (d(A) + e[phase] - y[k-1]),
 //                      tau = 1 / (2 pi f_bw), e the mid-phase residual offset
 //   noise      n[k]  = rho n[k-1] + sqrt(1 - rho^2) sigma w[k], rho = exp(-T / tau),
@@ -19,6 +20,7 @@ module teawake_model #(
 ) (
     input  logic clk,
     input  logic pd,
+    input  logic [1:0] thr,
     output logic dec,
     output logic wake
 );
@@ -49,8 +51,18 @@ module teawake_model #(
             interpolate = law_rise[k] + share * (law_rise[k + 1] - law_rise[k]);
     endfunction
 
+    // change of the replica offset from code 01's
+    function automatic real shift_mv(input logic [1:0] code);
+        case (code)
+            2'b00:   shift_mv = SHIFT_00_MV;
+            2'b10:   shift_mv = SHIFT_10_MV;
+            2'b11:   shift_mv = SHIFT_11_MV;
+            default: shift_mv = 0.0;
+        endcase
+    endfunction
+
     function automatic real difference_mv(input real amplitude);
-        difference_mv = interpolate(amplitude * amplitude, 0);
+        difference_mv = interpolate(amplitude * amplitude, 0) + shift_mv(thr);
     endfunction
 
     function automatic real rise_mv(input real amplitude);

@@ -4,6 +4,7 @@
 // released at 2 us, no field until 28 us, then the peak squared ramps linearly
 // from alow squared to ahigh squared by 68 us and back by 108 us. It writes the
 // vdm rise every 100 ns and each decision, read before the falling clock edge.
+// +code= sets thr, 01 when it is not given.
 module threshold_tb;
 
     logic clk = 1'b0;
@@ -17,7 +18,9 @@ module threshold_tb;
     int   wave;
     int   found;
 
-    teawake_model model (.clk(clk), .pd(pd), .dec(dec), .wake(wake));
+    logic [1:0] thr = 2'b01;
+
+    teawake_model model (.clk(clk), .pd(pd), .thr(thr), .dec(dec), .wake(wake));
 
     // 500 kHz clock, first rise at 1 us, as in the chain rig
     initial begin
@@ -43,6 +46,8 @@ module threshold_tb;
             $display("error: give +alow= and +ahigh= in mV");
             $finish(1);
         end
+        if ($value$plusargs("code=%b", thr))
+            $display("threshold code %b", thr);
         wave  = $fopen("model_vdm.txt", "w");
         found = $fopen("model_decisions.txt", "w");
         $fwrite(wave, "time vdm\n");

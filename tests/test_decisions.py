@@ -189,3 +189,39 @@ def test_phase_extremes_in_either_order():
 def test_phase_extremes_needs_two_phases():
     with pytest.raises(decisions.MeasureError):
         decisions.phase_extremes({0: (6e-3, 6.2e-3)})
+
+
+def test_select_figures(tmp_path):
+    # first release: wake rises 30 us after the burst; second release: one late above after 8 ignored
+    bits = [1] * 20 + [0] * 8 + [0] * 8 + [0, 0, 1, 0]
+    time, clock, output = clock_and_bits(bits, start=1e-6)
+    sleep, release = 1e-6 + 19.5 * PERIOD, 1e-6 + 19.8 * PERIOD
+    pd = power_down(time, (0.2e-6, release), (sleep, time[-1] + 1))
+    wake = np.where((time > 35e-6) & (time < sleep), VDD, 0.0)
+    write_table(tmp_path / "select.txt", {"time": time, "v(clkg)": clock, "v(dec)": output, "v(wake)": wake, "v(pd)": pd})
+    lines = decisions.select(tmp_path, VDD / 2, {"t11on": 5e-6, "ignored": 8})
+    assert value(lines, "wake11_us") == pytest.approx(30.0, abs=0.02)
+    assert value(lines, "above00") == 1
+    assert value(lines, "wake00") == 0
+
+
+def test_select_fails_when_wake_rises_only_after_sleep(tmp_path):
+    bits = [1] * 20 + [0] * 12
+    time, clock, output = clock_and_bits(bits, start=1e-6)
+    sleep, release = 1e-6 + 19.5 * PERIOD, 1e-6 + 19.8 * PERIOD
+    pd = power_down(time, (0.2e-6, release), (sleep, time[-1] + 1))
+    wake = np.where(time > release + 1e-6, VDD, 0.0)
+    write_table(tmp_path / "select.txt", {"time": time, "v(clkg)": clock, "v(dec)": output, "v(wake)": wake, "v(pd)": pd})
+    lines = decisions.select(tmp_path, VDD / 2, {"t11on": 5e-6, "ignored": 8})
+    assert "wake11_us = failed" in lines
+    assert value(lines, "wake00") == 1
+
+
+def test_select_needs_two_releases(tmp_path):
+    with pytest.raises(decisions.MeasureError):
+        decisions.select(tmp_path, VDD / 2, {"t11on": 5e-6, "ignored": 8})
+    time, clock, output = clock_and_bits([1] * 12)
+    pd = power_down(time, (1e-9,), (time[-1] + 1,))
+    write_table(tmp_path / "select.txt", {"time": time, "v(clkg)": clock, "v(dec)": output, "v(wake)": 0 * time, "v(pd)": pd})
+    with pytest.raises(decisions.MeasureError):
+        decisions.select(tmp_path, VDD / 2, {"t11on": 5e-6, "ignored": 8})

@@ -23,12 +23,24 @@ def test_committed_schematic_is_generated():
     assert (ROOT / "xschem" / "tw_det.sch").read_text() == det_schematic.build()
 
 
-def test_sinks_are_five_and_four_equal_units():
+def test_sinks_are_ten_and_nine_equal_units():
     parts = devices(det_schematic.build())
     detector = [v for k, v in parts.items() if k.startswith("MKD")]
     replica = [v for k, v in parts.items() if k.startswith("MKR")]
-    assert len(detector) == 5 and len(replica) == 4
+    assert len(detector) == 10 and len(replica) == 9
     assert all(unit == detector[0] for unit in detector + replica)
+
+
+def test_select_removes_one_unit_for_thr0_and_two_for_thr1():
+    from collections import Counter
+    text = det_schematic.build()
+    gates = Counter()
+    for name in [f"MKR{n}" for n in range(1, 10)]:
+        match = re.search(rf"^C \{{sky130_fd_pr/nfet_01v8\.sym\}} (\S+) (\S+) 0 0 \{{name={name} ", text, re.M)
+        x, y = int(match.group(1)), int(match.group(2))
+        gate = re.search(rf"^N {x - 20} {y} {x - 20} \S+ \{{lab=(\w+)\}}$", text, re.M)
+        gates[gate.group(1)] += 1
+    assert gates == Counter({"vbn": 6, "select0": 1, "select1": 2})
 
 
 def test_detector_and_replica_match():

@@ -54,15 +54,58 @@ def test_threshold_amplitude_takes_the_first_zero():
     assert model_bench.threshold_amplitude(points) == pytest.approx(math.sqrt(50.0), rel=1e-9)
 
 
-def test_ramp_keeps_the_sign_off_span_in_the_square():
-    low, high = model_bench.ramp_limits(30.0, CHAIN)
-    assert high * high - low * low == pytest.approx(42.0 ** 2 - 15.0 ** 2, rel=1e-9)
-    assert (low * low + high * high) / 2 == pytest.approx(900.0, rel=1e-9)
+def test_ramp_scales_the_sign_off_share_to_the_centre():
+    share = (42.0 ** 2 - 15.0 ** 2) / (42.0 ** 2 + 15.0 ** 2)
+    for centre in (24.0, 36.0):
+        low, high = model_bench.ramp_limits(centre, CHAIN)
+        assert (low * low + high * high) / 2 == pytest.approx(centre * centre, rel=1e-9)
+        assert (high * high - low * low) / 2 == pytest.approx(share * centre * centre, rel=1e-9)
+    # the sign-off deck's own centre gives its own ramp
+    low, high = model_bench.ramp_limits(math.sqrt((42.0 ** 2 + 15.0 ** 2) / 2), CHAIN)
+    assert (low, high) == (pytest.approx(15.0), pytest.approx(42.0))
 
 
-def test_ramp_below_zero_fails():
+def test_ramp_without_a_centre_fails():
     with pytest.raises(model_bench.ModelError):
-        model_bench.ramp_limits(20.0, CHAIN)
+        model_bench.ramp_limits(0.0, CHAIN)
+    with pytest.raises(model_bench.ModelError):
+        model_bench.ramp_limits(30.0, {"alow": 42e-3, "ahigh": 15e-3})
+
+
+# threshold codes
+
+def test_code_shifts_are_taken_from_code_01():
+    shifts = model_bench.code_shifts(detector_log())
+    assert shifts == {"00": pytest.approx(3.0), "01": 0.0, "10": pytest.approx(-3.5), "11": pytest.approx(-7.0)}
+
+
+def test_shifted_law_moves_the_threshold_both_ways():
+    points = model_bench.law(detector_log())
+    shifts = model_bench.code_shifts(detector_log())
+    low = model_bench.threshold_amplitude(model_bench.shifted(points, shifts["00"]))
+    assert low == pytest.approx(math.sqrt(525.0), rel=1e-9)
+    high = model_bench.threshold_amplitude(model_bench.shifted(points, shifts["10"]))
+    assert high == pytest.approx(math.sqrt(900.0 + 3.5 / 4.0 * 700.0), rel=1e-9)
+    assert low < model_bench.threshold_amplitude(points) < high
+
+
+def test_code_shifts_need_every_code():
+    text = detector_log().replace("offset_11_mv", "offset_eleven")
+    with pytest.raises(model_bench.ModelError):
+        model_bench.code_shifts(text)
+
+
+def test_code_lines_set_both_pins():
+    (old, new), = model_bench.code_lines("10").items()
+    assert "vthr1 thr1_source 0 0\n" in old and "vthr0 thr0_source 0 {vdd}\n" in old
+    assert "vthr1 thr1_source 0 {vdd}\n" in new and "vthr0 thr0_source 0 0\n" in new
+    with pytest.raises(model_bench.ModelError):
+        model_bench.code_lines("2")
+
+
+def test_code_lines_match_the_threshold_deck():
+    (old, _), = model_bench.code_lines("11").items()
+    assert old in model_bench.inline(model_bench.ROOT / "benches/threshold.sp")
 
 
 # figures and parameters
@@ -82,11 +125,14 @@ def test_missing_or_unparsed_figure_fails():
 def test_noise_is_referred_to_the_input_by_the_gain():
     values = {"gain": 20.0, "sampled_c1_uv": 3.0, "sampled_c2_uv": -2.0, "bw_khz": 50.0,
               "latch_noise_uv": 400.0, "offset_mv": 0.5}
-    text = model_bench.parameters_text([(0.0, 0.0, -6.0), (30.0, 6.0, 0.0)], values)
+    shifts = {"00": 3.0, "01": 0.0, "10": -3.5, "11": -7.0}
+    text = model_bench.parameters_text([(0.0, 0.0, -6.0), (30.0, 6.0, 0.0)], values, shifts)
     assert "NOISE_SIGMA_V = 2e-05;" in text
     assert "SAMPLED_C2_V  = -2e-06;" in text
     assert "LATCH_TRIP_V  = 0.0005;" in text
     assert "law_square[1] = 900;" in text
+    assert "SHIFT_00_MV   = 3;" in text
+    assert "SHIFT_11_MV   = -7;" in text
 
 
 def test_correlation_of_a_first_order_band():

@@ -220,13 +220,42 @@ def wakeup(folder, level, options):
     return [figure("settle_us", worst, 1e6)] + lines
 
 
-BENCHES = {"detect": detect, "threshold": threshold, "wakeup": wakeup}
+def select(folder, level, options):
+    """select.txt holds two releases. In the first, a burst from options["t11on"]
+    must raise wake before pd rises again; the time to wake is printed. In the
+    second, which runs to the end, no decision after the ignored ones may read
+    above, and wake must stay low."""
+    table = read_table(Path(folder) / "select.txt")
+    time, pd, wake = column(table, "time"), column(table, "pd"), column(table, "wake")
+    releases = crossings(time, pd, level, False)
+    sleeps = crossings(time, pd, level, True)
+    if len(releases) != 2:
+        raise MeasureError(f"pd fell {len(releases)} times, not twice")
+    between = sleeps[(sleeps > releases[0]) & (sleeps < releases[1])]
+    if not len(between):
+        raise MeasureError("pd did not rise between the two releases")
+    start = options["t11on"]
+    rises = crossings(time, wake, level, True)
+    rises = rises[(rises >= start) & (rises < between[0])]
+    wake_time = float(rises[0] - start) if len(rises) else math.nan
+    found = decisions(time, column(table, "clkg"), column(table, "dec"), level)
+    counted = [item for item in found if item[0] >= releases[1]][options["ignored"]:]
+    if not counted:
+        raise MeasureError("no decision after the ignored ones in the second release")
+    return [
+        figure("wake11_us", wake_time, 1e6),
+        f"above00 = {count(counted, releases[1], math.inf)}",
+        f"wake00 = {int(np.any(wake[time >= releases[1]] > level))}",
+    ]
+
+
+BENCHES = {"detect": detect, "threshold": threshold, "wakeup": wakeup, "select": select}
 
 
 def main(argv):
     """decisions.py BENCH FOLDER VDD NAME=SECONDS ..."""
     if len(argv) < 3 or argv[0] not in BENCHES:
-        raise MeasureError("usage: decisions.py detect|threshold|wakeup FOLDER VDD NAME=SECONDS ...")
+        raise MeasureError("usage: decisions.py detect|threshold|wakeup|select FOLDER VDD NAME=SECONDS ...")
     times = {}
     for word in argv[3:]:
         name, _, value = word.partition("=")

@@ -9,7 +9,7 @@ import schematic_sheet
 PINS = [
     ("iopin", "vdd"), ("iopin", "vss"), ("ipin", "pd"), ("ipin", "pdb"),
     ("ipin", "vbn"), ("ipin", "vbp"), ("iopin", "rfin"), ("iopin", "rfb"),
-    ("opin", "vdm"), ("opin", "vdr"),
+    ("opin", "vdm"), ("opin", "vdr"), ("ipin", "thr1"), ("ipin", "thr0"),
 ]
 
 # terminal offsets of the kit symbols
@@ -124,7 +124,7 @@ def build():
     # ports: rfin, rfb and the outputs sit on their wires, the rest in a list
     places = {"vdd": (-560, -640), "vss": (-560, -600), "pd": (-560, -560), "pdb": (-560, -520),
               "vbn": (-560, -480), "vbp": (-560, -440), "rfin": (-520, -120), "rfb": (3960, -200),
-              "vdm": (2000, 350), "vdr": (2000, 0)}
+              "vdm": (2200, 350), "vdr": (2200, 0), "thr1": (2420, 800), "thr0": (2420, 760)}
     for n, (kind, net) in enumerate(PINS):
         x, y = places[net]
         flip = 1 if net == "rfin" else 0
@@ -137,14 +137,16 @@ def build():
     switch = ("pfet_01v8", 1, 0.15, 1)
     msd = sheet.mos(0, -300, "MSD", *switch, "drain_md", "pd", "vdd", "vdd", 0, "g")
     msr = sheet.mos(400, -300, "MSR", *switch, "drain_mr", "pd", "vdd", "vdd", 1, "g")
-    sink = ("nfet_01v8", 2.2, 8, 1)
-    mkd = [sheet.mos(600 + 200 * n, 450, f"MKD{n + 1}", *sink, "vdm", "vbn", "vss", "vss") for n in range(5)]
-    mkr = [sheet.mos(600 + 200 * n, 100, f"MKR{n + 1}", *sink, "vdr", "vbn", "vss", "vss") for n in range(4)]
-    cd = sheet.mim(1660, 450, "CD", 75, 75)
-    cr = sheet.mim(1660, 100, "CR", 75, 75)
+    sink = ("nfet_01v8", 1.1, 8, 1)
+    mkd = [sheet.mos(600 + 120 * n, 450, f"MKD{n + 1}", *sink, "vdm", "vbn", "vss", "vss") for n in range(10)]
+    gates = ["vbn"] * 6 + ["select0", "select1", "select1"]
+    mkr = [sheet.mos(600 + 120 * n, 100, f"MKR{n + 1}", *sink, "vdr", gate, "vss", "vss")
+           for n, gate in enumerate(gates)]
+    cd = sheet.mim(1900, 450, "CD", 75, 75)
+    cr = sheet.mim(1900, 100, "CR", 75, 75)
     pull = ("nfet_01v8", 0.42, 0.15, 1)
-    mpd = sheet.mos(1800, 450, "MPD", *pull, "vdm", "pd", "vss", "vss", 0, "g")
-    mpr = sheet.mos(1800, 100, "MPR", *pull, "vdr", "pd", "vss", "vss", 0, "g")
+    mpd = sheet.mos(2040, 450, "MPD", *pull, "vdm", "pd", "vss", "vss", 0, "g")
+    mpr = sheet.mos(2040, 100, "MPR", *pull, "vdr", "pd", "vss", "vss", 0, "g")
     mzd = sheet.mos(0, 750, "MZD", *pull, "drain_md", "pd", "vss", "vss", 0, "dg")
     mzr = sheet.mos(400, 750, "MZR", *pull, "drain_mr", "pd", "vss", "vss", 1, "dg")
     mpb = sheet.mos(3800, -100, "MPB", "nfet_01v8", 1, 0.15, 1, "rfb", "pd", "vss", "vss", 0, "g")
@@ -197,24 +199,59 @@ def build():
     sheet.label(-200, 110, "rfb", 1)
 
     # outputs: sinks, capacitor and pull hang off vdr and vdm
-    sheet.text(600, -110, "unit sinks, about 200 nA each off the W=2 L=4 bias diode", 0.2)
-    sheet.text(600, -60, "WL 17.6 um2 for the 5:4 ratio, W 2.2 keeps 200 nA at L 8", 0.2)
-    sheet.wire("vdr", mr["s"], (380, 0), (2000, 0))
-    sheet.wire("vdm", md["s"], (20, 350), (2000, 350))
-    for units, net, bus, rail in ((mkr, "vdr", 0, 200), (mkd, "vdm", 350, 550)):
+    sheet.text(600, -110, "unit sinks, about 100 nA each off the W=2 L=4 bias diode", 0.2)
+    sheet.text(600, -60, "WL 8.8 um2: ten detector units keep the area and current of five W 2.2 L 8,\n"
+                         "the replica's nine are the same unit, N_R = 9 - thr", 0.2)
+    sheet.wire("vdr", mr["s"], (380, 0), (2200, 0))
+    sheet.wire("vdm", md["s"], (20, 350), (2200, 350))
+    for units, net, bus, rail in ((mkr[:6], "vdr", 0, 200), (mkd, "vdm", 350, 550)):
         x, y = sheet.row(units, net, "vbn", bus, rail)
         sheet.wire("vbn", (x - 60, y), (x, y))
         sheet.label(x - 60, y, "vbn", 0)
-        sheet.wire("vss", (620, rail), (1820, rail))
-        sheet.label(1820, rail, "vss", 1)
+        sheet.wire("vss", (620, rail), (2060, rail))
+        sheet.label(2060, rail, "vss", 1)
+    for units, gate in ((mkr[6:7], "select0"), (mkr[7:], "select1")):
+        x, y = sheet.row(units, "vdr", gate, 0, 200, below=30 if gate == "select0" else 50)
+        sheet.wire(gate, (x, y), (x, y + 20))
+        sheet.label(x, y + 20, gate, 0)
+    sheet.text(1320, 240, "MKR7 leaves with thr0, MKR8 and MKR9 with thr1", 0.2)
+    sheet.wire("vdr", (1580, 0), (2200, 0))
     for cap, net, bus, rail in ((cd, "vdm", 350, 550), (cr, "vdr", 0, 200)):
         sheet.wire(net, cap["c0"], (cap["c0"][0], bus))
         sheet.wire("vss", cap["c1"], (cap["c1"][0], rail))
     for device, net, bus, rail in ((mpd, "vdm", 350, 550), (mpr, "vdr", 0, 200)):
         sheet.wire(net, device["d"], (device["d"][0], bus))
         sheet.wire("vss", device["s"], (device["s"][0], rail))
-    sheet.text(1500, 230, "CD and CR: matched source capacitors, 11.3 pF,\ncarrier ripple on vdm under 3 mV", 0.2)
-    sheet.text(1500, 580, "MPD and MPR: power-down pulls,\nminimum, off in operation", 0.2)
+    sheet.text(1760, 230, "CD and CR: matched source capacitors, 11.3 pF,\ncarrier ripple on vdm under 3 mV", 0.2)
+    sheet.text(1760, 580, "MPD and MPR: power-down pulls,\nminimum, off in operation", 0.2)
+
+    # threshold select: a removed unit's gate goes from vbn to vss, nothing switches its current
+    sheet.text(2400, 280, "threshold select, static pins, changed only with pd high", 0.2)
+    sheet.text(2400, 320, "minimum inverters, the pass switches L 0.5 to keep\ntheir leak from vbn to a few pA", 0.2)
+    sheet.wire("vdd", (2480, 400), (3320, 400))
+    sheet.label(2480, 400, "vdd", 0)
+    sheet.wire("vss", (2480, 940), (3320, 940))
+    sheet.label(2480, 940, "vss", 0)
+    for k, x in ((0, 2560), (1, 2960)):
+        pin, inverse, gate = f"thr{k}", f"thr{k}b", f"select{k}"
+        up = sheet.mos(x, 500, f"MIP{k}", "pfet_01v8", 0.42, 0.15, 1, inverse, pin, "vdd", "vdd")
+        down = sheet.mos(x, 640, f"MIN{k}", "nfet_01v8", 0.42, 0.15, 1, inverse, pin, "vss", "vss")
+        sheet.wire("vdd", up["s"], (up["s"][0], 400))
+        sheet.wire("vss", down["s"], (down["s"][0], 940))
+        sheet.wire(inverse, up["d"], down["d"])
+        sheet.wire(pin, up["g"], (up["g"][0] - 40, up["g"][1]), (down["g"][0] - 40, down["g"][1]), down["g"])
+        sheet.wire(pin, (up["g"][0] - 40, 570), (up["g"][0] - 80, 570))
+        sheet.label(up["g"][0] - 80, 570, pin, 0)
+        passing = sheet.mos(x + 200, 570, f"MSW{k}", "nfet_01v8", 0.42, 0.5, 1, "vbn", inverse, gate, "vss",
+                            0, "d")
+        sheet.wire(inverse, (up["d"][0], 570), passing["g"])
+        sheet.wire(inverse, (x + 100, 570), (x + 100, 540))
+        sheet.label(x + 100, 540, inverse, 1)
+        off = sheet.mos(x + 200, 800, f"MOF{k}", "nfet_01v8", 0.42, 0.15, 1, gate, pin, "vss", "vss", 0, "g")
+        sheet.wire(gate, passing["s"], off["d"])
+        sheet.wire(gate, (passing["s"][0], 700), (passing["s"][0] + 60, 700))
+        sheet.label(passing["s"][0] + 60, 700, gate, 1)
+        sheet.wire("vss", off["s"], (off["s"][0], 940))
 
     # drain pulls
     sheet.text(-100, 640, "MZD and MZR: drain to vss in pd, field stress", 0.2)
@@ -282,7 +319,8 @@ def build():
     sheet.text(-100, 1760, "wire loads until drawn", 0.2)
     loads = [("rfin", "20f"), ("rfb", "20f"), ("vdm", "10f"), ("vdr", "10f"), ("drain_md", "5f"),
              ("drain_mr", "5f"), ("level", "3f"), ("error", "2f"), ("charge_gate", "3f"),
-             ("levelsource", "3f"), ("sensesource", "3f")]
+             ("levelsource", "3f"), ("sensesource", "3f"), ("select0", "2f"), ("select1", "3f"),
+             ("thr0", "2f"), ("thr1", "2f"), ("thr0b", "1f"), ("thr1b", "1f")]
     for n, (net, value) in enumerate(loads):
         sheet.lines.append(f"C {{capa.sym}} {160 * n} 1880 0 0 {{name=CW{n + 1} value={value} m=1}}")
         sheet.label(160 * n, 1850, net, 0)
