@@ -224,7 +224,17 @@ def test_records_need_the_parameter_file(tmp_path):
         false_wake.load(tmp_path)
 
 
-def test_records_take_the_threshold_from_the_law(tmp_path):
+def test_records_take_each_code_threshold_from_the_law(tmp_path):
+    (tmp_path / "model_parameters.json").write_text(
+        '{"law": [[0, 0, -6], [20, 8, 6]], "values": {}, "shifts": {"00": 3, "01": 0, "10": -3, "11": -6}}')
+    _, thresholds = false_wake.load(tmp_path)
+    assert thresholds["01"] == pytest.approx(200.0 ** 0.5, rel=1e-9)
+    assert thresholds["00"] == pytest.approx(100.0 ** 0.5, rel=1e-9)
+    assert thresholds["10"] == pytest.approx(300.0 ** 0.5, rel=1e-9)
+    assert thresholds["11"] == pytest.approx(400.0 ** 0.5, rel=1e-9)
+
+
+def test_records_without_the_codes_fail(tmp_path):
     (tmp_path / "model_parameters.json").write_text('{"law": [[0, 0, -6], [20, 8, 6]], "values": {}}')
-    _, threshold = false_wake.load(tmp_path)
-    assert threshold == pytest.approx(200.0 ** 0.5, rel=1e-9)
+    with pytest.raises(model_bench.ModelError):
+        false_wake.load(tmp_path)

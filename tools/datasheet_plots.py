@@ -4,6 +4,7 @@
     datasheet_plots.py law SPEC_FOLDER RUN OUTPUT.png
     datasheet_plots.py wakeup SPEC_FOLDER RUN OUTPUT.png
     datasheet_plots.py records RECORDS.txt RUN OUTPUT.png
+    datasheet_plots.py codes RECORDS.txt RUN OUTPUT.png
 
 SPEC_FOLDER is a sign-off run's build/signoff/NAME/spec folder, RUN the words
 that name that run on the plot.
@@ -99,21 +100,29 @@ def wakeup(folder, run, output):
     figure.savefig(output, dpi=110)
 
 
-RATE = re.compile(r"^rate amplitude (\S+) mV scale (\S+): (\d+) wakes in (\d+) decisions, (\S+) per hour$")
-DETECT = re.compile(r"^detect amplitude (\S+) mV scale (\S+): (\d+) of (\d+) bursts, probability (\S+)$")
+RATE = re.compile(r"^rate code (\d\d) amplitude (\S+) mV scale (\S+): (\d+) wakes in (\d+) decisions, (\S+) per hour$")
+DETECT = re.compile(r"^detect code (\d\d) amplitude (\S+) mV scale (\S+): (\d+) of (\d+) bursts, probability (\S+)$")
+
+
+def read_records(path):
+    """{code: {scale: [(amplitude, figure)]}} for the rate and the detection records."""
+    rates, detections = {}, {}
+    for line in Path(path).read_text().splitlines():
+        for pattern, table in ((RATE, rates), (DETECT, detections)):
+            match = pattern.match(line)
+            if match:
+                code, amplitude, scale, figure = match.group(1), match.group(2), match.group(3), match.group(6)
+                table.setdefault(code, {}).setdefault(scale, []).append((float(amplitude), float(figure)))
+    if not rates or not detections:
+        raise model_bench.ModelError(f"{path}: no records")
+    return rates, detections
 
 
 def records(path, run, output):
-    rates, detections = {}, {}
-    for line in Path(path).read_text().splitlines():
-        match = RATE.match(line)
-        if match:
-            rates.setdefault(match.group(2), []).append((float(match.group(1)), float(match.group(5))))
-        match = DETECT.match(line)
-        if match:
-            detections.setdefault(match.group(2), []).append((float(match.group(1)), float(match.group(5))))
-    if not rates or not detections:
-        raise model_bench.ModelError(f"{path}: no records")
+    rates, detections = read_records(path)
+    if "01" not in rates or "01" not in detections:
+        raise model_bench.ModelError(f"{path}: no records at code 01")
+    rates, detections = rates["01"], detections["01"]
     figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.5))
     for scale, points in detections.items():
         left.plot([p[0] for p in points], [p[1] for p in points], "o-", label=f"noise x{scale}")
@@ -128,13 +137,33 @@ def records(path, run, output):
     right.set_ylabel("false wakes per hour (0 drawn at 0.1)")
     right.legend(fontsize=7)
     right.grid(alpha=0.3)
-    figure.suptitle("Model records at typical")
+    figure.suptitle("Model records at typical, code 01")
     figure.tight_layout(rect=(0, 0.06, 1, 1))
     footer(figure, "the model's long records", run)
     figure.savefig(output, dpi=110)
 
 
-PLOTS = {"detector": detector, "law": law, "wakeup": wakeup, "records": records}
+def codes(path, run, output):
+    _, detections = read_records(path)
+    figure, axis = plt.subplots(figsize=(6, 3.5))
+    for n, code in enumerate(sorted(detections)):
+        for scale, style in (("1", "o-"), ("30", "s--")):
+            points = sorted(detections[code].get(scale, []))
+            if not points:
+                raise model_bench.ModelError(f"{path}: no detection record at code {code}, noise x{scale}")
+            axis.plot([p[0] for p in points], [p[1] for p in points], style, color=f"C{n}",
+                      label=f"thr {code}, noise x{scale}")
+    axis.set_xlabel("carrier peak (mV)")
+    axis.set_ylabel("detection probability, 100 us burst")
+    axis.legend(fontsize=6, ncol=2)
+    axis.grid(alpha=0.3)
+    figure.suptitle("Detection by threshold code, model at typical")
+    figure.tight_layout(rect=(0, 0.06, 1, 1))
+    footer(figure, "the model's long records", run)
+    figure.savefig(output, dpi=110)
+
+
+PLOTS = {"detector": detector, "law": law, "wakeup": wakeup, "records": records, "codes": codes}
 
 
 if __name__ == "__main__":

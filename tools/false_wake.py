@@ -1,6 +1,7 @@
-"""Long noisy records of the model: false wakes per hour and detection
-probability against field amplitude, with the noise scaled up until wakes
-appear. It takes the parameters of one corner from a model bench's folder.
+"""Long noisy records of the model at each threshold code: false wakes per
+hour and detection probability against field amplitude, with the noise scaled
+up until wakes appear. It takes the parameters of one corner from a model
+bench's folder.
 
     false_wake.py PARAMETERS_FOLDER OUTPUT_FOLDER [DECISIONS [JOBS]]
 """
@@ -17,7 +18,7 @@ import model_bench  # noqa: E402
 PER_HOUR = 3600.0 / model_bench.PERIOD_S
 SHARES = [0.0, 0.5, 0.8, 0.9, 0.95]
 SCALES = [1, 10, 30, 100]
-DETECT_AMPLITUDES = [30.0, 33.0, 35.0, 37.0, 40.0, 45.0, 50.0]
+DETECT_SHARES = [0.85, 0.95, 1.0, 1.05, 1.1, 1.25, 1.4]
 BURST_DECISIONS = 58
 
 
@@ -29,16 +30,18 @@ def per_hour(wakes, decisions):
 
 
 def load(folder):
-    """Law and threshold amplitude from a model bench's parameter file."""
+    """Law and each code's threshold amplitude from a model bench's parameter file."""
     path = Path(folder) / "model_parameters.json"
     if not path.is_file():
         raise model_bench.ModelError(f"{path}: no such file")
     try:
         data = json.loads(path.read_text())
         points = [tuple(float(value) for value in point) for point in data["law"]]
+        shifts = {code: float(data["shifts"][code]) for code in model_bench.CODES}
     except (ValueError, KeyError, TypeError) as error:
         raise model_bench.ModelError(f"{path}: {error}") from None
-    return points, model_bench.threshold_amplitude(points)
+    return points, {code: model_bench.threshold_amplitude(model_bench.shifted(points, shift))
+                    for code, shift in shifts.items()}
 
 
 def records(parameters, output, decisions=1000000, jobs=4):
@@ -46,33 +49,35 @@ def records(parameters, output, decisions=1000000, jobs=4):
     output = Path(output)
     output.mkdir(parents=True, exist_ok=True)
     (output / "model_parameters.svh").write_text((Path(parameters) / "model_parameters.svh").read_text())
-    _, threshold = load(parameters)
+    _, thresholds = load(parameters)
     binary = model_bench.compile_model(output, "false_wake_tb")
     cases = []
-    for scale in SCALES:
-        for share in SHARES:
-            cases.append(("rate", share * threshold, scale, decisions))
-        for amplitude in DETECT_AMPLITUDES:
-            cases.append(("detect", amplitude, scale, max(decisions // 10, 10 * BURST_DECISIONS)))
+    for code, threshold in thresholds.items():
+        for scale in SCALES:
+            for share in SHARES:
+                cases.append((code, "rate", share * threshold, scale, decisions))
+            for share in DETECT_SHARES:
+                cases.append((code, "detect", share * threshold, scale, max(decisions // 10, 10 * BURST_DECISIONS)))
 
     def run(numbered):
         seed, case = numbered
-        mode, amplitude, scale, count = case
-        text = model_bench.run_model(binary, [f"+mode={mode}", f"+amplitude={amplitude:.6g}", f"+scale={scale}",
-                                              f"+decisions={count}", f"+seed={seed}"], output)
+        code, mode, amplitude, scale, count = case
+        text = model_bench.run_model(binary, [f"+code={code}", f"+mode={mode}", f"+amplitude={amplitude:.6g}",
+                                              f"+scale={scale}", f"+decisions={count}", f"+seed={seed}"], output)
         names = ["decisions", "wakes"] if mode == "rate" else ["bursts", "detected"]
         return case, model_bench.figures(text, names, "false_wake_tb")
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         results = list(pool.map(run, enumerate(cases, start=1000)))
-    lines = [f"threshold amplitude {threshold:.4g} mV, {decisions} decisions a rate record"]
-    for (mode, amplitude, scale, count), found in results:
+    lines = [f"threshold amplitude at code {code} {threshold:.4g} mV" for code, threshold in thresholds.items()]
+    lines.append(f"{decisions} decisions a rate record")
+    for (code, mode, amplitude, scale, count), found in results:
         if mode == "rate":
-            lines.append(f"rate amplitude {amplitude:.4g} mV scale {scale}: {int(found['wakes'])} wakes in "
+            lines.append(f"rate code {code} amplitude {amplitude:.4g} mV scale {scale}: {int(found['wakes'])} wakes in "
                          f"{int(found['decisions'])} decisions, {per_hour(found['wakes'], found['decisions']):.4g} per hour")
         else:
             share = found["detected"] / found["bursts"]
-            lines.append(f"detect amplitude {amplitude:.4g} mV scale {scale}: {int(found['detected'])} of "
+            lines.append(f"detect code {code} amplitude {amplitude:.4g} mV scale {scale}: {int(found['detected'])} of "
                          f"{int(found['bursts'])} bursts, probability {share:.4g}")
     return lines
 
