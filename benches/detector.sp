@@ -28,7 +28,7 @@ benvelope envelope 0 v = v(envelope_mv) * 1e-3 * {emfscale}
 
 * probes for the inversion coefficient, apart from the circuit: a sink unit at vdm's
 * level, and a copy of MD whose gate and source current the control script sets
-xunit unit vbn 0 0 sky130_fd_pr__nfet_01v8 W=1.1 L=8 ad=0.319 as=0.319 pd=2.78 ps=2.78
+xunit unit vbn 0 0 sky130_fd_pr__nfet_01v8 W=1.2 L=7.33 ad=0.348 as=0.348 pd=2.98 ps=2.98
 vunit unit 0 0.59
 vprobegate probegate 0 0.88
 xprobe vdd probegate probesource 0 sky130_fd_pr__nfet_01v8_lvt W=210 L=2.1 nf=10 ad=30.45 as=36.54 pd=212.9 ps=255.5

@@ -33,3 +33,7 @@ xamp vdd 0 pd pdb vbn vbp vbnc vbpc c1 c1b c2 c2b vdm vdr out tw_amp
 xlatchp vdd out vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xlatchn vdd vdr vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
+* An operating point can find the bias and the rfb loop with no current, as at power-up
+* before the start-up kick, so it is pointed at the running state.
+.nodeset v(vbp)={vdd-1.0} v(rfb)=1.0
+

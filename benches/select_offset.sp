@@ -8,10 +8,6 @@ teawake select_offset: tw_det's no-field offset at each threshold code
 .include detector_rig.spice
 venvelope envelope 0 0
 
-* The operating point can find the bias and the rfb loop with no current, as at power-up
-* before the start-up kick, so it is pointed at the running state.
-.nodeset v(vbp)={vdd-1.0} v(rfb)=1.0
-
 .control
 * Vectors do not outlive an op's plot, so each value is kept as a variable.
 alterparam code1 = 0

@@ -191,37 +191,49 @@ def test_phase_extremes_needs_two_phases():
         decisions.phase_extremes({0: (6e-3, 6.2e-3)})
 
 
+def select_table(path, first, second, wake_times):
+    """Two releases of 20 decisions each, pd high for the 21st, and wake high from
+    each of wake_times for two microseconds."""
+    time, clock, output = clock_and_bits(first + [0] + second, start=1e-6)
+    sleep, release = 1e-6 + 19.5 * PERIOD, 1e-6 + 20.5 * PERIOD
+    pd = power_down(time, (0.2e-6, release), (sleep, time[-1] + 1))
+    wake = np.zeros_like(time)
+    for when in wake_times:
+        wake[(time > when) & (time < when + 2e-6)] = VDD
+    write_table(path / "select.txt", {"time": time, "v(clkg)": clock, "v(dec)": output, "v(wake)": wake, "v(pd)": pd})
+    return release
+
+
+OPTIONS = {"ignored": 8, "t11step": 1e-6 + 11.5 * PERIOD}
+
+
 def test_select_figures(tmp_path):
-    # first release: wake rises 30 us after the burst; second release: one late above after 8 ignored
-    bits = [1] * 20 + [0] * 8 + [0] * 8 + [0, 0, 1, 0]
-    time, clock, output = clock_and_bits(bits, start=1e-6)
-    sleep, release = 1e-6 + 19.5 * PERIOD, 1e-6 + 19.8 * PERIOD
-    pd = power_down(time, (0.2e-6, release), (sleep, time[-1] + 1))
-    wake = np.where((time > 35e-6) & (time < sleep), VDD, 0.0)
-    write_table(tmp_path / "select.txt", {"time": time, "v(clkg)": clock, "v(dec)": output, "v(wake)": wake, "v(pd)": pd})
-    lines = decisions.select(tmp_path, VDD / 2, {"t11on": 5e-6, "ignored": 8})
-    assert value(lines, "wake11_us") == pytest.approx(30.0, abs=0.02)
-    assert value(lines, "above00") == 1
-    assert value(lines, "wake00") == 0
+    # code 11: one above before its step; code 00: none, and the later wake
+    release = select_table(tmp_path, [0] * 10 + [1, 0] + [1] * 8, [0] * 20, (35e-6, 75e-6))
+    options = dict(OPTIONS, t00step=release + 10.5 * PERIOD)
+    lines = decisions.select(tmp_path, VDD / 2, options)
+    assert value(lines, "above11") == 1
+    assert value(lines, "above00") == 0
+    assert value(lines, "wake11_us") == pytest.approx((35e-6 - options["t11step"]) * 1e6, abs=0.02)
+    assert value(lines, "wake00_us") == pytest.approx((75e-6 - options["t00step"]) * 1e6, abs=0.02)
 
 
-def test_select_fails_when_wake_rises_only_after_sleep(tmp_path):
-    bits = [1] * 20 + [0] * 12
-    time, clock, output = clock_and_bits(bits, start=1e-6)
-    sleep, release = 1e-6 + 19.5 * PERIOD, 1e-6 + 19.8 * PERIOD
-    pd = power_down(time, (0.2e-6, release), (sleep, time[-1] + 1))
-    wake = np.where(time > release + 1e-6, VDD, 0.0)
-    write_table(tmp_path / "select.txt", {"time": time, "v(clkg)": clock, "v(dec)": output, "v(wake)": wake, "v(pd)": pd})
-    lines = decisions.select(tmp_path, VDD / 2, {"t11on": 5e-6, "ignored": 8})
-    assert "wake11_us = failed" in lines
-    assert value(lines, "wake00") == 1
+def test_select_takes_each_wake_after_its_own_step(tmp_path):
+    # a wake in the first release only, so code 00 fails however early code 11 woke
+    release = select_table(tmp_path, [0] * 20, [0] * 20, (30e-6,))
+    lines = decisions.select(tmp_path, VDD / 2, dict(OPTIONS, t00step=release + 10.5 * PERIOD))
+    assert value(lines, "wake11_us") > 0
+    assert "wake00_us = failed" in lines
 
 
-def test_select_needs_two_releases(tmp_path):
+def test_select_needs_two_releases_and_steps_inside_them(tmp_path):
     with pytest.raises(decisions.MeasureError):
-        decisions.select(tmp_path, VDD / 2, {"t11on": 5e-6, "ignored": 8})
+        decisions.select(tmp_path, VDD / 2, dict(OPTIONS, t00step=60e-6))
+    release = select_table(tmp_path, [0] * 20, [0] * 20, ())
+    with pytest.raises(decisions.MeasureError):
+        decisions.select(tmp_path, VDD / 2, dict(OPTIONS, t00step=release - 1e-6))
     time, clock, output = clock_and_bits([1] * 12)
     pd = power_down(time, (1e-9,), (time[-1] + 1,))
     write_table(tmp_path / "select.txt", {"time": time, "v(clkg)": clock, "v(dec)": output, "v(wake)": 0 * time, "v(pd)": pd})
     with pytest.raises(decisions.MeasureError):
-        decisions.select(tmp_path, VDD / 2, {"t11on": 5e-6, "ignored": 8})
+        decisions.select(tmp_path, VDD / 2, dict(OPTIONS, t00step=10e-6))

@@ -221,32 +221,33 @@ def wakeup(folder, level, options):
 
 
 def select(folder, level, options):
-    """select.txt holds two releases. In the first, a burst from options["t11on"]
-    must raise wake before pd rises again; the time to wake is printed. In the
-    second, which runs to the end, no decision after the ignored ones may read
-    above, and wake must stay low."""
+    """select.txt holds two releases, code 11 and then code 00. Each is released
+    into a field below its threshold, which steps above it at options["t11step"]
+    and options["t00step"]. Decisions after the ignored ones and before the step
+    must read below; after the step, wake must rise before pd does or the run
+    ends, and the time from the step is printed."""
     table = read_table(Path(folder) / "select.txt")
     time, pd, wake = column(table, "time"), column(table, "pd"), column(table, "wake")
     releases = crossings(time, pd, level, False)
     sleeps = crossings(time, pd, level, True)
     if len(releases) != 2:
         raise MeasureError(f"pd fell {len(releases)} times, not twice")
-    between = sleeps[(sleeps > releases[0]) & (sleeps < releases[1])]
-    if not len(between):
-        raise MeasureError("pd did not rise between the two releases")
-    start = options["t11on"]
-    rises = crossings(time, wake, level, True)
-    rises = rises[(rises >= start) & (rises < between[0])]
-    wake_time = float(rises[0] - start) if len(rises) else math.nan
     found = decisions(time, column(table, "clkg"), column(table, "dec"), level)
-    counted = [item for item in found if item[0] >= releases[1]][options["ignored"]:]
-    if not counted:
-        raise MeasureError("no decision after the ignored ones in the second release")
-    return [
-        figure("wake11_us", wake_time, 1e6),
-        f"above00 = {count(counted, releases[1], math.inf)}",
-        f"wake00 = {int(np.any(wake[time >= releases[1]] > level))}",
-    ]
+    rises = crossings(time, wake, level, True)
+    lines = []
+    for code, release in zip(("11", "00"), releases):
+        later = sleeps[sleeps > release]
+        end = float(later[0]) if len(later) else float(time[-1])
+        step = options[f"t{code}step"]
+        if not release < step < end:
+            raise MeasureError(f"code {code}: the step at {step:g} s is outside its release")
+        counted = [item for item in found if release <= item[0] < end][options["ignored"]:]
+        if not counted or counted[0][0] >= step:
+            raise MeasureError(f"code {code}: no decision between the ignored ones and the step")
+        after = rises[(rises >= step) & (rises < end)]
+        lines.append(f"above{code} = {count(counted, release, step)}")
+        lines.append(figure(f"wake{code}_us", float(after[0] - step) if len(after) else math.nan, 1e6))
+    return lines
 
 
 BENCHES = {"detect": detect, "threshold": threshold, "wakeup": wakeup, "select": select}

@@ -137,7 +137,7 @@ def build():
     switch = ("pfet_01v8", 1, 0.15, 1)
     msd = sheet.mos(0, -300, "MSD", *switch, "drain_md", "pd", "vdd", "vdd", 0, "g")
     msr = sheet.mos(400, -300, "MSR", *switch, "drain_mr", "pd", "vdd", "vdd", 1, "g")
-    sink = ("nfet_01v8", 1.1, 8, 1)
+    sink = ("nfet_01v8", 1.2, 7.33, 1)
     mkd = [sheet.mos(600 + 120 * n, 450, f"MKD{n + 1}", *sink, "vdm", "vbn", "vss", "vss") for n in range(10)]
     gates = ["vbn"] * 6 + ["select0", "select1", "select1"]
     mkr = [sheet.mos(600 + 120 * n, 100, f"MKR{n + 1}", *sink, "vdr", gate, "vss", "vss")
@@ -199,9 +199,9 @@ def build():
     sheet.label(-200, 110, "rfb", 1)
 
     # outputs: sinks, capacitor and pull hang off vdr and vdm
-    sheet.text(600, -110, "unit sinks, about 100 nA each off the W=2 L=4 bias diode", 0.2)
-    sheet.text(600, -60, "WL 8.8 um2: ten detector units keep the area and current of five W 2.2 L 8,\n"
-                         "the replica's nine are the same unit, N_R = 9 - thr", 0.2)
+    sheet.text(600, -110, "unit sinks, about 90 nA each off the W=2 L=4 bias diode", 0.2)
+    sheet.text(600, -60, "WL 8.8 um2: ten detector units keep the area and current of five W 2.2 L 8\n"
+                         "(W 1.1 L 8 lost 14 percent to narrow width), the replica's nine are the same unit", 0.2)
     sheet.wire("vdr", mr["s"], (380, 0), (2200, 0))
     sheet.wire("vdm", md["s"], (20, 350), (2200, 350))
     for units, net, bus, rail in ((mkr[:6], "vdr", 0, 200), (mkd, "vdm", 350, 550)):
