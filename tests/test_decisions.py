@@ -207,33 +207,52 @@ def select_table(path, first, second, wake_times):
 OPTIONS = {"ignored": 8, "t11step": 1e-6 + 11.5 * PERIOD}
 
 
+def code00(release, off=4, on=6, step=9):
+    """Code 00's windows, so many decisions after its release."""
+    return {"t00off": release + off * PERIOD, "t00on": release + on * PERIOD, "t00step": release + step * PERIOD}
+
+
 def test_select_figures(tmp_path):
-    # code 11: one above before its step; code 00: none, and the later wake
-    release = select_table(tmp_path, [0] * 10 + [1, 0] + [1] * 8, [0] * 20, (35e-6, 75e-6))
-    options = dict(OPTIONS, t00step=release + 10.5 * PERIOD)
+    # code 11: one above before its step; code 00: one right after the ignored ones, one in its burst
+    second = [0] * 8 + [1, 0, 0, 0, 0, 0, 0, 1, 0, 0] + [0] * 2
+    release = select_table(tmp_path, [0] * 10 + [1, 0] + [1] * 8, second, (35e-6, 80e-6))
+    options = dict(OPTIONS, **code00(release, off=9.5, on=12.5, step=15.5))
     lines = decisions.select(tmp_path, VDD / 2, options)
     assert value(lines, "above11") == 1
-    assert value(lines, "above00") == 0
+    assert value(lines, "above00_release") == 1
+    assert value(lines, "above00") == 1
     assert value(lines, "wake11_us") == pytest.approx((35e-6 - options["t11step"]) * 1e6, abs=0.02)
-    assert value(lines, "wake00_us") == pytest.approx((75e-6 - options["t00step"]) * 1e6, abs=0.02)
+    assert value(lines, "wake00_us") == pytest.approx((80e-6 - options["t00step"]) * 1e6, abs=0.02)
+
+
+def test_select_counts_each_window_alone(tmp_path):
+    # the same above bit falls in the release window in one order and in the burst in the other
+    second = [0] * 8 + [0, 1] + [0] * 10
+    release = select_table(tmp_path, [0] * 20, second, ())
+    early = decisions.select(tmp_path, VDD / 2, dict(OPTIONS, **code00(release, off=10, on=10.2, step=15.5)))
+    late = decisions.select(tmp_path, VDD / 2, dict(OPTIONS, **code00(release, off=9.2, on=9.3, step=15.5)))
+    assert (value(early, "above00_release"), value(early, "above00")) == (1, 0)
+    assert (value(late, "above00_release"), value(late, "above00")) == (0, 1)
 
 
 def test_select_takes_each_wake_after_its_own_step(tmp_path):
     # a wake in the first release only, so code 00 fails however early code 11 woke
     release = select_table(tmp_path, [0] * 20, [0] * 20, (30e-6,))
-    lines = decisions.select(tmp_path, VDD / 2, dict(OPTIONS, t00step=release + 10.5 * PERIOD))
+    lines = decisions.select(tmp_path, VDD / 2, dict(OPTIONS, **code00(release, off=9.5, on=12.5, step=15.5)))
     assert value(lines, "wake11_us") > 0
     assert "wake00_us = failed" in lines
 
 
-def test_select_needs_two_releases_and_steps_inside_them(tmp_path):
+def test_select_needs_two_releases_and_windows_inside_them(tmp_path):
     with pytest.raises(decisions.MeasureError):
-        decisions.select(tmp_path, VDD / 2, dict(OPTIONS, t00step=60e-6))
+        decisions.select(tmp_path, VDD / 2, dict(OPTIONS, **code00(60e-6)))
     release = select_table(tmp_path, [0] * 20, [0] * 20, ())
     with pytest.raises(decisions.MeasureError):
-        decisions.select(tmp_path, VDD / 2, dict(OPTIONS, t00step=release - 1e-6))
+        decisions.select(tmp_path, VDD / 2, dict(OPTIONS, **code00(release, step=40)))
+    with pytest.raises(decisions.MeasureError):
+        decisions.select(tmp_path, VDD / 2, dict(OPTIONS, **code00(release, off=2, on=3, step=9)))
     time, clock, output = clock_and_bits([1] * 12)
     pd = power_down(time, (1e-9,), (time[-1] + 1,))
     write_table(tmp_path / "select.txt", {"time": time, "v(clkg)": clock, "v(dec)": output, "v(wake)": 0 * time, "v(pd)": pd})
     with pytest.raises(decisions.MeasureError):
-        decisions.select(tmp_path, VDD / 2, dict(OPTIONS, t00step=10e-6))
+        decisions.select(tmp_path, VDD / 2, dict(OPTIONS, **code00(1e-6)))

@@ -221,11 +221,12 @@ def wakeup(folder, level, options):
 
 
 def select(folder, level, options):
-    """select.txt holds two releases, code 11 and then code 00. Each is released
-    into a field below its threshold, which steps above it at options["t11step"]
-    and options["t00step"]. Decisions after the ignored ones and before the step
-    must read below; after the step, wake must rise before pd does or the run
-    ends, and the time from the step is printed."""
+    """select.txt holds two releases, code 11 and then code 00, each into a field
+    below its threshold. Code 11's steps above it at options["t11step"]. Code
+    00's goes off at t00off, comes back below the threshold at t00on and steps
+    above it at t00step. No decision may read above after the ignored ones while
+    the field is below (above11, above00_release up to t00off, above00 from
+    t00on), and wake must rise after each step before pd does or the run ends."""
     table = read_table(Path(folder) / "select.txt")
     time, pd, wake = column(table, "time"), column(table, "pd"), column(table, "wake")
     releases = crossings(time, pd, level, False)
@@ -239,13 +240,16 @@ def select(folder, level, options):
         later = sleeps[sleeps > release]
         end = float(later[0]) if len(later) else float(time[-1])
         step = options[f"t{code}step"]
-        if not release < step < end:
-            raise MeasureError(f"code {code}: the step at {step:g} s is outside its release")
+        windows = {code: (release, step)} if code == "11" else \
+            {"00_release": (release, options["t00off"]), "00": (options["t00on"], step)}
+        if not all(release <= begin < close < end for begin, close in windows.values()) or step >= end:
+            raise MeasureError(f"code {code}: a window or the step lies outside its release")
         counted = [item for item in found if release <= item[0] < end][options["ignored"]:]
-        if not counted or counted[0][0] >= step:
-            raise MeasureError(f"code {code}: no decision between the ignored ones and the step")
+        for name, (begin, close) in windows.items():
+            if not [item for item in counted if begin <= item[0] < close]:
+                raise MeasureError(f"code {code}: no decision after the ignored ones from {begin:g} to {close:g} s")
+            lines.append(f"above{name} = {count(counted, begin, close)}")
         after = rises[(rises >= step) & (rises < end)]
-        lines.append(f"above{code} = {count(counted, release, step)}")
         lines.append(figure(f"wake{code}_us", float(after[0] - step) if len(after) else math.nan, 1e6))
     return lines
 

@@ -1,0 +1,15 @@
+# Threshold codes in the chain bench
+
+The select_chain bench runs the whole macro at typical with two releases, code 11 and then code 00, each into a field below its threshold peak that later steps above it.
+
+## Failure
+
+The bench's first form followed the plan's two cases only: code 11 woke on a field at 1.2 times its threshold peak, and code 00 gave no above-threshold decision at 0.8 times its own. It passed, but code 01's threshold peak lies below the first field and above the second, so a select that did nothing would have passed too. With the cases reversed as well, code 00 never woke, even at 1.2 times its peak. The deck had taken only thr0 low under pd and left thr1 high, so the second release ran at code 10, whose peak of 46 mV is far above the field.
+
+## Fix
+
+Both thr sources now fall under pd, and each code gets both fields in its own release: 0.8 times its peak from the release, where no decision after the ignored ones may read above, then 1.2 times, where wake must rise within 100 us. A select that did nothing fails one row of each pair, and a deck that set the wrong code would too.
+
+## Runs
+
+`signoff sim signoff/teawake.toml select_chain --corner typical` on 2026-12-25, with tw_det on its schematic and the extracted tw_ota. The first form gave wake 72.0 us after the code 11 burst and no above decision at the wrong code. The reversed form with the deck's fault gave no wake at code 10 after the step.
