@@ -13,3 +13,9 @@ Both thr sources now fall under pd, and each code gets both fields in its own re
 ## Runs
 
 `signoff sim signoff/teawake.toml select_chain --corner typical` on 2026-12-25, with tw_det on its schematic and the extracted tw_ota. The first form gave wake 72.0 us after the code 11 burst and no above decision at the wrong code. The reversed form with the deck's fault gave no wake at code 10 after the step.
+
+## Code 00 released into its low field
+
+With both cases in the run, code 00 released into a field at 0.8 times its threshold peak reads above for its first 17 decisions, one more than the qualifier ignores, and then below for as long as the field stays. The first decisions after any release read above, because out and vdr start at vss and out reaches its level below vdr only as the divider's capacitors charge. How long that takes depends on the margin left between the field and the threshold, about 1.1 mV of vdm here against about 5 mV for code 01 and the 15 mV field of the wakeup bench. A burst at the same level that starts after the ignored decisions gives no above decision, and one decision cannot raise wake. The row select_reject_00_release stays in the run as a listed miss. A longer ignored window in the qualifier would close it, at the cost of four microseconds of wake-up a decision.
+
+`signoff sim signoff/teawake.toml select_chain --corner typical` on 2026-12-25 gave above00_release = 1, above00 = 0, wake00_us = 68.0 and wake11_us = 68.0, with above11 = 0.
