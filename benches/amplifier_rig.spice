@@ -10,7 +10,7 @@ vpdbsource pdbsource 0 {vdd}
 rpdb pdbsource pdb 1k
 cpdb pdb 0 5f
 
-xbias vdd 0 pd pdb vbn vbp vbnc vbpc tw_bias
+* tw_bias is instantiated by each deck, after every other instance
 
 * A tw_det with no carrier (its tank is a short at DC) and no load. The control script reads its
 * vdr from an operating point and puts both amplifier inputs there, which is where the

@@ -14,7 +14,6 @@ rpd pdsource pd 1k
 cpd pd 0 5f
 
 * device under test and the bias that feeds it
-xbias vdd 0 pd pdb vbn vbp vbnc vbpc tw_bias
 xclock vddclock 0 clk pd vbn vbp pdb clkg lclk c1 c1b c2 c2b tw_clkgen
 
 * latch on lclk, inputs near the detector level
@@ -74,6 +73,9 @@ xchoppers c1 c1b c2 c2b vdd 0 chopper_load
 .save @m.xclock.xmpi1.msky130_fd_pr__pfet_01v8[id] @m.xclock.xmpi2.msky130_fd_pr__pfet_01v8[id]
 .save @m.xclock.xmpd1.msky130_fd_pr__pfet_01v8[id] @m.xclock.xmpd2.msky130_fd_pr__pfet_01v8[id]
 .save @m.xclock.xmpl1.msky130_fd_pr__pfet_01v8[id] @m.xclock.xmpl2.msky130_fd_pr__pfet_01v8[id]
+
+* bias last, so that a change to it re-deals no other block's mismatch draws
+xbias vdd 0 pd pdb vbn vbp vbnc vbpc tw_bias
 
 .control
 tran 0.5n 44u

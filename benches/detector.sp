@@ -17,7 +17,6 @@ rpdb pdbsource pdb 1k
 cpdb pdb 0 5f
 
 * bias and detector, the detector on its own supply branch
-xbias vdd 0 pd pdb vbn vbp vbnc vbpc tw_bias
 vdetector vdd vdd_detector 0
 xdet vdd_detector 0 pd pdb vbn vbp rfin rfb vdm vdr tw_det
 
@@ -59,6 +58,9 @@ iprobe probesource 0 1u
 btemperature temperature 0 v = temper
 
 .save v(vdm) v(vdr) v(rfb) v(rfin) v(temperature) i(vsupply) i(vdetector) v(envelope_mv) i(vunit) v(probesource)
+
+* bias last, so that a change to it re-deals no other block's mismatch draws
+xbias vdd 0 pd pdb vbn vbp vbnc vbpc tw_bias
 
 .control
 * EMF for a stated peak at rfin, from the tank's gain at the active operating point

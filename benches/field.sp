@@ -16,7 +16,6 @@ rpdb pdbsource pdb 1k
 cpdb pdb 0 5f
 
 * bias, detector and the amplifier's input pair, its second gate on vdr
-xbias vdd 0 pd pdb vbn vbp vbnc vbpc tw_bias
 xdet vdd 0 pd pdb vbn vbp rfin rfb vdm vdr tw_det
 xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=48 L=4 nf=12 ad=13.92 as=13.92 pd=96.58 ps=96.58
 xpairp 0 vdm tail vdd sky130_fd_pr__pfet_01v8 W=20 L=1 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
@@ -28,6 +27,9 @@ benvelope envelope 0 v = v(envelope_v) * {emfscale}
 xantenna rfin rfb envelope loop_antenna_env
 
 .save v(rfin) v(rfb) v(vdm) v(xdet.drain_md)
+
+* bias last, so that a change to it re-deals no other block's mismatch draws
+xbias vdd 0 pd pdb vbn vbp vbnc vbpc tw_bias
 
 .control
 * EMF for 1 V peak at rfin, from the tank's gain at the active operating point

@@ -38,7 +38,6 @@ clatchp out 0 20f
 clatchn vdr 0 20f
 
 * closed loop with its own bias, for the bandwidth
-xbiasclosed vdd 0 pd pdb vbnclosed vbpclosed vbncclosed vbpcclosed tw_bias
 vdmsourceclosed vdmsourceclosed 0 dc {vin} ac 1
 rdmclosed vdmsourceclosed vdmclosed 35k
 xcdmclosed1 vdmclosed 0 sky130_fd_pr__cap_mim_m3_1 W=75 L=75 MF=1 m=1
@@ -51,6 +50,10 @@ clatchnclosed vdrclosed 0 20f
 .nodeset v(vbpclosed)={vdd-1.0}
 
 .save v(fb) v(inn) v(out) v(outclosed) v(vdrclosed) v(levelvdr)
+
+* bias last, so that a change to it re-deals no other block's mismatch draws
+xbias vdd 0 pd pdb vbn vbp vbnc vbpc tw_bias
+xbiasclosed vdd 0 pd pdb vbnclosed vbpclosed vbncclosed vbpcclosed tw_bias
 
 .control
 op

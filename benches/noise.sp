@@ -32,6 +32,9 @@ clatchp out 0 20f
 clatchn vdr 0 20f
 
 
+* bias last, so that a change to it re-deals no other block's mismatch draws
+xbias vdd 0 pd pdb vbn vbp vbnc vbpc tw_bias
+
 .control
 op
 let level = v(levelvdr)

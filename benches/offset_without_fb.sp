@@ -60,6 +60,9 @@ clatchn vdrlatch 0 20f
 * gear, since trapezoidal integration rings on out after each chopper transition
 .options method=gear
 
+* bias last, so that a change to it re-deals no other block's mismatch draws
+xbias vdd 0 pd pdb vbn vbp vbnc vbpc tw_bias
+
 .control
 op
 let level = v(levelvdr)

@@ -14,7 +14,6 @@ bpdb pdbsrc 0 v = v(vdd) * (1 - v(pdsrc) / {vdd})
 rpdb pdbsrc pdb 1k
 cpdb pdb 0 5f
 
-xbias vddbias 0 pd pdb vbn vbp vbnc vbpc tw_bias
 
 .include ../spice/tw_amp.spice
 
@@ -53,6 +52,9 @@ vmonn vdd_mon 0 0.5
 .options method=gear
 
 .save i(vmonn) i(vmonp) v(vbn) v(vbp) v(vbnc) v(vbpc) v(out) i(vsupplybias)
+
+* bias last, so that a change to it re-deals no other block's mismatch draws
+xbias vddbias 0 pd pdb vbn vbp vbnc vbpc tw_bias
 
 .control
 tran 10n 190u 0 50n

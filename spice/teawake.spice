@@ -3,8 +3,7 @@
 .include tw_qualifier.spice
 
 .subckt teawake vdd vss rfin rfb clk pd wake dec
-* bias and clocks
-xbias vdd vss pd pdb vbn vbp vbnc vbpc tw_bias
+* clocks
 xclock vdd vss clk pd vbn vbp pdb clkg lclk c1 c1b c2 c2b tw_clkgen
 
 * detector, amplifier, latch
@@ -22,4 +21,7 @@ xholdvdr vdrlatch vss sky130_fd_pr__cap_mim_m3_1 W=31 L=31 MF=1 m=1
 
 * burst qualifier
 xqualifier vdd vss clkg pd dec wake tw_qualifier
+
+* bias last, so that a change to it re-deals no other block's mismatch draws
+xbias vdd vss pd pdb vbn vbp vbnc vbpc tw_bias
 .ends teawake
