@@ -75,7 +75,7 @@ xchoppers c1 c1b c2 c2b vdd 0 chopper_load
 .save @m.xclock.xmpl1.msky130_fd_pr__pfet_01v8[id] @m.xclock.xmpl2.msky130_fd_pr__pfet_01v8[id]
 
 * bias last, so that a change to it re-deals no other block's mismatch draws
-xbias vdd 0 pd pdb vbn vbp vbnc vbpc tw_bias
+xbias vdd 0 pd pdb vbn vbp vbnc vbpc biasreset tw_bias
 
 .control
 tran 0.5n 44u

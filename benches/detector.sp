@@ -60,7 +60,7 @@ btemperature temperature 0 v = temper
 .save v(vdm) v(vdr) v(rfb) v(rfin) v(temperature) i(vsupply) i(vdetector) v(envelope_mv) i(vunit) v(probesource)
 
 * bias last, so that a change to it re-deals no other block's mismatch draws
-xbias vdd 0 pd pdb vbn vbp vbnc vbpc tw_bias
+xbias vdd 0 pd pdb vbn vbp vbnc vbpc biasreset tw_bias
 
 .control
 * EMF for a stated peak at rfin, from the tank's gain at the active operating point

@@ -29,7 +29,7 @@ xantenna rfin rfb envelope loop_antenna_env
 .save v(rfin) v(rfb) v(vdm) v(xdet.drain_md)
 
 * bias last, so that a change to it re-deals no other block's mismatch draws
-xbias vdd 0 pd pdb vbn vbp vbnc vbpc tw_bias
+xbias vdd 0 pd pdb vbn vbp vbnc vbpc biasreset tw_bias
 
 .control
 * EMF for 1 V peak at rfin, from the tank's gain at the active operating point

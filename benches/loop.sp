@@ -52,8 +52,8 @@ clatchnclosed vdrclosed 0 20f
 .save v(fb) v(inn) v(out) v(outclosed) v(vdrclosed) v(levelvdr)
 
 * bias last, so that a change to it re-deals no other block's mismatch draws
-xbias vdd 0 pd pdb vbn vbp vbnc vbpc tw_bias
-xbiasclosed vdd 0 pd pdb vbnclosed vbpclosed vbncclosed vbpcclosed tw_bias
+xbias vdd 0 pd pdb vbn vbp vbnc vbpc biasreset tw_bias
+xbiasclosed vdd 0 pd pdb vbnclosed vbpclosed vbncclosed vbpcclosed biasresetclosed tw_bias
 
 .control
 op

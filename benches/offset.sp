@@ -30,7 +30,7 @@ clatchn vdrlatch 0 20f
 .options method=gear
 
 * bias last, so that a change to it re-deals no other block's mismatch draws
-xbias vdd 0 pd pdb vbn vbp vbnc vbpc tw_bias
+xbias vdd 0 pd pdb vbn vbp vbnc vbpc biasreset tw_bias
 
 .control
 op

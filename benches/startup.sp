@@ -1,5 +1,5 @@
 teawake startup: bias release from power-down and start after a 100 us supply ramp
-* vdd is held, then ramped from 0 V, with pd low.
+* vdd is held, then ramped from 0 V, with pd low. reset marks the end of the start-up kick.
 .param trelease=10u tdown=40u tramp0=60u tramp=100u
 
 vsupply vdd 0 pwl(0 {vdd} {tdown} {vdd} {tdown+1u} 0 {tramp0} 0 {tramp0+tramp} {vdd})
@@ -51,13 +51,15 @@ vmonn vdd_mon 0 0.5
 * gear, since trapezoidal integration rings in the monitor currents
 .options method=gear
 
-.save i(vmonn) i(vmonp) v(vbn) v(vbp) v(vbnc) v(vbpc) v(out) i(vsupplybias)
+.save i(vmonn) i(vmonp) v(vbn) v(vbp) v(vbnc) v(vbpc) v(out) i(vsupplybias) v(reset) v(vddbias)
 
 * bias last, so that a change to it re-deals no other block's mismatch draws
-xbias vddbias 0 pd pdb vbn vbp vbnc vbpc tw_bias
+xbias vddbias 0 pd pdb vbn vbp vbnc vbpc reset tw_bias
+creset reset 0 10f
 
 .control
 tran 10n 190u 0 50n
+let vdd_ninety = 0.9 * v(vddbias)[0]
 
 * unit currents, positive
 let unitn = -i(vmonn)
@@ -87,6 +89,29 @@ let unit_na = finaln_pd * 1e9
 let unitp_na = finalp_pd * 1e9
 let bias_ua = -bias_a * 1e6
 
+* Lowest unit current once the kick has ended, over its final value, worse of the two monitors.
+* The kick ends where reset falls through half the supply. On the ramp the loop cannot carry its
+* final current until the supply is nearly up, so that window opens at the later of the kick's end
+* and the supply reaching 90 percent of its final value.
+let reset_low = v(reset) - v(vddbias) / 2
+meas tran tkick_pd when reset_low=0 fall=last from=10u to=40u
+meas tran tkick_ramp when reset_low=0 fall=last from=60u to=190u
+meas tran tsupply_ramp when v(vddbias)=$&vdd_ninety rise=1 from=60u
+let tshare_ramp = tkick_ramp * (tkick_ramp gt tsupply_ramp) + tsupply_ramp * (tkick_ramp le tsupply_ramp)
+let sharen_pd = unitn / finaln_pd
+let sharep_pd = unitp / finalp_pd
+let sharen_ramp = unitn / finaln_ramp
+let sharep_ramp = unitp / finalp_ramp
+meas tran lown_pd min sharen_pd from=$&tkick_pd to=40u
+meas tran lowp_pd min sharep_pd from=$&tkick_pd to=40u
+meas tran lown_ramp min sharen_ramp from=$&tshare_ramp to=190u
+meas tran lowp_ramp min sharep_ramp from=$&tshare_ramp to=190u
+let kick_share_pd = lown_pd * (lown_pd le lowp_pd) + lowp_pd * (lowp_pd lt lown_pd)
+let kick_share_ramp = lown_ramp * (lown_ramp le lowp_ramp) + lowp_ramp * (lowp_ramp lt lown_ramp)
+let kick_share = kick_share_pd * (kick_share_pd le kick_share_ramp) + kick_share_ramp * (kick_share_ramp lt kick_share_pd)
+let kick_pd_us = (tkick_pd - 10u) * 1e6
+
 print pd_us ramp_us unit_na unitp_na bias_ua
+print kick_share kick_share_pd kick_share_ramp kick_pd_us
 .endc
 .end

@@ -37,7 +37,7 @@ vnoise noisein 0 dc 0 ac 1
 rnoise noisein 0 1k
 
 * bias last, so that a change to it re-deals no other block's mismatch draws
-xbias vdd 0 pd pdb vbn vbp vbnc vbpc tw_bias
+xbias vdd 0 pd pdb vbn vbp vbnc vbpc biasreset tw_bias
 
 .control
 op

@@ -19,9 +19,9 @@ xfiltervdr vdr vdrlatch vss sky130_fd_pr__res_high_po W=0.35 L=500
 xholdout outlatch vss sky130_fd_pr__cap_mim_m3_1 W=31 L=31 MF=1 m=1
 xholdvdr vdrlatch vss sky130_fd_pr__cap_mim_m3_1 W=31 L=31 MF=1 m=1
 
-* burst qualifier
-xqualifier vdd vss clkg pd dec wake tw_qualifier
+* burst qualifier, held in reset by the bias until its start-up kick has ended
+xqualifier vdd vss clkg reset dec wake tw_qualifier
 
 * bias last, so that a change to it re-deals no other block's mismatch draws
-xbias vdd vss pd pdb vbn vbp vbnc vbpc tw_bias
+xbias vdd vss pd pdb vbn vbp vbnc vbpc reset tw_bias
 .ends teawake
