@@ -8,6 +8,7 @@ Each ngspice run is single-threaded, so the time from a run's deck being written
 | threshold | 30 | 129 s | 64.7 min | 3 min |
 | wakeup | 3 | 283 s | 14.2 min | 3 min |
 | supply | 1 | 48 s | 0.8 min | 1 min |
+| powerup | 3 | 168 s | 8.4 min | 3 min |
 | detector | 3 | 62 s | 3.1 min | 1 min |
 | field | 1 | 11 s | 0.2 min | |
 | offset | 93 | 25 s | 38.3 min | 20 s |
@@ -29,6 +30,8 @@ The offset bench holds 93 runs because its rows take 30 samples at each of three
 ## Time step of the chain decks
 
 The chain decks run with a 5 ns largest step, which is 15 points per carrier cycle. The threshold bench at typical with no mismatch gives 6.57 mV at that step and 6.52 mV with a 2 ns largest step (`signoff sim` of each on 2026-12-23, schematic), so the step moves the threshold by about 0.05 mV and costs 2.5 times less than the finer one. The step does detune the antenna tank, which the tank gain in benches/antenna.spice allows for.
+
+The powerup bench carries no field, so it runs with a 20 ns largest step. With 5 ns it gives the same figures at all three corners: no wake, no above-threshold decision among 72, 74 and 75 counted decisions, and reset falling at 20.44, 16.85 and 14.71 us at slow, typical and fast with either step. The 20 ns runs took 181, 158 and 164 s against 191, 215 and 186 s with 5 ns, each beside other ngspice runs on 2026-12-25 (`signoff sim` of the bench at each corner), so the per-run figure in the table is the mean of the 20 ns runs and not from the clean-clone run.
 
 ## CI
 

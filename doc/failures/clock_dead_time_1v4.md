@@ -65,3 +65,58 @@ The third attempt enlarged the sense devices (MN16 W 4 L 2 into a pfet diode MP1
 That run also widened the offset bench's spread at every corner. Over 30 samples the worse mid-phase sample read 389 uV at fast, 343 uV at typical and 285 uV at slow, against 284, 258 and 229 uV before the change (`make offset-without-fb`, tree of 602e471). offset_residual read 67.5 uV at fast against 55.7 uV, still within its row. The new devices carry mismatch of their own, so the unit current, and with it the OTA's transconductance and the loop's bandwidth, spread more from sample to sample. The mid-phase ripple grows with the square of that bandwidth. No run isolated that mechanism, and the detector's settling after power-down had also grown from 4.8 to 12.6 us at typical. The change was taken back, and the rows clock_dead_min_1v4 and clock_dead_max_1v4 stay pending with the cause found and three attempts recorded.
 
 A fix that keeps the current mirror of the sense away from the unit's own devices, or a sense with hysteresis, would be a fourth attempt.
+
+## Fourth attempt, a sense on the loop's own ratio
+
+The first three attempts compared currents that the kick itself set, so the kick could end on a loop that still carried almost nothing. The fourth attempt ends the kick on the state of the beta multiplier. At one gate voltage the four MN2 units carry four times MN1's current when the loop is near zero, the same current at the final point, and about 1.4 times it at three quarters of the final current. The sense compares MP1's current (MPS, which follows MN2 once vbp is down) with MN1's (MNS on the gate node), so the ratio is read on the loop's own devices, whatever the kick drives.
+
+| Part | Devices | Role |
+| --- | --- | --- |
+| Injector | MPK, W 0.42 L 16 | charges the gate node during the kick, 0.26 uA at slow to about 1.3 uA at fast |
+| Catch-up | MPD, MNQ, inverter, MN10, MN10B | pulls vbp down while MP1 carries less than half of MN1's current, which is only the case while vbp is still near vdd |
+| Sense | MPS against MNG over MNS | the kick holds while MP1's current outweighs both MN1's and vbn's share, so it ends once the loop and vbn carry about three quarters of their final current |
+| Hysteresis | MNHS, MNH | adds half of MNS once the kick ends, on the gate node like MNS, so that a dead loop still reads as dead and the kick returns |
+| Default | MPC, L 0.15 | clamps sense high in power-down, and its leak holds a loop with no current at the kick |
+| Logic | NAND to kickb, inverter to kick, NAND to reset | one kick, and reset high while pd is high or the kick holds |
+
+The kick no longer pulls vbp to its floor, so the unit current overshoots by 1.3 to 2.4 times at release (hand-run copy of the startup deck, schematic) where the circuit as found overshot by 1.3 to 3.7 times. Each release and each ramp gives one fall of kickb. The unit current, its law and the power-down clamps are unchanged. The steady state draws about 0.17 to 0.25 uA more in the sense and catch-up branches.
+
+Two drafts failed on the way, both in a hand-run copy of the startup deck on the schematic. Sensing MP1 alone left the sense blind for about 4 us at slow while MN2 discharged vbp's 1.2 pF, which is why the catch-up and MNG were added. A first hysteresis on vbn made a dead loop read as alive, and after the startup deck's supply drop the bias stayed dead through the whole ramp (0.2 nA), which is why MNH sits on the gate node and MPC leaks.
+
+### Pairing
+
+tw_bias was the top cell's first instance, so any device added to it re-dealt the mismatch draws of every later block. The first commit of this attempt moves the xbias line after every other instance in spice/teawake.spice, in benches/startup.sp, clkgen.sp, detector.sp, field.sp, loop.sp, and in each deck that includes benches/amplifier_rig.spice (offset, offset_without_fb, law, noise and the model's noise deck), and takes it out of the rig. The as-found bias was run on that commit (5d4de3d, a copy of the tree in build/pair/asfound) and the new bias on the next, so both mismatch runs below share every draw outside tw_bias. The move itself re-deals the other blocks once: at fast the offset bench's worse mid-phase samples moved from -247 and 284 uV (sign-off run of c7a10b9, bias first) to 311 and -307 uV (bias last, as-found bias). Those two rows were missed before and stay pending.
+
+### Rows
+
+| Row | Corner | Samples | Before | After | Limit |
+| --- | --- | --- | --- | --- | --- |
+| clock_dead_min_1v4 | slow | 0 | 0.106 ns | 22.47 ns | at least 10 ns |
+| clock_dead_max_1v4 | slow | 0 | 173.45 ns | 22.92 ns | at most 30 ns |
+| clock_dead_min_1v4, clock_dead_max_1v4 | typical | 0 | 19.2 to 19.9 ns (attempts) | 19.11 to 19.77 ns | 10 to 30 ns |
+| clock_dead_min_1v4, clock_dead_max_1v4 | fast | 0 | 16.2 to 16.5 ns (attempts) | 16.18 to 16.42 ns | 10 to 30 ns |
+| clock_dead_min, clock_dead_max | slow | 0 | 22.0 to 23.4 ns | 21.90 to 23.26 ns | 10 to 30 ns |
+| clock_dead_min, clock_dead_max | typical | 0 | 20.6 to 20.8 ns (attempts) | 20.31 to 20.58 ns | 10 to 30 ns |
+| clock_dead_min, clock_dead_max | fast | 0 | 17.8 to 17.9 ns (attempts) | 17.59 to 17.82 ns | 10 to 30 ns |
+| startup_pd | slow, typical, fast | 0 | 5.28, 3.25, 2.11 us | 5.18, 3.68, 2.68 us | 10 us |
+| startup_ramp | slow, typical, fast | 0 | 0.69, 0, 0 us | 0, 0, 0 us | 10 us |
+| startup_kick_share (new) | slow, typical, fast | 0 | below 0 (hand-run copy) | 0.716, 0.905, 0.986 | at least 0.5 |
+| startup_kick_share_mismatch (new) | slow | 30 | | 0.601 to 0.867 | at least 0.5 |
+| startup_pd_mismatch | slow | 30, paired | 4.98 to 6.00 us | 4.94 to 5.69 us | 10 us |
+| offset_sampled_c1 | fast | 30, paired | -281.2 to 310.96 uV | -281.24 to 310.94 uV | within 200 uV |
+| offset_sampled_c2 | fast | 30, paired | -307.49 to 287.08 uV | -307.52 to 287.10 uV | within 200 uV |
+| supply_active | typical | 0 | 8.635 uA | 8.837 uA | 12 uA |
+| supply_pd | typical | 0 | 0.861 nA | 0.901 nA | 50 nA |
+| detector_clears_50mv, detector_rejects_15mv, detector_offset_sign | typical | 0 | 5.535, 5.331, -5.961 mV | 5.535, 5.332, -5.961 mV | as their rows |
+| wakeup | typical, slow | 0 | 7.02, 9.02 us | 7.02, 9.02 us | 40 us |
+| wakeup_rfb_carrier | typical, slow | 0 | 0.0799, 0.0818 | 0.0797, 0.0818 | 0.1 |
+| wakeup_above and wakeup_wake rows, no field and 15 mV | typical, slow | 0 | 0 | 0 | 0 |
+| qualifier_cosim | typical | 0 | 0 | 0 | 0 |
+
+The before column of supply, detector, wakeup and qualifier_cosim rows is the as-found column of the table above, with wakeup at slow and the carrier ratio at slow from the sign-off run of c7a10b9. The detector bench's no-carrier settling, which is not a row, reads 6.32 us at typical against 4.77 us as found and 12.6 us with the third attempt, and its 20 mV band 3.26 us against 4.09 us. In active mode the sense and catch-up branches carry part of a unit each, which is the 0.20 uA rise of supply_active. supply_pd rises by 0.04 nA, which no run traced to a device.
+
+The as-found kick share is negative because the vbn monitor reads a small reverse current at the instant the old kick ended, 30 to 70 ns after release, before the loop had charged. The paired offset runs differ by less than 0.04 uV in every sample's extreme, so the new devices move the unit current's spread too little to show in the mid-phase samples, and the 389 uV of the third attempt was the re-deal.
+
+### Commands
+
+Every figure of the table comes from `signoff sim signoff/teawake.toml BENCH --corner CORNER -j 1` on 2026-12-25 with tw_bias, tw_clkgen, tw_latch, tw_det and tw_fb on their schematics and the extracted tw_ota core, with `--samples 30` for the mismatch rows. The 1.4 V figures are the clkgen bench's second case. The as-found dead times at slow come from the sign-off run of 5e98892 recorded above, the as-found startup figures without mismatch from `signoff sim` of 636cb10, and the as-found kick share and the overshoots from a hand-run copy of the startup deck that saves the bias's inner nodes. The paired as-found mismatch runs were made in build/pair/asfound, a copy of 5d4de3d.
