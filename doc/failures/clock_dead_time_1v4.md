@@ -117,6 +117,8 @@ The before column of supply, detector, wakeup and qualifier_cosim rows is the as
 
 The as-found kick share is negative because the vbn monitor reads a small reverse current at the instant the old kick ended, 30 to 70 ns after release, before the loop had charged. The paired offset runs differ by less than 0.04 uV in every sample's extreme, so the new devices move the unit current's spread too little to show in the mid-phase samples, and the 389 uV of the third attempt was the re-deal.
 
+At the crossings, which CI does not run, `signoff sim crossings/crossings.toml startup` gives a kick share of 0.530 at fast_low_supply, 0.987 at slow_high_supply and 0.650 at slow_low_passives, with startup_pd at 3.64, 3.85 and 4.49 us. The margin at fast and 1.5 V is thin and has no mismatch run behind it.
+
 ### Commands
 
 Every figure of the table comes from `signoff sim signoff/teawake.toml BENCH --corner CORNER -j 1` on 2026-12-25 with tw_bias, tw_clkgen, tw_latch, tw_det and tw_fb on their schematics and the extracted tw_ota core, with `--samples 30` for the mismatch rows. The 1.4 V figures are the clkgen bench's second case. The as-found dead times at slow come from the sign-off run of 5e98892 recorded above, the as-found startup figures without mismatch from `signoff sim` of 636cb10, and the as-found kick share and the overshoots from a hand-run copy of the startup deck that saves the bias's inner nodes. The paired as-found mismatch runs were made in build/pair/asfound, a copy of 5d4de3d.
