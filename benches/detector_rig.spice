@@ -1,6 +1,6 @@
-* detector bench rig: supply, pd drivers, bias, tw_det with its threshold select, the antenna
-* tank and the detector's load. The deck sets trelease, pdhigh, code1, code0 and tperiod, and
-* drives the tank's EMF at node envelope.
+* detector bench rig: supply, pd drivers, tw_det with its threshold select, the antenna tank and
+* the detector's load. The deck sets trelease, pdhigh, code1, code0 and tperiod, drives the tank's
+* EMF at node envelope, and instantiates tw_bias last.
 
 vsupply vdd 0 {vdd}
 
@@ -12,8 +12,7 @@ vpdbsource pdbsource 0 pwl(0 {vdd*(1-pdhigh)} {trelease} {vdd*(1-pdhigh)} {trele
 rpdb pdbsource pdb 1k
 cpdb pdb 0 5f
 
-* bias and detector, the detector on its own supply branch
-xbias vdd 0 pd pdb vbn vbp vbnc vbpc tw_bias
+* detector, on its own supply branch
 vdetector vdd vdd_detector 0
 * threshold select, static, from the deck's code1 and code0
 vthr1source thr1source 0 {vdd*code1}

@@ -8,6 +8,9 @@ teawake select_offset: tw_det's no-field offset at each threshold code
 .include detector_rig.spice
 venvelope envelope 0 0
 
+* bias last, so that a change to it re-deals no other block's mismatch draws
+xbias vdd 0 pd pdb vbn vbp vbnc vbpc biasreset tw_bias
+
 .control
 * Vectors do not outlive an op's plot, so each value is kept as a variable.
 alterparam code1 = 0
