@@ -57,8 +57,15 @@ xswapped vdd 0 pd vdrlatch2 outlatch2 lclk decswapped tw_latch
 xloadswapped decswapped 0 0 vdd vdd decloadswapped sky130_fd_sc_hd__inv_1
 cdecswapped decswapped 0 10f
 
+.save v(dec) v(decswapped) v(lclk) v(supplyref) i(vlatch)
+
+* A 1 ns largest step with trtol=1 keeps the decisions, the resolve time and the
+* latch's trip point of the 0.1 ns step (see "CPU time of the benches") at a tenth of
+* its time. A 2 ns step moved the trip point by up to 4 mV, with or without trtol=1.
+.options trtol=1
+
 .control
-tran 0.1n 88.5u
+tran 0.1n 88.5u 0 1n
 let half = v(supplyref)[0] / 2
 
 * decisions, the last two of each level, sampled at the end of evaluation
