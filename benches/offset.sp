@@ -36,9 +36,11 @@ alterparam vin = $&level
 reset
 
 * closed-loop gain at the nodes, choppers static in phase c1, over the whole output range
+* Every point of this sweep falls back to gmin stepping, so the sweep takes 2 mV steps,
+* which give the gains of 0.5 mV steps within 0.05 (see "CPU time of the benches").
 let low = level - 0.016
 let high = level + 0.022
-dc vdmsource $&low $&high 0.5m
+dc vdmsource $&low $&high 2m
 let swing = v(out) - v(vdr)
 let input = v(vdm) - v(vdr)
 let local_gain = deriv(swing) / deriv(input)
