@@ -27,7 +27,7 @@ clatchn vdrlatch 0 20f
 .save v(out) v(vdr) v(vdm) v(levelvdr) v(outlatch) v(vdrlatch)
 
 * gear, since trapezoidal integration rings on out after each chopper transition
-.options method=gear
+.options method=gear noopiter
 
 .control
 op
@@ -37,7 +37,8 @@ reset
 
 * closed-loop gain at the nodes, choppers static in phase c1, over the whole output range
 * Every point of this sweep falls back to gmin stepping, so the sweep takes 2 mV steps,
-* which give the gains of 0.5 mV steps within 0.05 (see "CPU time of the benches").
+* which give the gains of 0.5 mV steps within 0.07 (see "CPU time of the benches"),
+* and noopiter skips the direct attempt that precedes the stepping.
 let low = level - 0.016
 let high = level + 0.022
 dc vdmsource $&low $&high 2m
