@@ -11,7 +11,9 @@ xantenna rfin rfb loop_antenna a1={15m/tank_gain} t1on={t15on} t1off={t15off} a2
 .save v(xdut.clkg) v(dec) v(wake) v(rfin) v(pd) v(xdut.vdm) v(xdut.vdr)
 
 .control
-tran 2n 270u 0 5n
+* The run ends 102 us after the 50 mV burst starts. A 32nd decision or a wake later than
+* its 100 us bar is missing from the record, and the figure then reads failed.
+tran 2n 262u 0 5n
 * carrier between clock edges
 meas tran rfin15_pp pp v(rfin) from=101.2u to=101.9u
 meas tran rfin50_pp pp v(rfin) from=201.2u to=201.9u

@@ -157,6 +157,16 @@ def test_detect_figures(tmp_path):
     assert value(lines, "wake_early") == 0
 
 
+def test_detect_fails_when_the_record_ends_first(tmp_path):
+    # the record ends after 20 highs and before wake, as a run cut short of a slow detection
+    bits = [0] * 10 + [1] * 20
+    time, clock, output = clock_and_bits(bits)
+    write_table(tmp_path / "detect.txt", {"time": time, "v(clkg)": clock, "v(dec)": output, "v(wake)": 0 * time})
+    lines = decisions.detect(tmp_path, VDD / 2, {"t15on": 0.0, "t15off": 18e-6, "t50on": 19e-6})
+    assert "t32_us = failed" in lines
+    assert "wake_us = failed" in lines
+
+
 def test_missing_and_garbled_tables_fail(tmp_path):
     with pytest.raises(decisions.MeasureError):
         decisions.read_table(tmp_path / "absent.txt")
