@@ -31,6 +31,10 @@ cdec dec 0 10f
 
 .save v(dec) v(vdd)
 
+* The latch bench's step: a 1 ns largest step with trtol=1 gives the trip point of the
+* 0.1 ns step within the search's 15 uV, where a 2 ns step moved it by up to 4 mV.
+.options trtol=1
+
 .control
 let low = -15m
 let high = 15m
@@ -41,7 +45,7 @@ while step < 11
   let middle = (low + high) / 2
   alterparam offset = $&middle
   reset
-  tran 0.1n 0.45u
+  tran 0.1n 0.45u 0 1n
   let half = v(vdd)[0] / 2
   meas tran decision find v(dec) at=0.44u
   if decision gt half

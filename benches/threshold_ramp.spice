@@ -15,7 +15,8 @@ xantenna rfin rfb env loop_antenna_env
 .save v(xdut.clkg) v(dec) v(xdut.vdm) v(rfin)
 
 .control
-tran 2n 110u 0 5n
+* The last decision of the down ramp is taken at 107 us and read before 108 us.
+tran 2n 108.2u 0 5n
 meas tran rfin_low_pp pp v(rfin) from=29u to=31u
 meas tran rfin_high_pp pp v(rfin) from=66u to=68u
 let peak_low_mv = rfin_low_pp/2*1000
