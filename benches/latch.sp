@@ -60,8 +60,8 @@ cdecswapped decswapped 0 10f
 .save v(dec) v(decswapped) v(lclk) v(supplyref) i(vlatch)
 
 * A 1 ns largest step with trtol=1 keeps the decisions, the resolve time and the
-* latch's trip point of the 0.1 ns step (see "CPU time of the benches") at a tenth of
-* its time. A 2 ns step moved the trip point by up to 4 mV, with or without trtol=1.
+* latch's trip point of the 0.1 ns step in an eighth of the time (see "CPU time of
+* the benches"). A 2 ns step moved the trip point by up to 4 mV, with or without trtol=1.
 .options trtol=1
 
 .control

@@ -30,6 +30,91 @@ The offset bench holds 93 runs because its rows take 30 samples at each of three
 
 The chain decks run with a 5 ns largest step, which is 15 points per carrier cycle. The threshold bench at typical with no mismatch gives 6.57 mV at that step and 6.52 mV with a 2 ns largest step (`signoff sim` of each on 2026-12-23, schematic), so the step moves the threshold by about 0.05 mV and costs 2.5 times less than the finer one. The step does detune the antenna tank, which the tank gain in benches/antenna.spice allows for.
 
+The 5 ns largest step binds only where there is no carrier. Under the carrier the accepted steps of the threshold bench at slow run through 4.6, 3.7, 3.2, 3.3 and 3.6 ns in each quarter of a carrier cycle at every amplitude, with a quarter of all attempted steps rejected, and neither trtol=30 nor itl4=40 changes a single time point. A 20 ns or 50 ns largest step leaves the CPU time where it was (143 s), because clock edges and the carrier hold the step down, and moves the threshold by 0.04 to 0.07 mV. A 3.2 ns largest step moves it by 0.2 mV. The detector bench keeps its 2 ns step: at 5 ns its 50 mV margin at typical falls from 5.53 to 2.28 mV.
+
 ## CI
 
 `.ci/run` on a clean clone of f0fead9, with an empty HOME, ran from 22:54:53 to 23:23 on 2026-12-24, about 28 minutes on 8 cores. It ended in SIGNOFF FAIL because the planted replica fault's patch no longer applied to the regenerated detector sheet, and c7a10b9 mends that patch. The clean-clone run of c7a10b9 that followed took 1737 s of wall time, under the 30 minutes that CI aims at, and ended in SIGNOFF OPEN with exit status 0. Its figures equal those of the run before.
+
+## Cuts for a CI machine with two cores
+
+Each bench below was run before and after its change on this machine with `signoff sim signoff/teawake.toml BENCH --corner CORNER -j 1 --out build/cpu/NAME` under `/usr/bin/time -v`, on 2026-12-25 with the extracted tw_ota and every other block on its schematic, with two runs of this work at once for most of the time, never more than three, beside other work on the machine. The CPU per run is the user time over the runs. The last column scales each bench's per-run time from the clean-clone run of f0fead9 by the measured ratio.
+
+| Bench | Runs | CPU per run, before | CPU per run, after | How | In CI, before and after |
+| --- | --- | --- | --- | --- | --- |
+| latch | 3 | 306, 304, 335 s (typical, slow, fast) | 36, 44, 42 s | 1 ns largest step with trtol=1 in place of 0.1 ns, only the measured vectors saved | 14.7 to 1.9 min |
+| latch_offset | 30 | 9.4 s | 2.5 s | the latch bench's step | 4.3 to 1.2 min |
+| offset | 93 | 28.7 s | 10.7 s | gain sweep in 2 mV steps in place of 0.5 mV, noopiter | 38.3 to 14.3 min |
+| detect | 6 | 371 s (typical) | 354 s | run ends at 262 us in place of 270 us | 31.7 to 30.2 min |
+| threshold | 30 | 143 s (slow, two samples) | 138 s | run ends at 108.2 us in place of 110 us | 64.7 to 62.4 min |
+| total | | | | | 153.7 to 110.0 min |
+
+The five benches lose about 44 CPU-minutes. The model bench runs the offset, latch offset and threshold decks once a corner and gains with them, which was not measured. The offset_without_fb deck, a study outside CI, keeps its control block equal to the offset deck's.
+
+### Latch bench
+
+The 2 mV decisions are where the integrator shows. A 2 ns largest step with the default trtol gave a wrong 2 mV decision at typical, and on the latch offset bench it moved the trip point by up to 4 mV, with or without trtol=1, as the earlier note on the latch's kickback found at fast. A 1 ns step with trtol=1 keeps the trip point. These are hand-run copies of the signoff run folders at typical (`ngspice -b run.sp` with signoff's start-up file), and for the trip point at fast samples 1 to 3.
+
+| Largest step, trtol | decision_errors | resolve_ns | CPU | Trip point, fast samples 1, 2, 3 |
+| --- | --- | --- | --- | --- |
+| 0.1 ns, 7 (before) | 0 | 16.32 | 306 s | 1.707, -1.282, 0.798 mV |
+| 0.5 ns, 7 | 0 | 16.98 | 60 s | |
+| 1 ns, 7 | 0 | 15.31 | 30 s | 1.970, -1.267, 0.447 mV |
+| 2 ns, 7 | 1 | 15.74 | 16 s | 5.779, -1.179, 1.882 mV |
+| 2 ns, 1 | 0 | 16.18 | 18 s | -2.234, 0.535, -2.322 mV |
+| 0.5 ns, 1 | | | | 1.677, -1.267, 0.813 mV |
+| 1 ns, 1 (after) | 0 | 16.11 | 30 s | 1.692, -1.267, 0.798 mV |
+
+The latch bench before and after, from `signoff sim` at each corner:
+
+| Corner | decision_errors | hold_errors | resolve_ns | charge_fc |
+| --- | --- | --- | --- | --- |
+| typical | 0 and 0 | 0 and 0 | 16.32 and 16.11 | 245.4 and 243.7 |
+| slow | 0 and 0 | 0 and 0 | 35.42 and 35.22 | 188.0 and 187.3 |
+| fast | 0 and 0 | 0 and 0 | 14.51 and 14.24 | 338.8 and 338.6 |
+
+The resolve time moves by at most 0.3 ns against its 100 ns bar. The latch offset bench before and after, samples 1 to 3 of `signoff sim signoff/teawake.toml latch_offset --corner CORNER --samples 3 -j 1`, whose netlist does not change, so the samples pair by seed:
+
+| Corner | Sample 1 | Sample 2 | Sample 3 |
+| --- | --- | --- | --- |
+| typical | 2.161 and 2.131 mV | -1.765 and -1.750 mV | 0.710 and 0.696 mV |
+| slow | 2.395 and 2.395 mV | -2.029 and -2.029 mV | 0.652 and 0.652 mV |
+| fast | 1.707 and 1.692 mV | -1.282 and -1.267 mV | 0.798 and 0.798 mV |
+
+Each moves by at most 30 uV, two steps of the binary search, against a sigma of about 2 mV and a 3 mV bar.
+
+### Offset bench
+
+Two thirds of each offset run went into the closed-loop gain sweep, because every one of its 77 points falls back to dynamic gmin stepping, about 480 iterations a point. More iterations do not help (itl2=1000 runs 65 s), nor do a shunt to ground, looser tolerances or the sparse solver. Without ngbehavior=hsa the sweep converges directly in 4 s, but the gain then reads 18.760 in place of 18.714 on the same sample, so the compatibility mode changes the circuit and the decks keep it. The sweep now takes 2 mV steps, and noopiter skips the direct attempt before each stepping, which leaves every figure where it was.
+
+`signoff sim signoff/teawake.toml offset --corner typical -j 1` before and after gives these rows. The netlist does not change, so sample n of one run pairs with sample n of the other.
+
+| Row | Before | After |
+| --- | --- | --- |
+| offset_residual | 61.999 uV | 61.999 uV |
+| amplifier_gain, _low, _high | 18.6464, 18.6247, 18.6506 | 18.6463, 18.6207, 18.6506 |
+| offset_sampled_c1 | -219.213 uV | -219.214 uV |
+| offset_sampled_c2 | 258.316 uV | 258.318 uV |
+
+Over the 30 paired samples at typical the largest change is 0.0002 in gain, 0.0066 in gain_low, 0.0003 uV in the residual and 0.002 uV in the mid-phase samples. At slow and fast, samples 1 to 3 were run as hand-run copies of the typical sample decks with the slow and fast model headers and the same seeds, and the largest change is 0.0005 in gain, 0.064 in gain_low (fast, sample 3, 18.65 to 18.59, against the bar of 18), 0.001 uV in the residual and 0.006 uV in the mid-phase samples.
+
+The settling before the window was not cut. The means of single chopper periods on the same copies still fall by a factor of 0.55 a period at slow, so the 10-period mean from 24 us reads 32.9 uV on slow sample 1 where its last period reads 24.8 uV. Any shorter settling would move the residual.
+
+### Detect and threshold run ends
+
+A transient's time points do not depend on where it ends, so a shorter run leaves every earlier point as it was. The detect bench now ends 102 us after the 50 mV burst starts, where a 32nd decision or a wake later than its 100 us bar would miss its row anyway. Such a late figure is no longer in the record and reads failed, which fails its row, and a test of tools/decisions.py holds that. The threshold bench reads its last down-ramp decision from the clock rise at 107 us before the fall at 108 us and now ends at 108.2 us.
+
+| Run | Figures before and after | Record |
+| --- | --- | --- |
+| detect, typical, 1.8 V | t32_us 69.002, wake_us 70.005, hits15 0, wake_early 0, peak15_mv 15.009, peak50_mv 50.078, all equal | detect.txt equal to the last digit up to 262 us |
+| threshold, slow, samples 1 and 2 | threshold_mv 6.39062 and 6.15524, both equal | threshold.txt equal to the last digit up to 108.2 us |
+
+### What was not cut
+
+| Bench | Why |
+| --- | --- |
+| threshold | The model bench's own testbench (model/threshold_tb.sv) fixes the release at 2 us, the rest to 28 us and the ramps to 68 and 108 us, and reads its threshold in the windows that signoff/benches/chain.toml gives the transistor bench, so the rest and the ramps move only together with it. The rest is not longer than it must be, since a ramp from 20 us found no up crossing at slow (see "Threshold ramps shortened past the loop's lag"). |
+| threshold, detect, wakeup | The step is held down by the carrier and the clock edges, not by the largest step (see above). bypass=1 made the threshold read 2.57 mV in place of 6.39 mV. |
+| wakeup | Each case runs from its release to the next, and the last one to the end of the run, so a shorter run checks fewer decisions. |
+| clkgen | With a 1 ns largest step the dead-time measure found no chopper edge at typical and 1.4 V, and with trtol=1 it moved the dead times by up to 0.86 ns and the latch current by 13 percent at fast. A 5 ns step stopped the chopper phases. The bench keeps 0.5 ns until a finer step shows what the converged figures are. |
+| detector | See the step of the chain decks above. |
