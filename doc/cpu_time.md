@@ -49,7 +49,7 @@ Each bench below was run before and after its change on this machine with `signo
 | threshold | 30 | 143 s (slow, two samples) | 138 s | run ends at 108.2 us in place of 110 us | 64.7 to 62.4 min |
 | total | | | | | 153.7 to 110.0 min |
 
-The five benches lose about 44 CPU-minutes. The model bench runs the offset, latch offset and threshold decks once a corner and gains with them, which was not measured. The offset_without_fb deck, a study outside CI, keeps its control block equal to the offset deck's.
+The five benches lose about 44 CPU-minutes. The model bench runs the offset, latch offset and threshold decks once a corner and gains with them. Its run at typical after the changes took 225 s and reads a model_agreement of 0.033 mV, the figure of the sign-off run of c7a10b9 at typical, but it was not timed before them. The offset_without_fb deck, a study outside CI, keeps its control block equal to the offset deck's.
 
 ### Latch bench
 
