@@ -8,7 +8,7 @@ vpd pd_source 0 pwl(0 {vdd} 2u {vdd} 2.003u 0)
 * threshold select code 01
 vthr1 thr1_source 0 0
 vthr0 thr0_source 0 {vdd}
-.param t15on=40u t15off=140u t50on=160u t50off=280u
+.param t15on=40u t15off=140u t50on=148u t50off=268u
 xantenna rfin rfb loop_antenna a1={15m/tank_gain} t1on={t15on} t1off={t15off} a2={50m/tank_gain} t2on={t50on} t2off={t50off}
 
 .save v(xdut.clkg) v(dec) v(wake) v(rfin) v(pd) v(xdut.vdm) v(xdut.vdr)
@@ -16,7 +16,7 @@ xantenna rfin rfb loop_antenna a1={15m/tank_gain} t1on={t15on} t1off={t15off} a2
 .control
 * The run ends 102 us after the 50 mV burst starts. A 32nd decision or a wake later than
 * its 100 us bar is missing from the record, and the figure then reads failed.
-tran 2n 262u 0 5n
+tran 2n 250u 0 5n
 * carrier between clock edges
 meas tran rfin15_pp pp v(rfin) from=101.2u to=101.9u
 meas tran rfin50_pp pp v(rfin) from=201.2u to=201.9u

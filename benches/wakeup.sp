@@ -10,7 +10,7 @@ teawake wakeup: pd released with no field, 15 mV and 50 mV present
 vpd pd_source 0 pwl(0 {vdd} 3.5u {vdd} 3.503u 0
 + 58u 0 58.003u {vdd} 65.5u {vdd} 65.503u 0
 + 120u 0 120.003u {vdd} 127.98u {vdd} 127.983u 0
-+ 182u 0 182.003u {vdd} 190.02u {vdd} 190.023u 0)
++ 164u 0 164.003u {vdd} 172.02u {vdd} 172.023u 0)
 * threshold select code 01
 vthr1 thr1_source 0 0
 vthr0 thr0_source 0 {vdd}
@@ -23,11 +23,11 @@ xantenna rfin rfb env loop_antenna_env
 .save v(xdut.clkg) v(dec) v(wake) v(pd) v(rfin) v(rfb)
 
 .control
-tran 2n 246u 0 5n
+tran 2n 208u 0 5n
 * carrier between clock edges, so that the edges' kick on rfb stays out
 meas tran rfin15_pp pp v(rfin) from=101.2u to=101.9u
-meas tran rfin50_pp pp v(rfin) from=235.2u to=235.9u
-meas tran rfb50_pp pp v(rfb) from=235.2u to=235.9u
+meas tran rfin50_pp pp v(rfin) from=199.2u to=199.9u
+meas tran rfb50_pp pp v(rfb) from=199.2u to=199.9u
 let peak15_mv = rfin15_pp/2*1000
 let peak50_mv = rfin50_pp/2*1000
 let rfb_over_rfin = rfb50_pp/rfin50_pp

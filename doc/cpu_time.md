@@ -121,3 +121,7 @@ A transient's time points do not depend on where it ends, so a shorter run leave
 | wakeup | Each case runs from its release to the next, and the last one to the end of the run, so a shorter run checks fewer decisions. |
 | clkgen | With a 1 ns largest step the dead-time measure found no chopper edge at typical and 1.4 V, and with trtol=1 it moved the dead times by up to 0.86 ns and the latch current by 13 percent at fast. A 5 ns step stopped the chopper phases. The bench keeps 0.5 ns until a finer step shows what the converged figures are. |
 | detector | See the step of the chain decks above. |
+
+### Detect and wakeup
+
+The detect bench's 50 mV burst now starts 8 us after the 15 mV burst ends, at 148 us in place of 160 us, and the run ends 102 us after it, at 250 us. The detector's source settles with a time constant near 0.4 us and the loop's near 4 us at slow, so the chain has forgotten the 15 mV burst within that gap. The wakeup bench's two releases with 50 mV present last 36 us each in place of 54 and 56 us, so the run ends at 208 us in place of 246 us. Each still checks 13 decisions after the slowest settling of 9.0 us. At slow, the corner with the slowest loop, `signoff sim signoff/teawake.toml detect --corner slow` before (tree of 0415653) and after gave t32_us 69.002 and 69.002, wake_us 70.006 and 70.006 and hits15 0 and 0 at 1.5 V and at 1.4 V alike. `wakeup --corner slow` after the cut gave settle times of 9.02 and 8.98 us, no above-threshold decision and no wake without a field or with 15 mV, the figures that the start-up note records before it. All runs were on 2026-12-25, with the extracted tw_ota and every other block on its schematic. The cuts take 4.6 percent off the detect run and 15 percent off the wakeup run.
