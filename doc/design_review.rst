@@ -173,3 +173,90 @@ The landed first chain was measured and read again, and its faults are listed be
      - minor
      - None. The noise row holds at 1.5 to 1.95 V and the 1.4 V rows are stretch rows on detection. Wider switches would double the charge that the residual depends on.
      - The crossing runs are still open and listed in signoff/pending.
+
+Review of the built macro
+-------------------------
+
+The built macro was read as netlists, benches, sign-off logs and failure notes, and run on cases of its own. Its findings, and those of the reading of the next stage's plan, are below with the repair taken and the run that covers each. The threshold select was then read as a changed schematic against the plan by one reviewer who had no part in its design, before the sign-off run, and its findings follow as S1 to S3. The figures come from `signoff sim` runs of the named benches on 2026-12-25, with the extracted tw_ota and every other block on its schematic, unless they name the sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - After the start-up kick the beta multiplier fell back to 5.8 nA at slow and 1.5 V and to 2.5 nA at slow and 1.4 V, then crept back for up to 28 us, because the sense ended the kick before the loop's gate node was charged. The dead time at slow and 1.4 V read 0.11 to 173 ns.
+     - serious
+     - The kick now ends on the loop's own ratio of MN2 to MN1 current, which is 4 with no current and 1 at the final point, so it holds until the loop and vbn carry about three quarters of their final current. A catch-up pull brings vbp down while MP1 lags, and hysteresis on the gate node gives one kick ("Chopper dead time at slow and 1.4 V", fourth attempt).
+     - startup prints kick_share, the lowest unit current after the kick over its final value, held to at least 0.5 at every corner (startup_kick_share, 0.716 at slow) and in each of 30 samples at slow (startup_kick_share_mismatch, 0.601 at worst). clkgen at 1.4 V gives 22.47 to 22.92 ns at slow (clock_dead_min_1v4, clock_dead_max_1v4).
+   * - 2
+     - The third start-up attempt was taken back for 389 uV of mid-phase sample at fast, but tw_bias was the top cell's first instance, so its added devices re-dealt every later mismatch draw and the two sets of 30 samples were different samples.
+     - serious
+     - tw_bias is now instantiated after every other block in the top cell and in every bench, so a change to the bias re-deals no other block's draws. The move itself re-dealt the other blocks once. The start-up repair was judged on the offset bench at fast with the bias last in both runs.
+     - The paired offset runs at fast differ by under 0.04 uV in every sample's extreme, so the 389 uV was the re-deal ("Chopper dead time at slow and 1.4 V", section on pairing). The sink units of the threshold select are compared over 100 unpaired samples and say so ("Sink units split for the threshold select").
+   * - 3
+     - offset_sampled_c1 and c2 read -247 and 284 uV at fast, because the latch input filter lags the 250 kHz ripple by about 57 degrees and the mid-phase sample misses the ripple's zero crossing.
+     - serious
+     - MIDPHASE_FIX
+     - MIDPHASE_RUN
+   * - 4
+     - The macro had no power-on reset. With pd held low through a 20 us supply ramp the qualifier's flip-flops started unknown and the chain read above for up to 95 us at slow, so silicon could start with wake high.
+     - serious
+     - tw_bias has a reset output, high while pd is high or the start-up kick holds, and it drives the qualifier's reset in place of pd. The qualifier's wrapper judges its logic levels against the rising supply ("No power-on reset for the qualifier").
+     - powerup ramps the supply from 0 V in 20 us with pd low and no field, with rows powerup_wake (wake high or unknown once the supply passes 0.5 V) and powerup_above (above-threshold decisions after the ignored ones, to 200 us), both 0 at every corner.
+   * - 5
+     - tw_ota's own row held the loaded open-loop gain at 40 dB, but a loop gain of 10 with a feedback factor near 1/14 needs 43 dB.
+     - minor
+     - The bar of ota_gain is 43 dB.
+     - ota_gain in signoff/tw_ota.toml, 46.76 dB at fast and 47.64 dB at slow on the extracted core.
+   * - 6
+     - The clean-clone CI took 213 CPU-minutes, about 110 minutes on a 2-core machine against a 120-minute limit, before the threshold select's rows.
+     - serious
+     - CPU_FIX
+     - CPU_RUN
+   * - 7
+     - At fast the model bench read threshold_error_mv = 0.0068 mV, which signoff took for a figure without its unit's prefix, so a better model would fail CI.
+     - minor
+     - The model bench lists threshold_error_mv and each code's threshold error in as_printed.
+     - model_agreement and model_agreement_00, _10 and _11.
+   * - 8
+     - With the sinks split into ten and nine units, the planted replica fault (one unit lost) gives code 10's ratio at code 01, whose offset of about -9.4 mV sits inside detector_offset_sign's -12 to 0 mV, so the fault would pass.
+     - serious
+     - Each code's no-field offset over UT ln(N_D / N_R) is a row, 0.9 to 1.2, and the fault is aimed at code 01's.
+     - detector, rows offset_ratio_00 to offset_ratio_11 (1.00 to 1.07 as built). On a patched copy at typical offset_ratio_01 reads 1.637, while detector_offset_sign reads -9.45 mV and passes.
+   * - 9
+     - The threshold select's rows as first planned cost about 66 CPU-minutes, a release and a staircase for each code in each sample.
+     - serious
+     - One detector run a corner serves every code: each code's no-field offset comes from an operating point and shifts the code 01 staircase. The sigma at each code comes from the four codes' offsets alone, in one short run a sample.
+     - detector (code_step, offset_ratio rows), select_offset (select_sigma_00 to select_sigma_11, 0.44 to 0.48 mV at slow over 30 samples), and "CPU time of the benches".
+   * - 10
+     - The model bench centred a fixed span of peak squared on the threshold, which has no room below 27.7 mV, so it could not run at code 00.
+     - minor
+     - The ramp's half-span in peak squared is 77 percent of the centre, as in the sign-off deck, for model and transistors alike.
+     - model at typical, rows model_agreement_00, model_agreement_10 and model_agreement_11.
+   * - 11
+     - The plan gave the threshold as n UT ln(N_D / N_R), which at code 11 and fast is 2.2 mV high, four times the model's bar.
+     - minor
+     - The threshold comes from the detector bench's measured law at each code, and the offset is held against UT ln(N_D / N_R).
+     - detector, offset_ratio rows, 1.00 to 1.07 at every corner.
+   * - S1
+     - The first unit of the split, W 1.1 L 8, kept the area but two units carried only 0.814 to 0.905 of a W 2.2 L 8 unit, so MD's current fell from 0.87 to 0.75 uA at typical, against the plan's equal current.
+     - minor
+     - The unit is W 1.2 L 7.33, of the same area, and two carry 0.982 to 1.080 of the former unit ("Sink units split for the threshold select").
+     - detector prints md_current, 0.90, 0.70 and 1.16 uA at typical, slow and fast.
+   * - S2
+     - select_chain as planned (code 11 at 1.2 times its peak, code 00 at 0.8 times its own) would pass with a select that did nothing, since code 01's peak lies between the two fields.
+     - minor
+     - Each end code gets both fields, 0.8 times its peak with no above decision and 1.2 times with wake. The reversed case found that the deck had held thr1 high, so its second release ran at code 10, and the deck was mended. Code 00 released into its 0.8 field reads above on the 17th decision, one past the 16 ignored, and that row stays a listed miss ("Threshold codes in the chain bench").
+     - select_chain at typical, rows select_reject_11, select_wake_11, select_reject_00, select_wake_00 and select_reject_00_release.
+   * - S3
+     - The detector bench took its four codes' operating points without a node set, and a copy with two probe devices on vbn found the bias off at code 10 at fast.
+     - minor
+     - The detector rig points every operating point at the running state, as the amplifier rig does, and a point with the bias off voids the codes' figures.
+     - detector at every corner, and the crossings.
+
+Also worked through and not a fault: N_R = 9 - thr holds at every code with no switch in a unit's current path; the pass switch passes vbn within 0.3 mV at slow and 1.4 V, and an off switch leaks 0.08 pA at typical and 1.85 pA at fast; a switched gate settles within 0.2 mV of vbn 1 us after release; the codes' operating points agree with the transient's no-field offsets within 10 uV; every code's threshold peak sits at least 20 percent above the one below at every corner.

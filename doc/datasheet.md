@@ -4,7 +4,7 @@ teawake is a 13.56 MHz wake-up receiver macro in SKY130 for a body-worn sensor p
 
 ## Design
 
-A loop antenna of Q 20 outside the core drives rfin, the gate of MD, an nfet_01v8_lvt source follower held in weak inversion. The source rises by about A squared over 4 n squared UT with the carrier peak A. A matched replica MR, biased alike but without the carrier, carries four fifths of MD's sink current, so the two outputs differ by UT ln 1.25 with no field and cross at the threshold. The detector bench of the sign-off run puts the threshold at 33.1, 36.1 and 41.1 mV of peak at slow, typical and fast, on the extracted core. The rfb generator sets the gate bias of both and pre-charges rfb after power-down.
+A loop antenna of Q 20 outside the core drives rfin, the gate of MD, an nfet_01v8_lvt source follower held in weak inversion. The source rises by about A squared over 4 n squared UT with the carrier peak A. A matched replica MR, biased alike but without the carrier, carries N_R tenths of MD's sink current, so the two outputs differ by UT ln(10 / N_R) with no field and cross at the threshold. MD sinks into ten equal units and MR into nine of the same unit, of which the threshold select thr[1:0] leaves N_R = 9 - thr, so code 01 gives the 5:4 ratio that the specification's rows hold at. A removed unit has its gate taken from vbn to vss, and no switch sits in any unit's current path. The detector bench of the sign-off run puts the threshold at 33.1, 36.1 and 41.1 mV of peak at slow, typical and fast, on the extracted core. The rfb generator sets the gate bias of both and pre-charges rfb after power-down.
 
 A chopped PMOS-input folded-cascode OTA in a gain-of-20 loop amplifies vdm - vdr. The loop's divider tw_fb is a row of 20 res_high_po units of 500 kOhm, 10 MOhm in all, so that it barely loads the single-stage OTA. A 0.6 pF lead capacitor across the upper 19 units cancels the pole that the string makes with the 11.3 pF from fb to vdr, and the loop bench of the sign-off run gives a loop gain of 13.6 to 16.1 over the three corners, on the extracted core. Its input chopper moves the offset to 250 kHz, and a demodulating chopper ahead of the unswitched cascodes brings the signal back, so the residual offset follows twice the input spike's area times the chopping frequency. A StrongARM latch behind a 500 kOhm and 2 pF filter on each input samples out against vdr once a clock period, half-way through each chopper phase. The SystemVerilog qualifier counts its decisions. A weak-inversion beta multiplier with a start-up sense and power-down feeds every block, and tw_clkgen makes the non-overlapping chopper phases and the latch clock from the 500 kHz clock.
 
@@ -22,6 +22,7 @@ The amplifier core tw_ota is drawn in Magic with a common-centroid input pair an
 | pd | digital in | power-down, active high, asynchronous |
 | wake | digital out | high after 32 consecutive above-threshold decisions, cleared by a miss or by pd |
 | dec | digital out | latest latch decision, for test |
+| thr1, thr0 | digital in | threshold select thr[1:0], static, vdd levels, changed only with pd high; 01 holds the specification's rows |
 
 ## Operating sequence
 
@@ -74,7 +75,7 @@ The leaf cells are drawn with the rails at top and bottom and the signal from le
 
 ![tw_det schematic](schematic_tw_det.png)
 
-tw_det, the detector MD with its five sink units, the replica MR with four, and the rfb generator.
+tw_det, the detector MD with its ten sink units, the replica MR with nine and the threshold select's switches, and the rfb generator.
 
 ![tw_ota schematic](schematic_tw_ota.png)
 

@@ -8,7 +8,7 @@ At decision k, with the carrier peak A at rfin and the chopper phase p alternati
 
 | Block | Equation | Parameter from |
 | --- | --- | --- |
-| detector | d(A) = vdm - vdr, linear in A squared between the staircase's points, d(0) the replica's offset | detector bench staircase, 14 steps from 10 to 70 mV |
+| detector | d(A) = vdm - vdr, linear in A squared between the staircase's points, d(0) the replica's offset, moved by the code's change of that offset | detector bench staircase, 14 steps from 10 to 70 mV, and each code's no-field offset |
 | amplifier | y[k] = y[k-1] + (1 - rho) (d(A) + e_p - y[k-1]) | e_p from the offset bench's mid-phase samples, referred to the input |
 | loop | rho = exp(-2 pi f_bw T), T = 2 us | f_bw from the loop bench's closed-loop bandwidth |
 | noise | n[k] = rho n[k-1] + sqrt(1 - rho^2) s w[k], w from $dist_normal with a fixed seed | s from .noise at the latch inputs, over the gain |
@@ -19,7 +19,7 @@ The noise is an estimate. model/noise.sp runs .noise from 10 kHz to 100 MHz at t
 
 ## Threshold agreement
 
-The threshold is the rise of vdm above its no-field value where the decisions change, as the mean of the up and down ramps and of the two chopper phases. The transistors' figure comes from benches/threshold.sp with its ramp moved so that it is centred on the detector bench's threshold peak. The span in peak squared is the sign-off deck's, so the ramp's rate is the same at every corner. The model runs the same ramp in model/threshold_tb.sv and its decisions go through the same function of tools/decisions.py.
+The threshold is the rise of vdm above its no-field value where the decisions change, as the mean of the up and down ramps and of the two chopper phases. The transistors' figure comes from benches/threshold.sp with its ramp moved so that it is centred on the detector bench's threshold peak. Its half-span in peak squared is 77 percent of the centre, the share of the sign-off deck, so that the crossing falls mid-ramp at every corner and code. The model runs the same ramp in model/threshold_tb.sv and its decisions go through the same function of tools/decisions.py.
 
 The table gives the parameters and the agreement at each corner, from `signoff sim signoff/teawake.toml model --corner C` on 2026-12-24 on the tree of commit 1883ff6. The transistor figures are from the extracted tw_ota core with every other block on its schematic, and the model's from Icarus.
 
@@ -43,7 +43,17 @@ The transistors' threshold sits 0.42 to 0.64 mV above the size of the replica of
 
 ## A planted fault through the model
 
-With the replica fault of tests/faults/replica_units.patch applied to a copy (a replica sink unit drawn to vss), `signoff sim signoff/teawake.toml model --corner typical` on that copy on 2026-12-24, on the extracted core and in the model, reads a replica offset of -13.28 mV, a model threshold of 14.82 mV and a transistor threshold of 14.84 mV, and the model's short detection record at 50 mV finds none of its bursts. The threshold moves by 8.3 mV in both, so the model's figure moves with the fault. The sign-off catches this fault on the detector bench's offset row. After the detector sheet was redrawn, the patch was redrawn with it, and `signoff sim signoff/teawake.toml detector --corner typical` on a patched copy of c7a10b9 reads -13.28 mV against -12 mV on the extracted core. The clean-clone sign-off run of c7a10b9 passes its fault check.
+tests/faults/replica_units.patch draws one of the replica's six fixed sink units to vss. At code 01 the replica then carries seven tenths of the detector's current, code 10's ratio. `signoff sim signoff/teawake.toml model detector --corner typical` on a patched copy on 2026-12-25, with the extracted tw_ota and every other block on its schematic, reads a replica offset of -9.45 mV against -5.98 mV as built, a threshold peak of 46.3 mV, a model threshold of 10.38 mV and a transistor threshold of 10.20 mV. The threshold moves by about 3.8 mV in both, so the model's figure moves with the fault. The sign-off catches the fault on the detector bench's offset_ratio_01, which reads 1.637 against its bar of 1.2, while detector_offset_sign reads -9.45 mV and would let it pass.
+
+## Threshold codes
+
+The model takes thr as a port. The detector bench prints each code's no-field offset, from operating points, and the model moves d(A) by that offset's change from code 01, so every code shares code 01's staircase. The model bench runs the model and the transistor threshold deck at codes 00, 10 and 11 too, at typical, each on a ramp centred on that code's threshold peak, with the half-span in peak squared at 77 percent of the centre, the sign-off deck's share. The same share now sets code 01's ramp at every corner.
+
+| Code | Threshold peak, mV | Model threshold, mV of vdm | Transistor threshold, mV of vdm | Error, mV |
+| --- | --- | --- | --- | --- |
+CODE_ROWS
+
+The table comes from the model bench of the sign-off run named in the README. The error grows at code 11, where the ramp is steepest. There the decisions lie about 1.1 mV of vdm apart on each chopper phase, and the transistor chain, whose detector and latch filter add lag that the model's single pole leaves out, crosses one or two decisions later on both ramps.
 
 ## Long records
 
