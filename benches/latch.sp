@@ -21,7 +21,7 @@ cclk lclk 0 5f
 * out from the amplifier with its 10 pF, vdr from the replica follower
 * with its 75 um square MIM source capacitor, each through the latch's
 * input filter as in teawake.spice. Each level lasts 12 us, so that the
-* filters' microsecond has settled to under 0.1 mV before the two checked
+* filters' quarter microsecond has settled to under 0.1 mV before the two checked
 * decisions at its end.
 .param vmid=0.6
 vout outsource 0 pwl(0 {vmid+10m}
@@ -38,8 +38,8 @@ rout outsource out 10k
 cout out 0 10p
 rvdr vdrsource vdr 40k
 cvdr vdr 0 11p
-xfilterout out outlatch 0 sky130_fd_pr__res_high_po W=0.35 L=500
-xfiltervdr vdr vdrlatch 0 sky130_fd_pr__res_high_po W=0.35 L=500
+xfilterout out outlatch 0 sky130_fd_pr__res_high_po W=0.35 L=125
+xfiltervdr vdr vdrlatch 0 sky130_fd_pr__res_high_po W=0.35 L=125
 xholdout outlatch 0 sky130_fd_pr__cap_mim_m3_1 W=31 L=31 MF=1 m=1
 xholdvdr vdrlatch 0 sky130_fd_pr__cap_mim_m3_1 W=31 L=31 MF=1 m=1
 .ends latch_inputs

@@ -20,8 +20,8 @@ rvdr vdrsource vdr 40k
 cvdr vdr 0 11p
 
 * the latch's input filters, as in teawake.spice
-xfilterout out outlatch 0 sky130_fd_pr__res_high_po W=0.35 L=500
-xfiltervdr vdr vdrlatch 0 sky130_fd_pr__res_high_po W=0.35 L=500
+xfilterout out outlatch 0 sky130_fd_pr__res_high_po W=0.35 L=125
+xfiltervdr vdr vdrlatch 0 sky130_fd_pr__res_high_po W=0.35 L=125
 xholdout outlatch 0 sky130_fd_pr__cap_mim_m3_1 W=31 L=31 MF=1 m=1
 xholdvdr vdrlatch 0 sky130_fd_pr__cap_mim_m3_1 W=31 L=31 MF=1 m=1
 
