@@ -93,7 +93,7 @@ Both sides are now 125 kOhm. The kick then reaches vdr over a quarter microsecon
 | 500 kOhm on each side | -6.729 mV | 0.63 mV |
 | 125 kOhm on each side | -6.705 mV | 1.35 mV |
 
-The rectified part of the kick grows from 0.023 to 0.047 mV, which is small against the 3.32 mV of detector_clears_50mv at fast. The 2.6 mV that the kick once cost came from a latch with no filter.
+The rectified part of the kick grows from 0.023 to 0.047 mV, which is small against the 3.32 mV of detector_clears_50mv at fast. The 2.6 mV that the kick once cost came from a latch with no filter. The detect bench at fast, where the kick once cost a wake, still wakes at 70.0 us and detects 50 mV in 69.0 us at 1.8 and 1.4 V, with no decision above the threshold at 15 mV.
 
 ### Results
 
@@ -134,4 +134,4 @@ Attempt 4 is in the design, and both rows are met at every corner with at least 
 
 The figures of attempts 1 to 3 are from the extracted core on 2026-12-24. The rows come from `signoff sim signoff/teawake.toml offset --corner fast --samples 30 -j 2`, `law --corner CORNER` and `loop --corner fast --samples 5`, and `signoff run signoff/tw_ota.toml`. The law figures of each change alone come from the same command in copies of the project with one change each. The split by group comes from hand-run copies of the signoff offset runs at fast, with the choppers held in each phase and model copies whose mismatch draw is scaled by an instance parameter. None of these folders were kept.
 
-The figures of attempt 4 are from the extracted core with the other blocks on their schematics, on 2026-12-25. The rows come from `signoff sim signoff/teawake.toml BENCH --corner CORNER --samples N -j 1` (offset at fast before the change with `-j 2`), with N = 30 for offset and latch_offset, 5 for loop at fast and 0 otherwise, in the worktree's uncommitted folders build/sim-offset-CORNER-before and -after, build/sim-latch-CORNER-before and -after, build/sim-latch_offset-typical-before and -after, build/sim-threshold-typical-before and -after, build/sim-law-typical, build/sim-law-fast, build/sim-loop-fast, build/sim-loop-slow and build/sim-detector-fast. The out-only trial's folders end in -outonly. The hand-run copies (extra filters on the 30 offset runs of each corner, the latch bench cut to 13 us, the threshold deck cut to 30 us with no field, the loop deck with the filters) ran in build/scratch with each run folder's start-up file. The corner values of the filter's parts come from an operating point and one AC point of a single res_high_po W 0.35 L 500 and MIM W 31 L 31 under each corner's model lines.
+The figures of attempt 4 are from the extracted core with the other blocks on their schematics, on 2026-12-25. The rows come from `signoff sim signoff/teawake.toml BENCH --corner CORNER --samples N -j 1` (offset at fast before the change with `-j 2`), with N = 30 for offset and latch_offset, 5 for loop at fast and 0 otherwise, in the worktree's uncommitted folders build/sim-offset-CORNER-before and -after, build/sim-latch-CORNER-before and -after, build/sim-latch_offset-typical-before and -after, build/sim-threshold-typical-before and -after, build/sim-law-typical, build/sim-law-fast, build/sim-loop-fast, build/sim-loop-slow, build/sim-detector-fast and build/sim-detect-fast-after. The out-only trial's folders end in -outonly. The hand-run copies (extra filters on the 30 offset runs of each corner, the latch bench cut to 13 us, the threshold deck cut to 30 us with no field, the loop deck with the filters) ran in build/scratch with each run folder's start-up file. The corner values of the filter's parts come from an operating point and one AC point of a single res_high_po W 0.35 L 500 and MIM W 31 L 31 under each corner's model lines.
