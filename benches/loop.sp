@@ -34,8 +34,16 @@ xcout2 out 0 sky130_fd_pr__cap_mim_m3_1 W=30.6 L=30.6 MF=1 m=1
 lbreak fb inn 1e6
 vtest test 0 dc 0 ac 1
 cbreak test inn 1
-clatchp out 0 20f
-clatchn vdr 0 20f
+* the latch behind its input filters, as in teawake.spice
+.subckt latch_load out vdr vss
+xfilterout out outlatch vss sky130_fd_pr__res_high_po W=0.35 L=125
+xfiltervdr vdr vdrlatch vss sky130_fd_pr__res_high_po W=0.35 L=125
+xholdout outlatch vss sky130_fd_pr__cap_mim_m3_1 W=31 L=31 MF=1 m=1
+xholdvdr vdrlatch vss sky130_fd_pr__cap_mim_m3_1 W=31 L=31 MF=1 m=1
+clatchp outlatch vss 20f
+clatchn vdrlatch vss 20f
+.ends latch_load
+xlatchload out vdr 0 latch_load
 
 * closed loop with its own bias, for the bandwidth
 vdmsourceclosed vdmsourceclosed 0 dc {vin} ac 1
@@ -45,8 +53,7 @@ vdrsourceclosed vdrsourceclosed 0 {vin}
 rdrclosed vdrsourceclosed vdrclosed 43k
 xcdrclosed1 vdrclosed 0 sky130_fd_pr__cap_mim_m3_1 W=75 L=75 MF=1 m=1
 xamp vdd 0 pd pdb vbnclosed vbpclosed vbncclosed vbpcclosed c1 c1b c2 c2b vdmclosed vdrclosed outclosed tw_amp
-clatchpclosed outclosed 0 20f
-clatchnclosed vdrclosed 0 20f
+xlatchloadclosed outclosed vdrclosed 0 latch_load
 .nodeset v(vbpclosed)={vdd-1.0}
 
 .save v(fb) v(inn) v(out) v(outclosed) v(vdrclosed) v(levelvdr)

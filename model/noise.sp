@@ -25,8 +25,8 @@ cc2b c2b 0 5f
 xamp vdd 0 pd pdb vbn vbp vbnc vbpc c1 c1b c2 c2b levelvdm levelvdr out tw_amp
 
 * the latch's input filters, as in teawake.spice, and the latch's input capacitance
-xfilterout out outlatch 0 sky130_fd_pr__res_high_po W=0.35 L=500
-xfiltervdr levelvdr vdrlatch 0 sky130_fd_pr__res_high_po W=0.35 L=500
+xfilterout out outlatch 0 sky130_fd_pr__res_high_po W=0.35 L=125
+xfiltervdr levelvdr vdrlatch 0 sky130_fd_pr__res_high_po W=0.35 L=125
 xholdout outlatch 0 sky130_fd_pr__cap_mim_m3_1 W=31 L=31 MF=1 m=1
 xholdvdr vdrlatch 0 sky130_fd_pr__cap_mim_m3_1 W=31 L=31 MF=1 m=1
 clatchp outlatch 0 20f
