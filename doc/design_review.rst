@@ -201,8 +201,8 @@ The built macro was read as netlists, benches, sign-off logs and failure notes, 
    * - 3
      - offset_sampled_c1 and c2 read -247 and 284 uV at fast, because the latch input filter lags the 250 kHz ripple by about 57 degrees and the mid-phase sample misses the ripple's zero crossing.
      - serious
-     - MIDPHASE_FIX
-     - MIDPHASE_RUN
+     - Both latch input filters are 125 kOhm of res_high_po with the same 2 pF, a quarter of the former lag, which puts the filtered ripple's zero crossing back on the mid-phase sample at every corner. Moving the latch clock instead would have needed a delay near 0.5 us that tracks the corners, and shortening the out side alone left the kick unequal on the two inputs and gave wrong latch decisions at fast ('Mid-phase samples at fast', fourth attempt). The offset samples were paired, since no device was added.
+     - offset with 30 samples at three corners, rows offset_sampled_c1 and offset_sampled_c2 (-45 to 56 and -53 to 66 uV at fast, 142.5 uV at worst at slow, extracted core). latch and latch_offset hold the decisions and the 2.04 mV offset behind the new filters. The loop bench now loads out with the same filters, which shows amplifier_bandwidth at 29.1 kHz at slow, missed and listed.
    * - 4
      - The macro had no power-on reset. With pd held low through a 20 us supply ramp the qualifier's flip-flops started unknown and the chain read above for up to 95 us at slow, so silicon could start with wake high.
      - serious

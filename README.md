@@ -1,16 +1,16 @@
 # teawake
 
-teawake is a 13.56 MHz wake-up receiver macro in SKY130 for a body-worn sensor patch. A loop antenna outside the core drives a weak-inversion envelope detector, whose output is compared with a matched replica that carries four fifths of the detector's current. A chopped PMOS-input amplifier in a gain-of-20 loop brings the difference up to a StrongARM latch, and a SystemVerilog burst qualifier raises wake after 32 consecutive above-threshold decisions. A beta-multiplier bias with start-up and power-down feeds every block. The threshold is set by the replica's current ratio, so it needs no trim and no reference voltage.
+teawake is a 13.56 MHz wake-up receiver macro in SKY130 for a body-worn sensor patch. A loop antenna outside the core drives a weak-inversion envelope detector, whose output is compared with a matched replica that carries eight tenths of the detector's current at the default threshold code, and six to nine tenths at the others (pins thr1 and thr0). A chopped PMOS-input amplifier in a gain-of-20 loop brings the difference up to a StrongARM latch, and a SystemVerilog burst qualifier raises wake after 32 consecutive above-threshold decisions. A beta-multiplier bias with start-up and power-down feeds every block. The threshold is set by the replica's current ratio, so it needs no trim and no reference voltage.
 
 ```
  loop antenna, Q 20                 tw_det                  tw_amp                  tw_latch          qualifier
  (bench)            rfin   +----------------------+ vdm  +------------------+ out  +-------------+ dec +-------------+
-   +--L--R--EMF--+-------->| MD follower, 5 sinks |----->| tw_ota, chopped  |----->| StrongARM   |---->| 32 in a row | wake
-   |             |  rfb    | MR replica, 4 sinks  | vdr  | tw_fb, 20 units  |      | SR hold     |     | any miss    |---->
-   +----Ctune----+-------->| rfb generator        |--+-->|                  |  +-->|             |     | clears      |
+   +--L--R--EMF--+-------->| MD follower, 10 sinks |----->| tw_ota, chopped  |----->| StrongARM   |---->| 32 in a row | wake
+   |             |  rfb    | MR replica, 9 sinks  | vdr  | tw_fb, 20 units  |      | SR hold     |     | any miss    |---->
+   +----Ctune----+-------->| rfb gen., thr select |--+-->|                  |  +-->|             |     | clears      |
                            +----------------------+  |   +------------------+  |   +-------------+     +-------------+
                                                      +-------------------------+
-   tw_bias: beta multiplier, start-up, pd         tw_clkgen: pd gate, divide by two, non-overlap c1 c2, lclk, pdb
+   tw_bias: beta multiplier, start-up, pd, reset  tw_clkgen: pd gate, divide by two, non-overlap c1 c2, lclk, pdb
 ```
 
 The leaf cells are xschem schematics in xschem/, netlisted by the build. The levels above them are hand-written SPICE (spice/tw_amp.spice and the top cell spice/teawake.spice), and the qualifier is rtl/qualifier.sv, which the chain decks run through ngspice's d_cosim and Icarus Verilog.

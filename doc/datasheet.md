@@ -35,6 +35,23 @@ The amplifier core tw_ota is drawn in Magic with a common-centroid input pair an
 
 The times in the table come from the sign-off run on the extracted core. The bias settles within 10 percent in 2.1 to 5.3 us over the corners (startup bench), and rfb, vdm and vdr come within 5 mV of their levels in 4.8 to 8.2 us (detector bench). The ignored decisions are set by the qualifier. With a 50 mV burst present at release, the decisions are all correct from 5.0 to 9.0 us after pd falls over the corners, against the 40 us limit (wakeup bench). With no field or a 15 mV field, no decision after the ignored ones reads above the threshold and wake stays low. A burst that starts after the ignored decisions raises wake 70.0 us after its start, and the 32nd decision falls at 69.0 us (detect bench).
 
+## Threshold select
+
+thr[1:0] sets how many of the replica's nine sink units carry current, N_R = 9 - thr, against the detector's ten. The no-field offset is then UT ln(10 / N_R), and the threshold peak rises with the code. Code 01 is the 5:4 ratio at which every row of the specification holds. Code 00 is the sensitive setting and code 11 the deaf one. thr is static, at vdd levels, and may change only while pd is high.
+
+| thr[1:0] | N_D : N_R | Threshold peak, slow / typical / fast | Threshold rise at slow | Sigma at slow, 30 samples | Margin to the next code at slow |
+| --- | --- | --- | --- | --- | --- |
+| 00 | 10 : 9 | 22.7 / 24.8 / 28.2 mV | 2.88 mV | 0.478 mV | 6.5 sigma |
+| 01 | 10 : 8 | 33.0 / 36.2 / 41.3 mV | 5.98 mV | 0.480 mV | 7.5 sigma |
+| 10 | 10 : 7 | 42.0 / 46.1 / 52.7 mV | 9.42 mV | 0.457 mV | 8.3 sigma |
+| 11 | 10 : 6 | 50.6 / 55.5 / 63.5 mV | 13.33 mV | 0.467 mV | |
+
+The peaks and rises come from the detector bench at each corner, whose 5:4 staircase is shifted by each code's change of no-field offset. Each peak sits 20.5 percent above the one below at every corner (row code_step, at least 15 percent), and each offset reads 1.00 to 1.06 times UT ln(10 / N_R) (rows offset_ratio_00 to offset_ratio_11). The sigma is that of each code's no-field offset in mV of vdm over 30 mismatch samples at slow (select_offset bench, rows select_sigma_00 to select_sigma_11, at most 0.8 mV), and the margin to the next code is the difference of the two rises over the larger sigma. These figures come from the sign-off run named under "Electrical characteristics", with tw_det on its schematic. In the chain at typical, code 11 gives no above-threshold decision at 0.8 times its peak and wakes 68.0 us after the field steps to 1.2 times, and code 00 does the same at its own peak (select_chain bench). Released straight into 0.8 times its peak, code 00 reads above up to its 16th decision, the last that the qualifier ignores, and below from the 17th, so that case has no decision to spare.
+
+![Detection probability against carrier peak for the four codes, from the model](threshold_codes.png)
+
+Detection probability for bursts of 100 us against the carrier peak at each code, from the model's long records at typical with its own noise and with the noise scaled by 30. RECORDS_RUN
+
 ## Electrical characteristics
 
 The figures are the worst over the corners that each row covers, from the sign-off run `signoff run signoff/teawake.toml -j 8` in CI on a clean clone of c7a10b9 on 2026-12-24. The run of f0fead9 before it gave the same figures, and the plots below come from that run. "Extracted core" means the extracted tw_ota with the other blocks on their schematics. The project's own rows, such as the amplifier's closed-loop gain of 18.53 to 18.73 and its bandwidth of 40.4 to 69.3 kHz, are in the README's results.

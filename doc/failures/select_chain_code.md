@@ -16,6 +16,6 @@ Both thr sources now fall under pd, and each code gets both fields in its own re
 
 ## Code 00 released into its low field
 
-With both cases in the run, code 00 released into a field at 0.8 times its threshold peak reads above for its first 17 decisions, one more than the qualifier ignores, and then below for as long as the field stays. The first decisions after any release read above, because out and vdr start at vss and out reaches its level below vdr only as the divider's capacitors charge. How long that takes depends on the margin left between the field and the threshold, about 1.1 mV of vdm here against about 5 mV for code 01 and the 15 mV field of the wakeup bench. A burst at the same level that starts after the ignored decisions gives no above decision, and one decision cannot raise wake. The row select_reject_00_release stays in the run as a listed miss. A longer ignored window in the qualifier would close it, at the cost of four microseconds of wake-up a decision.
+With both cases in the run, code 00 released into a field at 0.8 times its threshold peak reads above for its first 17 decisions, one more than the qualifier ignores, and then below for as long as the field stays. The first decisions after any release read above, because out and vdr start at vss and out reaches its level below vdr only as the divider's capacitors charge. How long that takes depends on the margin left between the field and the threshold, about 1.1 mV of vdm here against about 5 mV for code 01 and the 15 mV field of the wakeup bench. A burst at the same level that starts after the ignored decisions gives no above decision, and one decision cannot raise wake. The row select_reject_00_release was kept in the run and listed as a miss. With the latch filters at 125 kOhm and the start-up that holds its kick, both landed afterwards, the same release reads above up to its 16th decision, the last that the qualifier ignores, and below from the 17th, so the row is met with no decision to spare and left the pending list. A longer ignored window in the qualifier would give it room, at the cost of two microseconds of wake-up a decision.
 
-`signoff sim signoff/teawake.toml select_chain --corner typical` on 2026-12-25 gave above00_release = 1, above00 = 0, wake00_us = 68.0 and wake11_us = 68.0, with above11 = 0.
+`signoff sim signoff/teawake.toml select_chain --corner typical` on 2026-12-25 gave above00_release = 1, above00 = 0, wake00_us = 68.0 and wake11_us = 68.0, with above11 = 0, before those two changes. The clean-clone sign-off run of fde6868 gave above00_release = 0 with the same other figures.
