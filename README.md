@@ -17,68 +17,80 @@ The leaf cells are xschem schematics in xschem/, netlisted by the build. The lev
 
 ## Results
 
-The tw_ota core is drawn in Magic (layout/tw_ota.tcl) and extracted, and every bench that holds the amplifier simulates that extracted core. The other blocks are simulated from their schematics with estimated wire loads. The Source column says which of the two a figure rests on: "extracted core" means the extracted tw_ota with the other blocks on their schematics. The model_agreement row compares the real-number model with the transistors, and the logic and flow rows come from Icarus Verilog and the OpenROAD flow. Rows of the specification that are not met, and parts that are not built, are listed in signoff/pending, which CI prints.
+The tw_ota core is drawn in Magic (layout/tw_ota.tcl) and extracted, and every bench that holds the amplifier simulates that extracted core. The other blocks are simulated from their schematics with estimated wire loads. The Source column says which of the two a figure rests on: "extracted core" means the extracted tw_ota with the other blocks on their schematics. The model_agreement rows compare the real-number model with the transistors, and the logic and flow rows come from Icarus Verilog and the OpenROAD flow. Rows of the specification that are not met, and parts that are not built, are listed in signoff/pending, which CI prints. Every row of the specification is measured with the threshold select at code 01.
 
-The sign-off run is `signoff run signoff/teawake.toml -j 8` in `.ci/run` on a clean clone of c7a10b9 on 2026-12-24, and the Run column names its bench. It ends in SIGNOFF OPEN with exit status 0. The figure is the worst over the corners that the row covers, and the corner is where it fell. Threshold margins at typical and fast, outside CI, are in "Threshold mismatch at typical and fast", and the blocks' figures at the crossings of the ranges are in "Crossings".
+The sign-off run is `signoff run signoff/teawake.toml -j 8` in `.ci/run` on the clean-clone run of ae18c23 on 2026-12-25, and the Run column names its bench. It ends in SIGNOFF OPEN with exit status 0. The figure is the worst over the corners that the row covers, and the corner is where it fell. Threshold margins at typical and fast, outside CI, are in "Threshold mismatch at typical and fast", which predates the threshold select, and the blocks' figures at the crossings of the ranges are in "Crossings".
 
 | Row | Limit | Figure | Corner | Source | Run | Status |
 | --- | --- | --- | --- | --- | --- | --- |
-| wake_typical | at most 100 us | 70.0 us | typical | extracted core | sign-off run, bench detect | met |
-| wake | at most 100 us | 70.0 us | slow (70.0 at all three) | extracted core | sign-off run, bench detect | met |
-| detect_50mv | at most 100 us | 69.0 us | slow (69.0 at all three) | extracted core | sign-off run, bench detect | met |
+| wake_typical | at most 100 us | 68.0 us | typical | extracted core | sign-off run, bench detect | met |
+| wake | at most 100 us | 68.0 us | slow (68.0 at all three) | extracted core | sign-off run, bench detect | met |
+| detect_50mv | at most 100 us | 67.0 us | slow (67.0 at all three) | extracted core | sign-off run, bench detect | met |
 | reject_15mv | at most 0 | 0 | all three | extracted core | sign-off run, bench detect | met |
-| detect_50mv_1v4 (stretch) | at most 100 us | 69.0 us | all three at 1.4 V | extracted core | sign-off run, bench detect | met |
+| detect_50mv_1v4 (stretch) | at most 100 us | 69.0 us | slow at 1.4 V (67.0 to 69.0) | extracted core | sign-off run, bench detect | met |
 | reject_15mv_1v4 (stretch) | at most 0 | 0 | all three at 1.4 V | extracted core | sign-off run, bench detect | met |
-| threshold_sigma | at most 1.0 mV | 0.558 mV | slow, 30 samples | extracted core | sign-off run, bench threshold | met |
-| threshold_sigma_stretch (stretch) | at most 0.6 mV | 0.558 mV | slow, 30 samples | extracted core | sign-off run, bench threshold | met |
-| offset_residual | within 200 uV | -78.2 to 91.3 uV | slow, mean and 3 sigma of 30 samples at each corner | extracted core | sign-off run, bench offset | met |
-| residual_law | 0.5 to 2.0 | 1.173 to 1.203 | all three | extracted core | sign-off run, bench law | met |
-| noise_500k | at most 60 nV/rtHz | 50.7 nV/rtHz | slow | extracted core, estimate from .noise | sign-off run, bench noise | met |
-| stability | at least 60 deg | 98.0 deg | slow | extracted core | sign-off run, bench loop | met |
-| startup_pd | at most 10 us | 5.28 us | slow | extracted core | sign-off run, bench startup | met |
-| startup_ramp | at most 10 us | 0.69 us | slow | extracted core | sign-off run, bench startup | met |
+| threshold_sigma | at most 1.0 mV | 0.570 mV | slow, 30 samples | extracted core | sign-off run, bench threshold | met |
+| threshold_sigma_stretch (stretch) | at most 0.6 mV | 0.570 mV | slow, 30 samples | extracted core | sign-off run, bench threshold | met |
+| offset_residual | within 200 uV | -73.6 to 79.5 uV | slow, mean and 3 sigma of 30 samples at each corner | extracted core | sign-off run, bench offset | met |
+| residual_law | 0.5 to 2.0 | 1.175 to 1.199 | all three | extracted core | sign-off run, bench law | met |
+| noise_500k | at most 60 nV/rtHz | 50.6 nV/rtHz | slow | extracted core, estimate from .noise | sign-off run, bench noise | met |
+| stability | at least 60 deg | 96.9 deg | slow | extracted core | sign-off run, bench loop | met |
+| startup_pd | at most 10 us | 5.18 us | slow | extracted core | sign-off run, bench startup | met |
+| startup_ramp | at most 10 us | 0 us | all three | extracted core | sign-off run, bench startup | met |
 | wakeup | at most 40 us | 9.02 us | slow | extracted core | sign-off run, bench wakeup | met |
-| supply_active | at most 12 uA | 8.64 uA | typical | extracted core | sign-off run, bench supply | met |
-| supply_pd | at most 50 nA | 0.86 nA | typical | extracted core | sign-off run, bench supply | met |
-| model_agreement | at most 0.5 mV | -0.046 mV | fast (0.035 slow, 0.033 typical) | model against extracted core | sign-off run, bench model | met |
+| supply_active | at most 12 uA | 8.89 uA | typical | extracted core | sign-off run, bench supply | met |
+| supply_pd | at most 50 nA | 0.91 nA | typical | extracted core | sign-off run, bench supply | met |
+| model_agreement | at most 0.5 mV | 0.087 mV | typical (0.062 slow, 0.062 fast) | model against extracted core | sign-off run, bench model | met |
 | logic_bench | 0 failures | 0 | no corner | model in Icarus | sign-off run, bench qualifier | met |
 | logic_reset | 0 unknowns | 0 | no corner | Icarus | sign-off run, bench qualifier | met |
 | flow_violations | 0 | 0 | slow and fast, 5 percent derate | OpenROAD flow | sign-off run, bench flow | met |
 | flow_setup | at least 0 ns | 495.86 ns | slow and fast | OpenROAD flow | sign-off run, bench flow | met |
 | flow_hold | at least 0 ns | 0.203 ns | slow and fast | OpenROAD flow | sign-off run, bench flow | met |
 
-The project adds rows of its own for the design review's findings and the blocks' targets. They come from the same run.
+The project adds rows of its own for the design reviews' findings, the blocks' targets and the threshold select. They come from the same run.
 
 | Row | Limit | Figure | Corner | Source | Status |
 | --- | --- | --- | --- | --- | --- |
 | amplifier_gain | 18 to 22 | 18.53 to 18.73 | slow gives 18.53 | extracted core | met |
 | amplifier_gain_low, amplifier_gain_high | 18 to 22 | 18.52 to 18.74 | slow gives 18.52 | extracted core | met |
-| amplifier_bandwidth | 40 to 70 kHz | 40.4 to 69.3 kHz | slow and fast | extracted core | met |
-| fb_pole | at least -3 dB | -0.33 dB | slow | extracted core | met |
-| stability_mismatch | at least 60 deg | 98.9 deg | fast, 5 samples | extracted core | met |
-| startup_pd_mismatch | at most 10 us | 4.79 to 5.82 us | slow, 30 samples | extracted core | met |
-| offset_sampled_c1 | within 200 uV | -247 to 241 uV | fast, 30 samples | extracted core | missed |
-| offset_sampled_c2 | within 200 uV | -254 to 284 uV | fast, 30 samples | extracted core | missed |
-| law_own_slope | within 10 uV/MHz | -3.05 to 0.81 uV/MHz | typical and fast | extracted core | met |
-| detector_clears_50mv | at least 0 mV | 3.32 mV | fast | extracted core | met |
-| detector_rejects_15mv | at least 0 mV | 4.71 mV | slow | extracted core | met |
-| detector_offset_sign | -12 to 0 mV | -6.73 to -5.52 mV | fast and slow | extracted core | met |
+| amplifier_bandwidth | 40 to 70 kHz | 29.1 to 50.7 kHz | slow and fast, with the latch filters as load | extracted core | missed |
+| fb_pole | at least -3 dB | -0.32 dB | slow | extracted core | met |
+| stability_mismatch | at least 60 deg | 97.5 deg | fast, 5 samples | extracted core | met |
+| startup_pd_mismatch | at most 10 us | 4.94 to 5.69 us | slow, 30 samples | extracted core | met |
+| startup_kick_share | at least 0.5 | 0.716 | slow (0.986 at fast) | extracted core | met |
+| startup_kick_share_mismatch | at least 0.5 | 0.601 | slow, 30 samples | extracted core | met |
+| offset_sampled_c1 | within 200 uV | -135.6 to 135.0 uV | slow, 30 samples at each corner | extracted core | met |
+| offset_sampled_c2 | within 200 uV | -135.1 to 146.5 uV | slow, 30 samples at each corner | extracted core | met |
+| law_own_slope | within 10 uV/MHz | -2.44 to 2.41 uV/MHz | typical and fast | extracted core | met |
+| detector_clears_50mv | at least 0 mV | 3.23 mV | fast | extracted core | met |
+| detector_rejects_15mv | at least 0 mV | 4.70 mV | slow | extracted core | met |
+| detector_offset_sign | -12 to 0 mV | -6.79 to -5.49 mV | fast and slow | extracted core | met |
+| code_step | at least 1.15 | 1.205 | fast (1.205 at all three) | extracted core | met |
+| offset_ratio_00, _01, _10, _11 | 0.9 to 1.2 | 1.004 to 1.062 | fast and slow | extracted core | met |
+| select_sigma_00, _01, _10, _11 | at most 0.8 mV | 0.457 to 0.480 mV | slow, 30 samples | schematic | met |
+| select_reject_11, select_reject_00, select_reject_00_release | at most 0 | 0 | typical | extracted core | met |
+| select_wake_11, select_wake_00 | at most 100 us | 68.0 and 68.0 us | typical | extracted core | met |
+| select_peak11_low, _high, select_peak00_low, _high | within 1 percent | 44.43, 66.87, 19.83 and 29.75 mV | typical | extracted core | met |
+| model_agreement_00, _10, _11 | within 0.5 mV | -0.087, -0.218 and -0.326 mV | typical | model against extracted core | met |
 | field_pd_gate_drain | at most 1.95 V | 0.68 V | fast | schematic | met |
 | field_on_gate_drain | at most 1.95 V | 1.86 V | fast | schematic | met |
 | latch_decisions, latch_hold | 0 errors | 0 | all three | schematic | met |
 | latch_resolve | at most 100 ns | 35.4 ns | slow | schematic | met |
-| latch_offset_sigma | at most 3 mV | 2.04 mV | typical, 30 samples | schematic | met |
-| clock_dead_min, clock_dead_max | 10 to 30 ns | 17.8 to 23.4 ns | fast and slow | schematic | met |
-| clock_dead_min_1v4, clock_dead_max_1v4 (stretch) | 10 to 30 ns | 0.11 to 173 ns | slow at 1.4 V | schematic | missed |
-| clock_delay_current | at most 50 nA | 23.7 nA | fast | schematic | met |
-| clock_latch_current | at most 500 nA | 343 nA | fast | schematic | met |
+| latch_offset_sigma | at most 3 mV | 2.05 mV | typical, 30 samples | schematic | met |
+| clock_dead_min, clock_dead_max | 10 to 30 ns | 17.6 to 23.3 ns | fast and slow | schematic | met |
+| clock_dead_min_1v4, clock_dead_max_1v4 (stretch) | 10 to 30 ns | 16.2 to 22.9 ns | fast and slow at 1.4 V | schematic | met |
+| clock_delay_current | at most 50 nA | 23.6 nA | fast | schematic | met |
+| clock_latch_current | at most 500 nA | 345 nA | fast | schematic | met |
 | qualifier_cosim | 0 errors | 0 | typical | schematic and Icarus | met |
-| stimulus_peak15, stimulus_peak50 | within 1 percent | 14.98 and 50.12 mV worst | all three | extracted core | met |
+| stimulus_peak15, stimulus_peak50 | within 1 percent | 14.97 and 50.14 mV worst | all three | extracted core | met |
 | detect_no_early_wake | at most 0 | 0 | all three | extracted core | met |
-| wakeup_rfb_carrier | at most 0.1 | 0.082 | slow | extracted core | met |
+| wakeup_rfb_carrier | at most 0.1 | 0.082 | fast | extracted core | met |
 | wakeup_above_nofield, wakeup_wake_nofield, wakeup_above_field15, wakeup_wake_field15 | at most 0 | 0 | all three | extracted core | met |
+| powerup_wake, powerup_above | at most 0 | 0 | all three | extracted core | met |
 
-`signoff run signoff/tw_ota.toml` signs off the drawn core on its own. It passes DRC and LVS, and its one row holds the loaded open-loop gain of the extracted core. The four planted faults are patches that the sign-off applies to a copy, and each is caught. The demodulating chopper on the wrong phase fails stability in the loop bench, and the mirror's diode drawn to the wrong drain fails LVS of tw_ota. The replica with three sink units fails detector_offset_sign in the detector bench, and the qualifier that lets one miss pass fails logic_bench.
+`signoff run signoff/tw_ota.toml` signs off the drawn core on its own. It passes DRC and LVS, and its one row holds the loaded open-loop gain of the extracted core at 46.76 dB or more against the 43 dB that the loop needs. The four planted faults are patches that the sign-off applies to a copy, and each is caught. The demodulating chopper on the wrong phase fails stability in the loop bench, and the mirror's diode drawn to the wrong drain fails LVS of tw_ota. The replica with one sink unit lost fails offset_ratio_01 in the detector bench, and the qualifier that lets one miss pass fails logic_bench.
+
+The sign-off run took 223 CPU-minutes of user time in all, against the 180 CPU-minutes that a CI machine with two cores needs, so that item is open in signoff/pending. "CPU time of the benches" gives the figure bench by bench.
 
 ## Ports
 

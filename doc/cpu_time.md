@@ -1,29 +1,43 @@
 # CPU time of the benches
 
-Each ngspice run is single-threaded, so the time from a run's deck being written to its log being closed is its CPU time to within the wait for a free core. With eight runs at once each run takes longer than it would alone. The figures below come from the run folders of `signoff run signoff/teawake.toml -j 8` in `.ci/run` on a clean clone of f0fead9 on 2026-12-24, with the extracted tw_ota and every other block on its schematic. The model, qualifier and flow rows are commands, timed from their first file to their last, and the model's time holds its 18 ngspice runs.
+Each ngspice run is single-threaded, so the time from a run's deck being written to its log being closed is its CPU time to within the wait for a free core. With eight runs at once each run takes about 15 percent longer than it would alone. The figures below come from the run folders of `signoff run signoff/teawake.toml -j 8` in `.ci/run` on a clean clone of fde6868 on 2026-12-25, with the extracted tw_ota and every other block on its schematic, on a machine with nothing else running. The model, qualifier and flow rows are commands, timed from their first file to their last, and the model's time holds its ngspice runs, four threshold decks among them at typical. The whole `.ci/run` took 13363 s of user time, 223 CPU-minutes, and 36.6 minutes of wall time. That is over the 180 CPU-minutes that a CI machine with two cores needs, and signoff/pending lists it.
 
-| Bench | Runs | Per run | In all | Plan per run |
+| Bench | Runs | Per run | In all | Before the cuts, clean-clone run of f0fead9 |
 | --- | --- | --- | --- | --- |
-| detect | 6 | 317 s | 31.7 min | 5 min |
-| threshold | 30 | 129 s | 64.7 min | 3 min |
-| wakeup | 3 | 283 s | 14.2 min | 3 min |
-| supply | 1 | 48 s | 0.8 min | 1 min |
-| powerup | 3 | 168 s | 8.4 min | 3 min |
-| detector | 3 | 62 s | 3.1 min | 1 min |
-| field | 1 | 11 s | 0.2 min | |
-| offset | 93 | 25 s | 38.3 min | 20 s |
-| law | 3 | 59 s | 2.9 min | 3 min |
-| noise | 3 | 1.4 s | 0.1 min | 20 s |
-| loop | 8 | 3.3 s | 0.4 min | 20 s |
-| startup | 33 | 4.7 s | 2.6 min | 20 s |
-| latch | 3 | 293 s | 14.7 min | |
-| latch_offset | 30 | 8.7 s | 4.3 min | |
-| clkgen | 6 | 74 s | 7.4 min | |
-| qualifier_cosim | 3 | 0.6 s | 0.0 min | |
-| model | 3 | 222 s | 11.1 min | |
-| qualifier | 1 | 1 s | 0.0 min | |
-| flow | 1 | 71 s | 1.2 min | |
-| total | | | 198 min | |
+| threshold | 30 | 170 s | 85.2 min | 64.7 min |
+| detect | 6 | 359 s | 35.9 min | 31.7 min |
+| model | 3 | 408 s | 20.4 min | 11.1 min |
+| offset | 93 | 13 s | 20.2 min | 38.3 min |
+| wakeup | 3 | 285 s | 14.3 min | 14.2 min |
+| powerup | 3 | 194 s | 9.7 min | new |
+| select_chain | 1 | 573 s | 9.5 min | new |
+| clkgen | 6 | 91 s | 9.1 min | 7.4 min |
+| detector | 3 | 79 s | 3.9 min | 3.1 min |
+| law | 3 | 74 s | 3.7 min | 2.9 min |
+| startup | 33 | 6 s | 3.3 min | 2.6 min |
+| latch | 3 | 35 s | 1.8 min | 14.7 min |
+| select_offset | 30 | 3 s | 1.7 min | new |
+| latch_offset | 30 | 2 s | 1.2 min | 4.3 min |
+| flow | 1 | 69 s | 1.2 min | 1.2 min |
+| supply | 1 | 60 s | 1.0 min | 0.8 min |
+| loop | 8 | 4 s | 0.5 min | 0.4 min |
+| field | 1 | 20 s | 0.3 min | 0.2 min |
+| noise, qualifier_cosim, qualifier | 7 | 1 to 2 s | 0.2 min | 0.1 min |
+| total of the benches | | | 223 min | 198 min |
+
+The planted faults, the tw_ota sign-off, the builds and pytest take the rest of the user time. The chain decks take longer a run than in the run of f0fead9, 170 s against 129 s a threshold sample over a run 1.8 us shorter. No run isolated the cause. Since then the macro gained the threshold select's devices and the start-up's sense, and the latch filters changed. The threshold deck alone at typical took 146 s of user time on an idle machine (`/usr/bin/time signoff sim signoff/teawake.toml threshold --corner typical --samples 0 -j 1`, 2026-12-25).
+
+## Where the time goes next
+
+The threshold bench's 30 samples hold 85 of the 223 CPU-minutes. With the qualifier's d_cosim instance taken out of a copy of the top cell, the threshold deck at typical took 80 s of user time in place of 141 s, so the co-simulation with Icarus costs about 45 percent of every chain run. That copy's decisions also moved, since the digital events had shaped the analog time steps, so it is a measurement of the cost and not a design. A qualifier in Verilator, or a co-simulation that wakes only on the gated clock, is the next lever. The trials below were rejected.
+
+| Trial on the threshold deck | User time | Figure | Kept |
+| --- | --- | --- | --- |
+| as built, typical | 141 to 146 s | threshold_mv 6.435 mV | yes |
+| reltol 2e-3 | 94 s | no crossing on one phase | no |
+| gear integration | 200 s | no crossing on one phase | no |
+| 5 ns print step | 142 s | no change of time | no |
+| rest and ramps 6 us earlier, slow samples 1 to 4 | not timed | thresholds moved by -0.18, +0.04, +0.05 and -0.17 mV, paired by seed | no |
 
 The offset bench holds 93 runs because its rows take 30 samples at each of three corners beside the three runs without mismatch, and the loop bench adds 5 samples at fast for stability_mismatch. The startup bench adds 30 samples at slow for startup_pd_mismatch. The latch bench holds two copies of the latch on 88 us, so that each input level settles behind the latch's input filters.
 
@@ -37,7 +51,7 @@ The powerup bench carries no field, so it runs with a 20 ns largest step. With 5
 
 ## CI
 
-`.ci/run` on a clean clone of f0fead9, with an empty HOME, ran from 22:54:53 to 23:23 on 2026-12-24, about 28 minutes on 8 cores. It ended in SIGNOFF FAIL because the planted replica fault's patch no longer applied to the regenerated detector sheet, and c7a10b9 mends that patch. The clean-clone run of c7a10b9 that followed took 1737 s of wall time, under the 30 minutes that CI aims at, and ended in SIGNOFF OPEN with exit status 0. Its figures equal those of the run before.
+`.ci/run` on a clean clone of fde6868 with an empty HOME took 36.6 minutes of wall time on 8 cores and ended in SIGNOFF FAIL, because a pending row (select_reject_00_release) no longer had anything failing under it after the latch filter change. ae18c23 removes that row and changes nothing else that CI reads. The clean-clone run of ae18c23 is the sign-off run that the README and the datasheet quote. An earlier clean-clone run of abad206, made while other simulations shared the machine, took 209 CPU-minutes and 42.5 minutes.
 
 ## Cuts for a CI machine with two cores
 

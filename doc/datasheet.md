@@ -1,12 +1,12 @@
 # teawake datasheet
 
-teawake is a 13.56 MHz wake-up receiver macro in SKY130 for a body-worn sensor patch. It raises wake when a carrier of 50 mV peak at its detector input has been present for 32 decisions in a row, and at none of the three corners does it do so for a carrier of 15 mV (detect bench of the sign-off run, extracted core). The threshold needs no trim. In the sign-off run named under "Electrical characteristics", on the extracted core, it draws 0.86 nA in power-down and 8.64 uA once released, at typical.
+teawake is a 13.56 MHz wake-up receiver macro in SKY130 for a body-worn sensor patch. It raises wake when a carrier of 50 mV peak at its detector input has been present for 32 decisions in a row, and at none of the three corners does it do so for a carrier of 15 mV (detect bench of the sign-off run, extracted core). The threshold needs no trim. In the sign-off run named under "Electrical characteristics", on the extracted core, it draws 0.91 nA in power-down and 8.89 uA once released, at typical.
 
 ## Design
 
-A loop antenna of Q 20 outside the core drives rfin, the gate of MD, an nfet_01v8_lvt source follower held in weak inversion. The source rises by about A squared over 4 n squared UT with the carrier peak A. A matched replica MR, biased alike but without the carrier, carries N_R tenths of MD's sink current, so the two outputs differ by UT ln(10 / N_R) with no field and cross at the threshold. MD sinks into ten equal units and MR into nine of the same unit, of which the threshold select thr[1:0] leaves N_R = 9 - thr, so code 01 gives the 5:4 ratio that the specification's rows hold at. A removed unit has its gate taken from vbn to vss, and no switch sits in any unit's current path. The detector bench of the sign-off run puts the threshold at 33.1, 36.1 and 41.1 mV of peak at slow, typical and fast, on the extracted core. The rfb generator sets the gate bias of both and pre-charges rfb after power-down.
+A loop antenna of Q 20 outside the core drives rfin, the gate of MD, an nfet_01v8_lvt source follower held in weak inversion. The source rises by about A squared over 4 n squared UT with the carrier peak A. A matched replica MR, biased alike but without the carrier, carries N_R tenths of MD's sink current, so the two outputs differ by UT ln(10 / N_R) with no field and cross at the threshold. MD sinks into ten equal units and MR into nine of the same unit, of which the threshold select thr[1:0] leaves N_R = 9 - thr, so code 01 gives the 5:4 ratio that the specification's rows hold at. A removed unit has its gate taken from vbn to vss, and no switch sits in any unit's current path. At code 01 the detector bench of the sign-off run puts the threshold at 33.0, 36.2 and 41.3 mV of peak at slow, typical and fast, on the extracted core. The rfb generator sets the gate bias of both and pre-charges rfb after power-down.
 
-A chopped PMOS-input folded-cascode OTA in a gain-of-20 loop amplifies vdm - vdr. The loop's divider tw_fb is a row of 20 res_high_po units of 500 kOhm, 10 MOhm in all, so that it barely loads the single-stage OTA. A 0.6 pF lead capacitor across the upper 19 units cancels the pole that the string makes with the 11.3 pF from fb to vdr, and the loop bench of the sign-off run gives a loop gain of 13.6 to 16.1 over the three corners, on the extracted core. Its input chopper moves the offset to 250 kHz, and a demodulating chopper ahead of the unswitched cascodes brings the signal back, so the residual offset follows twice the input spike's area times the chopping frequency. A StrongARM latch behind a 500 kOhm and 2 pF filter on each input samples out against vdr once a clock period, half-way through each chopper phase. The SystemVerilog qualifier counts its decisions. A weak-inversion beta multiplier with a start-up sense and power-down feeds every block, and tw_clkgen makes the non-overlapping chopper phases and the latch clock from the 500 kHz clock.
+A chopped PMOS-input folded-cascode OTA in a gain-of-20 loop amplifies vdm - vdr. The loop's divider tw_fb is a row of 20 res_high_po units of 500 kOhm, 10 MOhm in all, so that it barely loads the single-stage OTA. A 0.6 pF lead capacitor across the upper 19 units cancels the pole that the string makes with the 11.3 pF from fb to vdr, and the loop bench of the sign-off run gives a loop gain of 13.6 to 16.1 over the three corners, on the extracted core. Its input chopper moves the offset to 250 kHz, and a demodulating chopper ahead of the unswitched cascodes brings the signal back, so the residual offset follows twice the input spike's area times the chopping frequency. A StrongARM latch behind a 125 kOhm and 2 pF filter on each input samples out against vdr once a clock period, half-way through each chopper phase. The filter keeps the latch's kick off vdr, and its lag is short enough that the mid-phase sample falls on the filtered ripple's zero crossing. The SystemVerilog qualifier counts its decisions. A weak-inversion beta multiplier with a start-up sense and power-down feeds every block, and tw_clkgen makes the non-overlapping chopper phases and the latch clock from the 500 kHz clock.
 
 The amplifier core tw_ota is drawn in Magic with a common-centroid input pair and mirror, and every figure that involves the amplifier comes from its extracted netlist. The other blocks are simulated from their schematics with junction areas and estimated wire loads.
 
@@ -28,12 +28,16 @@ The amplifier core tw_ota is drawn in Magic with a common-centroid input pair an
 
 | Time after pd falls | Event |
 | --- | --- |
-| 0 to 5.3 us | the bias starts, its sense holding the start-up kick until the core carries current |
-| 0 to 8.2 us | the rfb generator pre-charges rfb, and vdm and vdr come to their levels |
+| 0 to 5.2 us | the bias starts, its sense holding the start-up kick until the loop carries about three quarters of its final current, and the qualifier is held in reset while the kick holds |
+| 0 to 7.1 us | the rfb generator pre-charges rfb, and vdm and vdr come to their levels |
 | 0 to 32 us | the qualifier ignores the first 16 decisions and holds its count at zero |
 | from 32 us | each decision counts, and wake rises on the 32nd above-threshold decision in a row |
 
-The times in the table come from the sign-off run on the extracted core. The bias settles within 10 percent in 2.1 to 5.3 us over the corners (startup bench), and rfb, vdm and vdr come within 5 mV of their levels in 4.8 to 8.2 us (detector bench). The ignored decisions are set by the qualifier. With a 50 mV burst present at release, the decisions are all correct from 5.0 to 9.0 us after pd falls over the corners, against the 40 us limit (wakeup bench). With no field or a 15 mV field, no decision after the ignored ones reads above the threshold and wake stays low. A burst that starts after the ignored decisions raises wake 70.0 us after its start, and the 32nd decision falls at 69.0 us (detect bench).
+The times in the table come from the sign-off run on the extracted core. The bias settles within 10 percent in 2.7 to 5.2 us over the corners (startup bench), and its lowest current after the kick is 0.72 to 0.99 of its final value, 0.60 at worst over 30 samples at slow. rfb, vdm and vdr come within 5 mV of their levels in 5.5 to 7.1 us (detector bench). With a 50 mV burst present at release, the decisions are all correct from 5.0 to 9.0 us after pd falls over the corners, against the 40 us limit (wakeup bench). With no field or a 15 mV field, no decision after the ignored ones reads above the threshold and wake stays low. A burst that starts after the ignored decisions raises wake 68.0 us after its start, and the 32nd decision falls at 67.0 us (detect bench). thr may change only while pd is high.
+
+### Power-up
+
+tw_bias drives the qualifier's reset while pd is high or while its start-up kick holds, so the macro resets itself while vdd rises, even with pd held low. With the supply ramped from 0 V in 20 us, pd low and no field, the reset falls 14.7 to 20.4 us after the ramp begins over the corners, wake stays low and is never unknown once the supply has passed 0.5 V, and no decision after the ignored ones reads above the threshold up to 200 us (powerup bench of the sign-off run). In the model and in Icarus the qualifier's flip-flops start unknown until that reset.
 
 ## Threshold select
 
@@ -54,28 +58,28 @@ Detection probability for bursts of 100 us against the carrier peak at each code
 
 ## Electrical characteristics
 
-The figures are the worst over the corners that each row covers, from the sign-off run `signoff run signoff/teawake.toml -j 8` in CI on a clean clone of c7a10b9 on 2026-12-24. The run of f0fead9 before it gave the same figures, and the plots below come from that run. "Extracted core" means the extracted tw_ota with the other blocks on their schematics. The project's own rows, such as the amplifier's closed-loop gain of 18.53 to 18.73 and its bandwidth of 40.4 to 69.3 kHz, are in the README's results.
+The figures are the worst over the corners that each row covers, from the sign-off run `signoff run signoff/teawake.toml -j 8` in CI on a clean clone of ae18c23 on 2026-12-25, with thr at 01. "Extracted core" means the extracted tw_ota with the other blocks on their schematics. The project's own rows, such as the amplifier's closed-loop gain of 18.53 to 18.73 and the threshold select's rows, are in the README's results.
 
 | Row | Limit | Figure | Corner | Source | Run | Status |
 | --- | --- | --- | --- | --- | --- | --- |
-| wake_typical | at most 100 us | 70.0 us | typical | extracted core | sign-off run, bench detect | met |
-| wake | at most 100 us | 70.0 us | slow (70.0 at all three) | extracted core | sign-off run, bench detect | met |
-| detect_50mv | at most 100 us | 69.0 us | slow (69.0 at all three) | extracted core | sign-off run, bench detect | met |
+| wake_typical | at most 100 us | 68.0 us | typical | extracted core | sign-off run, bench detect | met |
+| wake | at most 100 us | 68.0 us | slow (68.0 at all three) | extracted core | sign-off run, bench detect | met |
+| detect_50mv | at most 100 us | 67.0 us | slow (67.0 at all three) | extracted core | sign-off run, bench detect | met |
 | reject_15mv | at most 0 | 0 | all three | extracted core | sign-off run, bench detect | met |
-| detect_50mv_1v4 (stretch) | at most 100 us | 69.0 us | all three at 1.4 V | extracted core | sign-off run, bench detect | met |
+| detect_50mv_1v4 (stretch) | at most 100 us | 69.0 us | slow at 1.4 V (67.0 to 69.0) | extracted core | sign-off run, bench detect | met |
 | reject_15mv_1v4 (stretch) | at most 0 | 0 | all three at 1.4 V | extracted core | sign-off run, bench detect | met |
-| threshold_sigma | at most 1.0 mV | 0.558 mV | slow, 30 samples | extracted core | sign-off run, bench threshold | met |
-| threshold_sigma_stretch (stretch) | at most 0.6 mV | 0.558 mV | slow, 30 samples | extracted core | sign-off run, bench threshold | met |
-| offset_residual | within 200 uV | -78.2 to 91.3 uV | slow, mean and 3 sigma of 30 samples at each corner | extracted core | sign-off run, bench offset | met |
-| residual_law | 0.5 to 2.0 | 1.173 to 1.203 | all three | extracted core | sign-off run, bench law | met |
-| noise_500k | at most 60 nV/rtHz | 50.7 nV/rtHz | slow | extracted core, estimate from .noise | sign-off run, bench noise | met |
-| stability | at least 60 deg | 98.0 deg | slow | extracted core | sign-off run, bench loop | met |
-| startup_pd | at most 10 us | 5.28 us | slow | extracted core | sign-off run, bench startup | met |
-| startup_ramp | at most 10 us | 0.69 us | slow | extracted core | sign-off run, bench startup | met |
+| threshold_sigma | at most 1.0 mV | 0.570 mV | slow, 30 samples | extracted core | sign-off run, bench threshold | met |
+| threshold_sigma_stretch (stretch) | at most 0.6 mV | 0.570 mV | slow, 30 samples | extracted core | sign-off run, bench threshold | met |
+| offset_residual | within 200 uV | -73.6 to 79.5 uV | slow, mean and 3 sigma of 30 samples at each corner | extracted core | sign-off run, bench offset | met |
+| residual_law | 0.5 to 2.0 | 1.175 to 1.199 | all three | extracted core | sign-off run, bench law | met |
+| noise_500k | at most 60 nV/rtHz | 50.6 nV/rtHz | slow | extracted core, estimate from .noise | sign-off run, bench noise | met |
+| stability | at least 60 deg | 96.9 deg | slow | extracted core | sign-off run, bench loop | met |
+| startup_pd | at most 10 us | 5.18 us | slow | extracted core | sign-off run, bench startup | met |
+| startup_ramp | at most 10 us | 0 us | all three | extracted core | sign-off run, bench startup | met |
 | wakeup | at most 40 us | 9.02 us | slow | extracted core | sign-off run, bench wakeup | met |
-| supply_active | at most 12 uA | 8.64 uA | typical | extracted core | sign-off run, bench supply | met |
-| supply_pd | at most 50 nA | 0.86 nA | typical | extracted core | sign-off run, bench supply | met |
-| model_agreement | at most 0.5 mV | -0.046 mV | fast (0.035 slow, 0.033 typical) | model against extracted core | sign-off run, bench model | met |
+| supply_active | at most 12 uA | 8.89 uA | typical | extracted core | sign-off run, bench supply | met |
+| supply_pd | at most 50 nA | 0.91 nA | typical | extracted core | sign-off run, bench supply | met |
+| model_agreement | at most 0.5 mV | 0.087 mV | typical (0.062 slow, 0.062 fast) | model against extracted core | sign-off run, bench model | met |
 | logic_bench | 0 failures | 0 | no corner | model in Icarus | sign-off run, bench qualifier | met |
 | logic_reset | 0 unknowns | 0 | no corner | Icarus | sign-off run, bench qualifier | met |
 | flow_violations | 0 | 0 | slow and fast, 5 percent derate | OpenROAD flow | sign-off run, bench flow | met |
@@ -138,13 +142,10 @@ The drawn tw_ota core, from KLayout, drawn by tools/layout_picture.py from the G
 
 ## Open items
 
-Four items of the specification and the project's own rows are not met. They are listed in signoff/pending, which CI prints, and the sign-off ends in SIGNOFF OPEN until they close. The mid-phase offsets come from the sign-off run on the extracted core and the dead time from the same run on the schematic of tw_clkgen and tw_bias. The threshold margins come from `make threshold-mismatch` and the sign-off run's slow samples, on the extracted core, as "Threshold mismatch at typical and fast" records.
+Three items are not met. They are listed in signoff/pending, which CI prints, and the sign-off ends in SIGNOFF OPEN until they close.
 
 | Item | Best figure | Limit | Reason |
 | --- | --- | --- | --- |
-| offset_sampled_c1 (project row) | -247 uV at fast, -219 uV at typical, 181 uV at slow | within 200 uV | the unchopped offset of 1.04 mV sigma leaves a ripple at mid-phase that grows with the square of the loop bandwidth. A pair and top sources of four times the area met it at fast but doubled the residual's own slope, so that attempt is not kept |
-| offset_sampled_c2 (project row) | 284 uV at fast, 258 uV at typical, 229 uV at slow | within 200 uV | the same as offset_sampled_c1 |
-| threshold_mismatch | 7.7 sigma of margin at 50 mV against 14.4 at 15 mV, within the fast corner | balanced margins | the threshold UT ln 1.25 rises with temperature while the rise at a given field falls. A 5:4 ratio of equal units cannot move one corner alone. Across corners the two worst margins are balanced at 7.7 and 7.9 sigma |
-| clock_dead_time_1v4 (stretch) | 0.11 to 173 ns at slow and 1.4 V | 10 to 30 ns | the bias falls back almost to zero after its start-up kick at slow and 1.4 V and creeps up for about 28 us. A start-up sense that met the rows widened the mid-phase offset samples, so it was taken back |
-
-The chain still decides correctly at slow and 1.4 V, where detect_50mv_1v4 and reject_15mv_1v4 are met.
+| amplifier_bandwidth (project row) | 29.1 kHz at slow, 38.2 kHz at typical, 50.7 kHz at fast | 40 to 70 kHz | the latch's input filters load out, which the loop bench left out until now. Detection still takes 67 us and the mid-phase samples are met |
+| threshold_mismatch | 7.7 sigma of margin at 50 mV against 14.4 at 15 mV, within the fast corner, before the threshold select | balanced margins | the threshold UT ln 1.25 rises with temperature while the rise at a given field falls, and a ratio of equal units cannot move one corner alone |
+| CPU of the sign-off run | 223 CPU-minutes | 180 CPU-minutes | the threshold bench's 30 chain runs hold 85 of them, and the qualifier's co-simulation takes about 45 percent of each chain run |

@@ -21,25 +21,25 @@ The noise is an estimate. model/noise.sp runs .noise from 10 kHz to 100 MHz at t
 
 The threshold is the rise of vdm above its no-field value where the decisions change, as the mean of the up and down ramps and of the two chopper phases. The transistors' figure comes from benches/threshold.sp with its ramp moved so that it is centred on the detector bench's threshold peak. Its half-span in peak squared is 77 percent of the centre, the share of the sign-off deck, so that the crossing falls mid-ramp at every corner and code. The model runs the same ramp in model/threshold_tb.sv and its decisions go through the same function of tools/decisions.py.
 
-The table gives the parameters and the agreement at each corner, from `signoff sim signoff/teawake.toml model --corner C` on 2026-12-24 on the tree of commit 1883ff6. The transistor figures are from the extracted tw_ota core with every other block on its schematic, and the model's from Icarus.
+The table gives the parameters and the agreement at each corner, from the model bench of the clean-clone sign-off run of ae18c23 on 2026-12-25. The transistor figures are from the extracted tw_ota core with every other block on its schematic, and the model's from Icarus.
 
 | Figure | slow | typical | fast |
 | --- | --- | --- | --- |
-| replica offset d(0), mV | -5.517 | -5.961 | -6.730 |
-| threshold peak from the staircase, mV | 33.08 | 36.10 | 41.09 |
+| replica offset d(0), mV | -5.494 | -5.982 | -6.788 |
+| threshold peak from the staircase, mV | 33.04 | 36.18 | 41.30 |
 | gain G | 18.53 | 18.65 | 18.73 |
-| mid-phase residual, phase c1 and c2, uV | 2.55 and 2.19 | 3.56 and 2.78 | 5.49 and 3.95 |
-| closed-loop bandwidth f_bw, kHz | 40.4 | 52.8 | 69.3 |
-| noise at the latch inputs, uV rms | 267 | 315 | 377 |
-| noise referred to the amplifier input, uV rms | 14.4 | 16.9 | 20.1 |
-| detector noise alone at vdm - vdr, uV rms | 36.3 | 39.9 | 44.8 |
-| latch trip point, mV | -0.007 | 0.007 | 0.007 |
-| ramp, mV of peak | 18.0 to 43.2 | 23.1 to 45.5 | 30.3 to 49.6 |
-| model threshold, mV of vdm | 5.976 | 6.494 | 7.329 |
-| transistor threshold, mV of vdm | 5.940 | 6.461 | 7.374 |
-| model_threshold_error, mV, against 0.5 | 0.035 | 0.033 | -0.046 |
+| mid-phase residual, phase c1 and c2, uV | 2.86 and 2.19 | 4.17 and 2.88 | 6.33 and 4.29 |
+| closed-loop bandwidth f_bw, with the latch filters, kHz | 29.1 | 38.3 | 50.7 |
+| noise at the latch inputs, uV rms | 287 | 335 | 399 |
+| noise referred to the amplifier input, uV rms | 15.5 | 18.0 | 21.3 |
+| detector noise alone at vdm - vdr, uV rms | 37.8 | 41.4 | 46.1 |
+| latch trip point, mV | 0.007 | 0.007 | -0.007 |
+| ramp, mV of peak | 15.7 to 44.0 | 17.2 to 48.2 | 19.6 to 55.0 |
+| model threshold, mV of vdm | 5.966 | 6.501 | 7.353 |
+| transistor threshold, mV of vdm | 5.904 | 6.414 | 7.290 |
+| model_threshold_error, mV, against 0.5 | 0.062 | 0.087 | 0.062 |
 
-The transistors' threshold sits 0.42 to 0.64 mV above the size of the replica offset. The model reproduces this, because it takes the rise of vdm and vdm - vdr separately from the staircase and runs the same ramp through the same loop lag.
+The transistors' threshold sits 0.41 to 0.50 mV above the size of the replica offset. The model reproduces this, because it takes the rise of vdm and vdm - vdr separately from the staircase and runs the same ramp through the same loop lag.
 
 ## A planted fault through the model
 
@@ -51,9 +51,12 @@ The model takes thr as a port. The detector bench prints each code's no-field of
 
 | Code | Threshold peak, mV | Model threshold, mV of vdm | Transistor threshold, mV of vdm | Error, mV |
 | --- | --- | --- | --- | --- |
-CODE_ROWS
+| 00 | 24.80 | 3.005 | 3.091 | -0.087 |
+| 01 | 36.18 | 6.501 | 6.414 | 0.087 |
+| 10 | 46.06 | 10.273 | 10.491 | -0.218 |
+| 11 | 55.51 | 14.499 | 14.825 | -0.326 |
 
-The table comes from the model bench of the sign-off run named in the README. The error grows at code 11, where the ramp is steepest. There the decisions lie about 1.1 mV of vdm apart on each chopper phase, and the transistor chain, whose detector and latch filter add lag that the model's single pole leaves out, crosses one or two decisions later on both ramps.
+The table comes from the model bench at typical in the clean-clone sign-off run of ae18c23, with the extracted tw_ota and every other block on its schematic, and from the model in Icarus. The error grows at code 11, where the ramp is steepest. There the decisions lie about 1.1 mV of vdm apart on each chopper phase, and the transistor chain, whose detector and latch filter add lag that the model's single pole leaves out, crosses one or two decisions later on both ramps.
 
 ## Long records
 
