@@ -19,7 +19,7 @@ The leaf cells are xschem schematics in xschem/, netlisted by the build. The lev
 
 The tw_ota core is drawn in Magic (layout/tw_ota.tcl) and extracted, and every bench that holds the amplifier simulates that extracted core. The other blocks are simulated from their schematics with estimated wire loads. The Source column says which of the two a figure rests on: "extracted core" means the extracted tw_ota with the other blocks on their schematics. The model_agreement rows compare the real-number model with the transistors, and the logic and flow rows come from Icarus Verilog and the OpenROAD flow. Rows of the specification that are not met, and parts that are not built, are listed in signoff/pending, which CI prints. Every row of the specification is measured with the threshold select at code 01.
 
-The sign-off run is `signoff run signoff/teawake.toml -j 8` in `.ci/run` on the clean-clone run of ae18c23 on 2026-12-25, and the Run column names its bench. It ends in SIGNOFF OPEN with exit status 0. The figure is the worst over the corners that the row covers, and the corner is where it fell. Threshold margins at typical and fast, outside CI, are in "Threshold mismatch at typical and fast", which predates the threshold select, and the blocks' figures at the crossings of the ranges are in "Crossings".
+The sign-off run is `signoff run signoff/teawake.toml -j 8` in `.ci/run` on the clean-clone run of ae18c23 on 2026-12-25, and the Run column names its bench. It ends in SIGNOFF OPEN with exit status 0. The figure is the worst over the corners that the row covers, and the corner is where it fell. Threshold margins at typical and fast, outside CI, are in "Threshold mismatch at typical and fast", and the blocks' figures at the crossings of the ranges are in "Crossings". Both come from trees before the threshold select, the start-up repair and the latch filter change, apart from the start-up bench at three crossings that "Chopper dead time at slow and 1.4 V" records.
 
 | Row | Limit | Figure | Corner | Source | Run | Status |
 | --- | --- | --- | --- | --- | --- | --- |
