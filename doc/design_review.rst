@@ -217,7 +217,7 @@ The built macro was read as netlists, benches, sign-off logs and failure notes, 
      - The clean-clone CI took 213 CPU-minutes, about 110 minutes on a 2-core machine against a 120-minute limit, before the threshold select's rows.
      - serious
      - Not closed. The latch bench runs on a 1 ns largest step with trtol 1, the offset bench sweeps its gain in 2 mV steps, and the detect, wakeup and threshold runs end where their figures are decided, each with its accuracy check. These cut about 50 CPU-minutes, and the threshold select, the power-up bench and the model's three other codes added about 35. The qualifier's co-simulation takes about 45 percent of every chain run and is the next place to look.
-     - "CPU time of the benches", from the clean-clone run of fde6868: 223 CPU-minutes, listed in signoff/pending as ci_cpu_minutes.
+     - "CPU time of the benches", from the clean-clone run of ae18c23: 205 CPU-minutes, listed in signoff/pending as ci_cpu_minutes.
    * - 7
      - At fast the model bench read threshold_error_mv = 0.0068 mV, which signoff took for a figure without its unit's prefix, so a better model would fail CI.
      - minor

@@ -12,6 +12,7 @@ that name that run on the plot.
 
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 import matplotlib
@@ -78,7 +79,16 @@ def law(folder, run, output):
     figure.savefig(output, dpi=110)
 
 
+def detect_times():
+    """The detect bench's burst starts and the 15 mV burst's end, in us, from its post line."""
+    configuration = tomllib.loads((model_bench.ROOT / "signoff/benches/chain.toml").read_text())
+    post = [item["post"] for item in configuration["bench"] if item["name"] == "detect"][0]
+    times = dict(word.split("=") for word in post.split() if "=" in word)
+    return {name: float(times[name]) * 1e6 for name in ("t15on", "t15off", "t50on")}
+
+
 def wakeup(folder, run, output):
+    bursts = detect_times()
     table = decisions.read_table(Path(folder) / "detect" / "typical" / "detect.txt")
     time = decisions.column(table, "time") * 1e6
     difference = (decisions.column(table, "vdm") - decisions.column(table, "vdr")) * 1e3
@@ -90,8 +100,8 @@ def wakeup(folder, run, output):
         row.set_ylabel(name, fontsize=8)
         row.grid(alpha=0.3)
         # the two bursts of the detect bench
-        row.axvspan(40, 140, color="tab:orange", alpha=0.12)
-        row.axvspan(160, 280, color="tab:green", alpha=0.12)
+        row.axvspan(bursts["t15on"], bursts["t15off"], color="tab:orange", alpha=0.12)
+        row.axvspan(bursts["t50on"], time[-1], color="tab:green", alpha=0.12)
     rows[1].set_ylim(-10, 10)
     rows[0].set_title("pd release, a 15 mV burst (orange) and a 50 mV burst (green), typical", fontsize=9)
     rows[-1].set_xlabel("time (us)")

@@ -1,35 +1,35 @@
 # CPU time of the benches
 
-Each ngspice run is single-threaded, so the time from a run's deck being written to its log being closed is its CPU time to within the wait for a free core. With eight runs at once each run takes about 15 percent longer than it would alone. The figures below come from the run folders of `signoff run signoff/teawake.toml -j 8` in `.ci/run` on a clean clone of fde6868 on 2026-12-25, with the extracted tw_ota and every other block on its schematic, on a machine with nothing else running. The model, qualifier and flow rows are commands, timed from their first file to their last, and the model's time holds its ngspice runs, four threshold decks among them at typical. The whole `.ci/run` took 13363 s of user time, 223 CPU-minutes, and 36.6 minutes of wall time. That is over the 180 CPU-minutes that a CI machine with two cores needs, and signoff/pending lists it.
+Each ngspice run is single-threaded, so the time from a run's deck being written to its log being closed is its CPU time to within the wait for a free core. With eight runs at once each run takes about 15 percent longer than it would alone. The figures below come from the run folders of `signoff run signoff/teawake.toml -j 8` in `.ci/run` on a clean clone of ae18c23 on 2026-12-25, with the extracted tw_ota and every other block on its schematic, on a machine with nothing else running. The model, qualifier and flow rows are commands, timed from their first file to their last, and the model's time holds its ngspice runs, four threshold decks among them at typical. The whole `.ci/run` took 12319 s of user time, 205 CPU-minutes, and 34.1 minutes of wall time. That is over the 180 CPU-minutes that a CI machine with two cores needs, and signoff/pending lists it. The clean-clone run of fde6868 just before it, with the same netlists and benches, took 223 CPU-minutes, so two runs of one tree differ by about 9 percent.
 
 | Bench | Runs | Per run | In all | Before the cuts, clean-clone run of f0fead9 |
 | --- | --- | --- | --- | --- |
-| threshold | 30 | 170 s | 85.2 min | 64.7 min |
-| detect | 6 | 359 s | 35.9 min | 31.7 min |
-| model | 3 | 408 s | 20.4 min | 11.1 min |
+| threshold | 30 | 150 s | 74.8 min | 64.7 min |
+| detect | 6 | 345 s | 34.5 min | 31.7 min |
 | offset | 93 | 13 s | 20.2 min | 38.3 min |
-| wakeup | 3 | 285 s | 14.3 min | 14.2 min |
-| powerup | 3 | 194 s | 9.7 min | new |
-| select_chain | 1 | 573 s | 9.5 min | new |
-| clkgen | 6 | 91 s | 9.1 min | 7.4 min |
-| detector | 3 | 79 s | 3.9 min | 3.1 min |
-| law | 3 | 74 s | 3.7 min | 2.9 min |
-| startup | 33 | 6 s | 3.3 min | 2.6 min |
-| latch | 3 | 35 s | 1.8 min | 14.7 min |
-| select_offset | 30 | 3 s | 1.7 min | new |
-| latch_offset | 30 | 2 s | 1.2 min | 4.3 min |
-| flow | 1 | 69 s | 1.2 min | 1.2 min |
-| supply | 1 | 60 s | 1.0 min | 0.8 min |
-| loop | 8 | 4 s | 0.5 min | 0.4 min |
-| field | 1 | 20 s | 0.3 min | 0.2 min |
+| model | 3 | 400 s | 20.0 min | 11.1 min |
+| wakeup | 3 | 275 s | 13.8 min | 14.2 min |
+| select_chain | 1 | 540 s | 9.0 min | new |
+| powerup | 3 | 171 s | 8.5 min | new |
+| clkgen | 6 | 77 s | 7.7 min | 7.4 min |
+| startup | 33 | 6 s | 3.5 min | 2.6 min |
+| detector | 3 | 68 s | 3.4 min | 3.1 min |
+| law | 3 | 68 s | 3.4 min | 2.9 min |
+| latch | 3 | 30 s | 1.5 min | 14.7 min |
+| select_offset | 30 | 3 s | 1.4 min | new |
+| flow | 1 | 77 s | 1.3 min | 1.2 min |
+| latch_offset | 30 | 2 s | 1.1 min | 4.3 min |
+| supply | 1 | 52 s | 0.9 min | 0.8 min |
+| loop | 8 | 4 s | 0.6 min | 0.4 min |
+| field | 1 | 17 s | 0.3 min | 0.2 min |
 | noise, qualifier_cosim, qualifier | 7 | 1 to 2 s | 0.2 min | 0.1 min |
-| total of the benches | | | 223 min | 198 min |
+| total of the benches | | | 206 min | 198 min |
 
-The planted faults, the tw_ota sign-off, the builds and pytest take the rest of the user time. The chain decks take longer a run than in the run of f0fead9, 170 s against 129 s a threshold sample over a run 1.8 us shorter. No run isolated the cause. Since then the macro gained the threshold select's devices and the start-up's sense, and the latch filters changed. The threshold deck alone at typical took 146 s of user time on an idle machine (`/usr/bin/time signoff sim signoff/teawake.toml threshold --corner typical --samples 0 -j 1`, 2026-12-25).
+The planted faults, the tw_ota sign-off, the builds and pytest take the rest of the user time. The chain decks take longer a run than in the run of f0fead9, 150 s against 129 s a threshold sample over a run 1.8 us shorter. No run isolated the cause. Since then the macro gained the threshold select's devices and the start-up's sense, and the latch filters changed. The threshold deck alone at typical took 146 s of user time on an idle machine (`/usr/bin/time signoff sim signoff/teawake.toml threshold --corner typical --samples 0 -j 1`, 2026-12-25).
 
 ## Where the time goes next
 
-The threshold bench's 30 samples hold 85 of the 223 CPU-minutes. With the qualifier's d_cosim instance taken out of a copy of the top cell, the threshold deck at typical took 80 s of user time in place of 141 s, so the co-simulation with Icarus costs about 45 percent of every chain run. That copy's decisions also moved, since the digital events had shaped the analog time steps, so it is a measurement of the cost and not a design. A qualifier in Verilator, or a co-simulation that wakes only on the gated clock, is the next lever. The trials below were rejected.
+The threshold bench's 30 samples hold 75 of the 205 CPU-minutes. With the qualifier's d_cosim instance taken out of a copy of the top cell, the threshold deck at typical took 80 s of user time in place of 141 s, so the co-simulation with Icarus costs about 45 percent of every chain run. That copy's decisions also moved, since the digital events had shaped the analog time steps, so it is a measurement of the cost and not a design. A qualifier in Verilator, or a co-simulation that wakes only on the gated clock, is the next lever. The trials below were rejected.
 
 | Trial on the threshold deck | User time | Figure | Kept |
 | --- | --- | --- | --- |
@@ -51,7 +51,7 @@ The powerup bench carries no field, so it runs with a 20 ns largest step. With 5
 
 ## CI
 
-`.ci/run` on a clean clone of fde6868 with an empty HOME took 36.6 minutes of wall time on 8 cores and ended in SIGNOFF FAIL, because a pending row (select_reject_00_release) no longer had anything failing under it after the latch filter change. ae18c23 removes that row and changes nothing else that CI reads. The clean-clone run of ae18c23 is the sign-off run that the README and the datasheet quote. An earlier clean-clone run of abad206, made while other simulations shared the machine, took 209 CPU-minutes and 42.5 minutes.
+`.ci/run` on a clean clone of fde6868 with an empty HOME took 36.6 minutes of wall time on 8 cores and ended in SIGNOFF FAIL, because a pending row (select_reject_00_release) no longer had anything failing under it after the latch filter change. ae18c23 removes that row and changes nothing else that CI reads. The clean-clone run of ae18c23 that followed ended in SIGNOFF OPEN with exit status 0 in 2042 s of CI wall time, and it is the sign-off run that the README and the datasheet quote. Its figures equal those of the run of fde6868. An earlier clean-clone run of abad206, made while other simulations shared the machine, took 209 CPU-minutes and 42.5 minutes.
 
 ## Cuts for a CI machine with two cores
 

@@ -54,7 +54,7 @@ The peaks and rises come from the detector bench at each corner, whose 5:4 stair
 
 ![Detection probability against carrier peak for the four codes, from the model](threshold_codes.png)
 
-Detection probability for bursts of 100 us against the carrier peak at each code, from the model's long records at typical with its own noise and with the noise scaled by 30. RECORDS_RUN
+Detection probability for bursts of 100 us against the carrier peak at each code, from the model's long records at typical with its own noise and with the noise scaled by 30. At each code the model detects every burst from 1.05 times its threshold peak with its own noise, and none at the peak itself, where the transistors' threshold sits about 0.4 mV of vdm above the replica's offset. The records come from tools/false_wake.py, the script behind `make false-wake`, run on the model parameters of the sign-off run of ae18c23 with 2 x 10^5 decisions a rate record in place of the target's 10^6, and the figures are the model's.
 
 ## Electrical characteristics
 
@@ -122,19 +122,19 @@ tw_clkgen, the power-down gate, the divider by two, the non-overlap of c1 and c2
 
 ![Detector rise against carrier peak at the three corners, with the threshold](detector_rise.png)
 
-The rise of vdm against the carrier peak at rfin, from the detector bench's staircase at each corner, with each corner's threshold rise dashed. The dotted lines mark the 15 mV and 50 mV peaks. The figures come from the detector bench of the sign-off run of f0fead9, on the extracted core.
+The rise of vdm against the carrier peak at rfin, from the detector bench's staircase at each corner, with each corner's threshold rise dashed. The dotted lines mark the 15 mV and 50 mV peaks. The figures come from the detector bench of the sign-off run of ae18c23, on the extracted core, at code 01.
 
 ![Residual offset against chopping frequency](residual_law.png)
 
-The residual offset referred to the input at four chopping frequencies, as built and with a spike of known size injected at the amplifier's input through the detector's source impedance. The dashed lines are 2 V_inj T_0 f_ch with V_inj and T_0 measured in the same run, the law bench of the sign-off run of f0fead9, on the extracted core.
+The residual offset referred to the input at four chopping frequencies, as built and with a spike of known size injected at the amplifier's input through the detector's source impedance. The dashed lines are 2 V_inj T_0 f_ch with V_inj and T_0 measured in the same run, the law bench of the sign-off run of ae18c23, on the extracted core.
 
 ![Wake-up waveform](wakeup.png)
 
-pd, vdm - vdr, dec and wake in the detect bench at typical, with a 15 mV burst from 40 to 140 us and a 50 mV burst from 160 us, from the same run, on the extracted core.
+pd, vdm - vdr, dec and wake in the detect bench at typical, with a 15 mV burst from 40 to 140 us and a 50 mV burst from 148 us, from the same run, on the extracted core.
 
 ![Detection probability and false-wake rate from the model](model_records.png)
 
-Detection probability for bursts of 100 us and false wakes per hour against the carrier peak, from the model's long records at typical, with its noise scaled by 1, 10, 30 and 100. The records come from `make false-wake` on the tree of 6168201, and the figures are the model's.
+Detection probability for bursts of 100 us and false wakes per hour against the carrier peak at code 01, from the model's long records at typical, with its noise scaled by 1, 10, 30 and 100. The records come from tools/false_wake.py, the script behind `make false-wake`, run on the model parameters of the sign-off run of ae18c23 with 2 x 10^5 decisions a rate record in place of the target's 10^6, and the figures are the model's.
 
 ![tw_ota drawn core](tw_ota_layout.png)
 
@@ -148,4 +148,4 @@ Three items are not met. They are listed in signoff/pending, which CI prints, an
 | --- | --- | --- | --- |
 | amplifier_bandwidth (project row) | 29.1 kHz at slow, 38.2 kHz at typical, 50.7 kHz at fast | 40 to 70 kHz | the latch's input filters load out, which the loop bench left out until now. Detection still takes 67 us and the mid-phase samples are met |
 | threshold_mismatch | 7.7 sigma of margin at 50 mV against 14.4 at 15 mV, within the fast corner, before the threshold select | balanced margins | the threshold UT ln 1.25 rises with temperature while the rise at a given field falls, and a ratio of equal units cannot move one corner alone |
-| CPU of the sign-off run | 223 CPU-minutes | 180 CPU-minutes | the threshold bench's 30 chain runs hold 85 of them, and the qualifier's co-simulation takes about 45 percent of each chain run |
+| CPU of the sign-off run | 205 CPU-minutes | 180 CPU-minutes | the threshold bench's 30 chain runs hold 75 of them, and the qualifier's co-simulation takes about 45 percent of each chain run |

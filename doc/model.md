@@ -60,13 +60,15 @@ The table comes from the model bench at typical in the clean-clone sign-off run 
 
 ## Long records
 
-`make false-wake` runs the model bench at typical for its parameters, then tools/false_wake.py runs records of 10^6 decisions (2 s of operation) at field peaks from zero to 95 percent of the threshold peak, and detection records of bursts of 50 decisions (100 us) each, after 8 decisions with no field. It repeats both with the model's noise scaled by 10, 30 and 100. The figures below come from that target on 2026-12-24 on the tree of commit 6168201. CI runs a short version in the model bench, with 10^5 decisions at 80 percent of the threshold peak and 50 bursts at 50 mV, and prints short_wakes_at_80_percent and short_detected_50mv.
+`make false-wake` runs the model bench at typical for its parameters, then tools/false_wake.py runs, at each threshold code, records of 10^6 decisions (2 s of operation) at field peaks from zero to 95 percent of that code's threshold peak, and detection records of bursts of 50 decisions (100 us) each, after 8 decisions with no field, at 0.85 to 1.4 times the code's peak. It repeats both with the model's noise scaled by 10, 30 and 100. CI runs a short version in the model bench at code 01, with 10^5 decisions at 80 percent of the threshold peak and 50 bursts at 50 mV, and prints short_wakes_at_80_percent and short_detected_50mv.
 
-| Noise scale | Wakes in 10^6 decisions, peak 0 to 34.3 mV | Detection at 35 mV | at 37 mV | at 40 mV | at 45 mV | at 50 mV |
-| --- | --- | --- | --- | --- | --- | --- |
-| 1 | 0 at every peak | 0 | 1 | 1 | 1 | 1 |
-| 10 | 0 at every peak | 0 | 0.496 | 1 | 1 | 1 |
-| 30 | 0 at every peak | 0 | 0.006 | 0.920 | 1 | 1 |
-| 100 | 1 at 34.3 mV, 0 below | 0 | 0 | 0.027 | 0.612 | 0.977 |
+The figures below come from tools/false_wake.py run on the model parameters at typical of the sign-off run of ae18c23, with 2 x 10^5 decisions a rate record in place of the target's 10^6. Each detection figure is the share of 344 bursts.
 
-Each detection figure is the share of 1724 bursts. With the model's own noise no record gives a wake below 95 percent of the threshold peak, so the false-wake rate is under one in 2 s at every point measured, which is 1800 an hour, and 10^6 decisions cannot bound it lower. Wakes appear only with the noise 100 times larger, at 95 percent of the threshold peak. The noise referred to the input is about 17 uV against a margin of about 6 mV of vdm at no field, so noise alone would need over 300 sigma. More noise lowers the detection probability near the threshold, because the qualifier needs 32 decisions in a row and one low decision clears it. The plot doc/model_records.png shows both records.
+| Code | Threshold peak | Detection with the model's noise | Detection with 30 times the noise | Wakes over the records at 0 to 95 percent of the peak |
+| --- | --- | --- | --- | --- |
+| 00 | 24.8 mV | 0 at 21.1 mV, 0 at 23.6 mV, 0 at 24.8 mV, 1 at 26.0 mV, 1 at 27.3 mV, 1 at 31.0 mV, 1 at 34.7 mV | 0 at 21.1 mV, 0 at 23.6 mV, 0 at 24.8 mV, 0.01744 at 26.0 mV, 0.157 at 27.3 mV, 0.9797 at 31.0 mV, 1 at 34.7 mV | 0 at noise x1, 0 at x10, 0 at x30, 1 at x100 |
+| 01 | 36.18 mV | 0 at 30.8 mV, 0 at 34.4 mV, 0 at 36.2 mV, 1 at 38.0 mV, 1 at 39.8 mV, 1 at 45.2 mV, 1 at 50.6 mV | 0 at 30.8 mV, 0 at 34.4 mV, 0 at 36.2 mV, 0.1047 at 38.0 mV, 0.8081 at 39.8 mV, 1 at 45.2 mV, 1 at 50.6 mV | 0 at noise x1, 0 at x10, 0 at x30, 0 at x100 |
+| 10 | 46.06 mV | 0 at 39.1 mV, 0 at 43.8 mV, 0 at 46.1 mV, 1 at 48.4 mV, 1 at 50.7 mV, 1 at 57.6 mV, 1 at 64.5 mV | 0 at 39.1 mV, 0 at 43.8 mV, 0 at 46.1 mV, 0.4535 at 48.4 mV, 0.9971 at 50.7 mV, 1 at 57.6 mV, 1 at 64.5 mV | 0 at noise x1, 0 at x10, 0 at x30, 0 at x100 |
+| 11 | 55.51 mV | 0 at 47.2 mV, 0 at 52.7 mV, 0 at 55.5 mV, 1 at 58.3 mV, 1 at 61.1 mV, 1 at 69.4 mV, 1 at 77.7 mV | 0 at 47.2 mV, 0 at 52.7 mV, 0 at 55.5 mV, 0.8256 at 58.3 mV, 1 at 61.1 mV, 1 at 69.4 mV, 1 at 77.7 mV | 0 at noise x1, 0 at x10, 0 at x30, 0 at x100 |
+
+With the model's own noise, no record at or below 95 percent of a code's threshold peak gives a wake, so the false-wake rate is under one in 0.4 s at every point measured. A record of 2 x 10^5 decisions cannot bound it lower. Wakes appear only with the noise 100 times larger. The noise referred to the input is about 18 uV against a margin of several mV of vdm at no field. More noise lowers the detection probability near the threshold, because the qualifier needs 32 decisions in a row and one low decision clears it. The plots doc/model_records.png (code 01) and doc/threshold_codes.png show both records.
