@@ -238,3 +238,12 @@ def test_records_without_the_codes_fail(tmp_path):
     (tmp_path / "model_parameters.json").write_text('{"law": [[0, 0, -6], [20, 8, 6]], "values": {}}')
     with pytest.raises(model_bench.ModelError):
         false_wake.load(tmp_path)
+
+
+def test_post_times_read_a_bench_and_fail_on_a_missing_name():
+    times = model_bench.post_times("detect", ("t15on", "t50on"))
+    assert times["t50on"] > times["t15on"] > 0
+    with pytest.raises(model_bench.ModelError):
+        model_bench.post_times("detect", ("t99on",))
+    with pytest.raises(model_bench.ModelError):
+        model_bench.post_times("nokit_bench", ())

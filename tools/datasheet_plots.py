@@ -12,7 +12,6 @@ that name that run on the plot.
 
 import re
 import sys
-import tomllib
 from pathlib import Path
 
 import matplotlib
@@ -80,11 +79,9 @@ def law(folder, run, output):
 
 
 def detect_times():
-    """The detect bench's burst starts and the 15 mV burst's end, in us, from its post line."""
-    configuration = tomllib.loads((model_bench.ROOT / "signoff/benches/chain.toml").read_text())
-    post = [item["post"] for item in configuration["bench"] if item["name"] == "detect"][0]
-    times = dict(word.split("=") for word in post.split() if "=" in word)
-    return {name: float(times[name]) * 1e6 for name in ("t15on", "t15off", "t50on")}
+    """The detect bench's burst starts and the 15 mV burst's end, in us."""
+    times = model_bench.post_times("detect", ("t15on", "t15off", "t50on"))
+    return {name: times[name] * 1e6 for name in ("t15on", "t15off", "t50on")}
 
 
 def wakeup(folder, run, output):

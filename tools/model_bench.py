@@ -168,20 +168,29 @@ def code_lines(code):
             f"* threshold select code {code}\nvthr1 thr1_source 0 {levels[0]}\nvthr0 thr0_source 0 {levels[1]}\n"}
 
 
-def chain_settings():
-    """The threshold bench's deck, its ramp and its windows, from the sign-off configuration."""
+def post_times(bench_name, names):
+    """The NAME=SECONDS words of a chain bench's post line in the sign-off configuration."""
     configuration = tomllib.loads((ROOT / "signoff/benches/chain.toml").read_text())
-    bench = [item for item in configuration["bench"] if item["name"] == "threshold"]
+    bench = [item for item in configuration["bench"] if item["name"] == bench_name]
     if len(bench) != 1:
-        raise ModelError("chain.toml: no single threshold bench")
+        raise ModelError(f"chain.toml: no single {bench_name} bench")
     times = {}
     for word in bench[0]["post"].split():
         name, equal, value = word.partition("=")
         if equal:
-            times[name] = float(value)
-    for name in ("rest0", "rest1", "up0", "up1", "down0", "down1"):
+            try:
+                times[name] = float(value)
+            except ValueError:
+                continue
+    for name in names:
         if name not in times:
-            raise ModelError(f"chain.toml: the threshold bench gives no {name}")
+            raise ModelError(f"chain.toml: the {bench_name} bench gives no {name}")
+    return times
+
+
+def chain_settings():
+    """The threshold bench's deck, its ramp and its windows, from the sign-off configuration."""
+    times = post_times("threshold", ("rest0", "rest1", "up0", "up1", "down0", "down1"))
     deck = (ROOT / "benches/threshold.sp").read_text()
     match = re.search(rf"^\.param alow=({NUMBER}) ahigh=({NUMBER})$", deck, re.MULTILINE)
     if not match:
