@@ -246,4 +246,4 @@ def test_post_times_read_a_bench_and_fail_on_a_missing_name():
     with pytest.raises(model_bench.ModelError):
         model_bench.post_times("detect", ("t99on",))
     with pytest.raises(model_bench.ModelError):
-        model_bench.post_times("nokit_bench", ())
+        model_bench.post_times("absent", ())
