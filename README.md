@@ -90,7 +90,7 @@ The project adds rows of its own for the design reviews' findings, the blocks' t
 
 `signoff run signoff/tw_ota.toml` signs off the drawn core on its own. It passes DRC and LVS, and its one row holds the loaded open-loop gain of the extracted core at 46.76 dB or more against the 43 dB that the loop needs. The four planted faults are patches that the sign-off applies to a copy, and each is caught. The demodulating chopper on the wrong phase fails stability in the loop bench, and the mirror's diode drawn to the wrong drain fails LVS of tw_ota. The replica with one sink unit lost fails offset_ratio_01 in the detector bench, and the qualifier that lets one miss pass fails logic_bench.
 
-The clean-clone `.ci/run` took 205 CPU-minutes of user time in all, against the 180 CPU-minutes that a CI machine with two cores needs, so that item is open in signoff/pending. "CPU time of the benches" gives the figure bench by bench.
+The clean-clone `.ci/run` took 205 CPU-minutes of user time in all (215 in a later run of 06cebfb with the same figures), against the 180 CPU-minutes that a CI machine with two cores needs, so that item is open in signoff/pending. "CPU time of the benches" gives the figure bench by bench.
 
 ## Ports
 
