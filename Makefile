@@ -25,13 +25,18 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(dir $@)) -N $(notdir $@) $< >$@.log 2>&1
 	@test -s $@ || { cat $@.log; echo "xschem wrote no netlist for $<"; exit 1; }
 
-# the OTA core's layout; Magic waits at a prompt after a script error, hence /dev/null and the check
+# drawn blocks; Magic waits at a prompt after a script error, hence /dev/null and the check
+LAYOUTS := tw_ota
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 .PHONY: layout
 layout:
 	@mkdir -p build/layout
-	rm -f build/layout/tw_ota.gds
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/tw_ota.tcl </dev/null >build/layout/tw_ota.log 2>&1
-	@test -s build/layout/tw_ota.gds || { tail -20 build/layout/tw_ota.log; echo "magic wrote no layout"; exit 1; }
+	@for cell in $(LAYOUTS); do \
+	  rm -f build/layout/$$cell.gds; \
+	  echo "magic layout/$$cell.tcl"; \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl </dev/null >build/layout/$$cell.log 2>&1; \
+	  test -s build/layout/$$cell.gds || { tail -20 build/layout/$$cell.log; echo "magic wrote no layout for $$cell"; exit 1; }; \
+	done
 
 rtl: build/rtl/qualifier.vvp
 
