@@ -98,7 +98,7 @@ The pins and the operating sequence from power-down release are in the "Pins" an
 
 ## Tools
 
-The project needs these tools on PATH, as installed on the build machine: `signoff` (the project's sign-off command), ngspice 45 with its XSPICE code models and Icarus's `ivlng` bridge, xschem, Icarus Verilog 13, Magic and Netgen for the drawn core, OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow) with OpenROAD, Yosys and KLayout for the qualifier's flow, the SKY130 kit under `$PDK_ROOT` (sky130A), and Python 3.11 or newer with NumPy and pytest. Outside CI, the layout picture is drawn by KLayout's Python module (`$PYTHON_EXE tools/layout_picture.py`) and the datasheet's plots by tools/datasheet_plots.py, which needs matplotlib.
+The project needs these tools on PATH, as installed on the build machine: `signoff` (the project's sign-off command), ngspice 45 with its XSPICE code models and Icarus's `ivlng` bridge, xschem, Icarus Verilog 13, Magic and Netgen for the drawn core, OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow) with OpenROAD, Yosys and KLayout for the qualifier's flow, the SKY130 kit under `$PDK_ROOT` (sky130A), and Python 3.11 or newer with NumPy and pytest. Outside CI, the layout picture is drawn by KLayout's Python module (`$PYTHON_EXE tools/layout_picture.py CELL`) and the datasheet's plots by tools/datasheet_plots.py, which needs matplotlib.
 
 `signoff run signoff/teawake.toml` judges the project. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, and SIGNOFF FAIL means that something failed outside it. The project is not signed off: the run above ends in SIGNOFF OPEN, with the rows and parts of signoff/pending still open.
 
