@@ -11,7 +11,7 @@ SAMPLES ?= 0
 CELLS := tw_bias tw_det tw_ota tw_fb tw_latch tw_clkgen
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all build netlists rtl bench chain crossings threshold-mismatch offset-without-fb false-wake figures test ci clean
+.PHONY: all build netlists rtl bench chain crossings schematic-column threshold-mismatch offset-without-fb false-wake figures test ci clean
 
 all: build
 
@@ -61,6 +61,12 @@ crossings: build
 	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do echo $$bench $$corner; done; done | \
 	  xargs -P 4 -n 2 sh -c 'signoff sim crossings/crossings.toml $$0 --corner $$1 --samples 0 --out build/crossings/$$0-$$1 >build/crossings/$$0-$$1.log 2>&1; grep "^row" build/crossings/$$0-$$1.log || echo "row $$0 at $$1: no figure, see build/crossings/$$0-$$1.log"' >build/crossings/rows.txt
 	sort build/crossings/rows.txt
+
+# every bench of the sign-off on the schematics alone, outside CI, for the README's schematic column
+BENCHES = $(shell $(PYTHON) -c "import glob, tomllib; print(*(b['name'] for f in sorted(glob.glob('signoff/benches/*.toml')) for b in tomllib.load(open(f, 'rb')).get('bench', [])))")
+schematic-column: build
+	signoff sim $(CONFIG) $(BENCHES) --schematic -j $(JOBS) --out build/schematic-column >build/schematic-column.log 2>&1; tail -3 build/schematic-column.log
+	@cat build/schematic-column/spec/table.md
 
 # the threshold's 30 mismatch samples at typical and fast too, on the wide ramp, outside CI (CI runs slow)
 threshold-mismatch: build
