@@ -24,7 +24,6 @@ T {vbpc branch, one unit into four stacks, so that vbpc reaches its level within
 the OTA's mirror only wakes once the PMOS cascodes conduct, and its tail step then disturbs vbp.
 Four narrow stacks, not one wide one, because the narrow devices' threshold sets vbpc's level.} 1760 -170 0 0 0.2 0.2 {}
 T {power-down clamps} 1200 480 0 0 0.2 0.2 {}
-T {wire loads until drawn} -300 960 0 0 0.2 0.2 {}
 C {iopin.sym} -440 0 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -440 900 0 0 {name=p2 lab=vss}
 C {ipin.sym} -600 100 0 0 {name=p3 lab=pd}
@@ -57,20 +56,6 @@ C {sky130_fd_pr/pfet_01v8.sym} 2440 100 0 0 {name=MP12 L=0.15 W=0.42 nf=1 mult=1
 C {sky130_fd_pr/nfet_01v8.sym} 1420 400 0 0 {name=MN13 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2760 520 0 0 {name=MN14 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1240 400 0 0 {name=MN15 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {capa.sym} -300 1060 0 0 {name=CW1 value=5f m=1}
-C {capa.sym} -150 1060 0 0 {name=CW2 value=5f m=1}
-C {capa.sym} 0 1060 0 0 {name=CW3 value=4f m=1}
-C {capa.sym} 150 1060 0 0 {name=CW4 value=4f m=1}
-C {capa.sym} 300 1060 0 0 {name=CW5 value=5f m=1}
-C {capa.sym} 450 1060 0 0 {name=CW6 value=3f m=1}
-C {capa.sym} 600 1060 0 0 {name=CW7 value=2f m=1}
-C {capa.sym} 750 1060 0 0 {name=CW8 value=2f m=1}
-C {capa.sym} 900 1060 0 0 {name=CW9 value=2f m=1}
-C {capa.sym} 1050 1060 0 0 {name=CW10 value=1f m=1}
-C {capa.sym} 1200 1060 0 0 {name=CW11 value=1f m=1}
-C {capa.sym} 1350 1060 0 0 {name=CW12 value=2f m=1}
-C {capa.sym} 1500 1060 0 0 {name=CW13 value=1f m=1}
-C {capa.sym} 1650 1060 0 0 {name=CW14 value=2f m=1}
 C {sky130_fd_pr/pfet_01v8.sym} 1940 100 0 0 {name=MP5A2 L=16 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1940 220 0 0 {name=MP5B2 L=16 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 100 0 0 {name=MP5A3 L=16 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -91,7 +76,6 @@ C {lab_pin.sym} 2280 160 0 1 {name=l14 lab=vbpc_stack4}
 C {lab_pin.sym} 2460 290 0 1 {name=l15 lab=vbpc}
 C {lab_pin.sym} 2640 200 0 1 {name=l16 lab=vbnc}
 C {lab_pin.sym} 2640 460 0 1 {name=l17 lab=vbnc_stack}
-C {lab_pin.sym} -300 1090 0 0 {name=l18 lab=vss}
 C {lab_pin.sym} 540 400 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 660 400 0 0 {name=l20 lab=vss}
 C {lab_pin.sym} 780 400 0 0 {name=l21 lab=vss}
@@ -109,20 +93,6 @@ C {lab_pin.sym} 2420 100 0 0 {name=l38 lab=pdb}
 C {lab_pin.sym} 1400 400 0 0 {name=l39 lab=pd}
 C {lab_pin.sym} 2740 520 0 0 {name=l40 lab=pd}
 C {lab_pin.sym} 1220 400 0 0 {name=l41 lab=pd}
-C {lab_pin.sym} -300 1030 0 0 {name=l42 lab=vbp}
-C {lab_pin.sym} -150 1030 0 0 {name=l43 lab=vbn}
-C {lab_pin.sym} 0 1030 0 0 {name=l44 lab=vbnc}
-C {lab_pin.sym} 150 1030 0 0 {name=l45 lab=vbpc}
-C {lab_pin.sym} 300 1030 0 0 {name=l46 lab=gate}
-C {lab_pin.sym} 450 1030 0 0 {name=l47 lab=degen}
-C {lab_pin.sym} 600 1030 0 0 {name=l48 lab=degen1}
-C {lab_pin.sym} 750 1030 0 0 {name=l49 lab=degen2}
-C {lab_pin.sym} 900 1030 0 0 {name=l50 lab=degen3}
-C {lab_pin.sym} 1050 1030 0 0 {name=l51 lab=vbnc_stack}
-C {lab_pin.sym} 1200 1030 0 0 {name=l52 lab=vbpc_stack}
-C {lab_pin.sym} 1350 1030 0 0 {name=l53 lab=sense}
-C {lab_pin.sym} 1500 1030 0 0 {name=l54 lab=catch}
-C {lab_pin.sym} 1650 1030 0 0 {name=l55 lab=kickb}
 C {lab_pin.sym} 1960 220 0 1 {name=l56 lab=vdd}
 C {lab_pin.sym} 2120 220 0 1 {name=l57 lab=vdd}
 C {lab_pin.sym} 2280 220 0 1 {name=l58 lab=vdd}
@@ -275,19 +245,6 @@ N 1660 900 1800 900 {lab=vss}
 N 1800 900 2640 900 {lab=vss}
 N 2640 900 2780 900 {lab=vss}
 N 2780 900 2830 900 {lab=vss}
-N -300 1090 -150 1090 {lab=vss}
-N -150 1090 0 1090 {lab=vss}
-N 0 1090 150 1090 {lab=vss}
-N 150 1090 300 1090 {lab=vss}
-N 300 1090 450 1090 {lab=vss}
-N 450 1090 600 1090 {lab=vss}
-N 600 1090 750 1090 {lab=vss}
-N 750 1090 900 1090 {lab=vss}
-N 900 1090 1050 1090 {lab=vss}
-N 1050 1090 1200 1090 {lab=vss}
-N 1200 1090 1350 1090 {lab=vss}
-N 1350 1090 1500 1090 {lab=vss}
-N 1500 1090 1650 1090 {lab=vss}
 T {start-up: the kick injects into gate (MPK). Whenever MP1 carries less than half of MN1's current, as
 while vbp is still high, MN10 pulls vbp down, kick or not.
 It holds while MPS (MP1's current) outweighs MNS (MN1's) and MNG (vbn's): the loop's own ratio
@@ -409,12 +366,6 @@ C {lab_pin.sym} 1600 1400 0 1 {name=l164 lab=vdd}
 C {lab_pin.sym} 1600 1490 0 1 {name=l165 lab=reset}
 C {lab_pin.sym} -440 1300 0 0 {name=l166 lab=vdd}
 C {lab_pin.sym} -440 1860 0 0 {name=l167 lab=vss}
-C {capa.sym} 1800 1060 0 0 {name=CW15 value=2f m=1}
-C {capa.sym} 1950 1060 0 0 {name=CW16 value=1f m=1}
-C {lab_pin.sym} 1800 1030 0 0 {name=l200 lab=reset}
-C {lab_pin.sym} 1950 1030 0 0 {name=l201 lab=catchb}
-N 1650 1090 1800 1090 {lab=vss}
-N 1800 1090 1950 1090 {lab=vss}
 C {opin.sym} -600 340 0 0 {name=p9 lab=reset}
 N -380 1300 -380 1370 {lab=vdd}
 N -380 1630 -380 1710 {lab=senselow}
