@@ -95,13 +95,15 @@ figures:
 test:
 	$(PYTHON) -m pytest -q tests
 
+# the drawn blocks' own configurations, then the macro's
+BLOCK_CONFIGS := $(LAYOUTS:%=signoff/%.toml)
 ci: build
-	signoff run signoff/tw_ota.toml; echo "signoff exit $$?" >build/signoff_tw_ota.exit
+	for config in $(BLOCK_CONFIGS); do signoff run $$config -j $(JOBS); echo "signoff exit $$?" >build/$$(basename $$config .toml).exit; done
 	signoff run $(CONFIG) -j $(JOBS); echo "signoff exit $$?" >build/signoff.exit
 	@echo "Pending items (signoff/pending):"
 	@cat signoff/pending
 	$(PYTHON) -m pytest -q tests
-	@grep -qx "signoff exit 0" build/signoff_tw_ota.exit
+	@for config in $(BLOCK_CONFIGS); do grep -qx "signoff exit 0" build/$$(basename $$config .toml).exit || { echo "$$config did not sign off"; exit 1; }; done
 	@grep -qx "signoff exit 0" build/signoff.exit
 
 clean:

@@ -29,7 +29,7 @@ The planted faults, the tw_ota sign-off, the builds and pytest take the rest of 
 
 ## Where the time goes next
 
-The threshold bench's 30 samples hold 75 of the 205 CPU-minutes. With the qualifier's d_cosim instance taken out of a copy of the top cell, the threshold deck at typical took 80 s of user time in place of 141 s, so the co-simulation with Icarus costs about 45 percent of every chain run. That copy's decisions also moved, since the digital events had shaped the analog time steps, so it is a measurement of the cost and not a design. A qualifier in Verilator, or a co-simulation that wakes only on the gated clock, is the next lever. The trials below were rejected.
+The threshold bench's 30 samples hold 75 of the 205 CPU-minutes. With the qualifier's d_cosim instance taken out of a copy of the top cell, the threshold deck at typical took 80 s of user time in place of 141 s, which looked like a saving of 45 percent in every chain run. A second trial on 2026-12-25 shows that it is not. With a stand-in qualifier that only holds wake low, the threshold deck at slow with no mismatch took 64 s against 140 s with the co-simulation, but its carrier peaks at rfin fell from 17.9 and 41.8 mV to 16.2 and 37.6 mV at the ramp's ends. The qualifier's events had been holding the accepted step near 3.5 ns (median 3.54 ns over 35004 points), and without them the step grows towards the 5 ns limit, where the trapezoidal rule detunes the Q 20 tank by more. With a 3.5 ns largest step the stand-in's peaks came back to 18.2 and 42.6 mV, and with 2 ns they read 19.0 and 44.6 mV, so the tank gain in benches/antenna.spice is set for the step that the chain decks actually take. These were hand-run copies of the signoff run folder at slow (`ngspice -b run.sp`), beside other runs on the machine, so their times are not comparable with each other. The co-simulation's cost is the finer step that the carrier needs, and a stand-in would need its own tank gain and its own accuracy check. The stand-in is not kept. The trials below were rejected too.
 
 | Trial on the threshold deck | User time | Figure | Kept |
 | --- | --- | --- | --- |
