@@ -46,7 +46,11 @@ def test_select_removes_one_unit_for_thr0_and_two_for_thr1():
 def test_detector_and_replica_match():
     parts = devices(det_schematic.build())
     assert parts["MD"] == parts["MR"]
-    assert parts["CD"] == parts["CR"]
+    detector = [v for k, v in parts.items() if k.startswith("CD")]
+    replica = [v for k, v in parts.items() if k.startswith("CR")]
+    assert len(detector) == len(replica) == 8
+    assert all(unit == detector[0] for unit in detector + replica)
+    assert sum(float(u["W"]) * float(u["L"]) for u in detector) == pytest.approx(75 * 75)
     assert float(parts["MD"]["W"]) / float(parts["MD"]["L"]) == pytest.approx(100, rel=0.05)
 
 

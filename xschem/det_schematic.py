@@ -142,11 +142,12 @@ def build():
     gates = ["vbn"] * 6 + ["select0", "select1", "select1"]
     mkr = [sheet.mos(600 + 120 * n, 100, f"MKR{n + 1}", *sink, "vdr", gate, "vss", "vss")
            for n, gate in enumerate(gates)]
-    cd = sheet.mim(1900, 450, "CD", 75, 75)
-    cr = sheet.mim(1900, 100, "CR", 75, 75)
+    # CD and CR as eight equal units each, the kit generator's largest MIM side being 30 um
+    cds = [sheet.mim(1640 + 60 * n, 450, f"CD{n + 1}", 25, 28.125) for n in range(8)]
+    crs = [sheet.mim(1640 + 60 * n, 100, f"CR{n + 1}", 25, 28.125) for n in range(8)]
     pull = ("nfet_01v8", 0.42, 0.15, 1)
-    mpd = sheet.mos(2040, 450, "MPD", *pull, "vdm", "pd", "vss", "vss", 0, "g")
-    mpr = sheet.mos(2040, 100, "MPR", *pull, "vdr", "pd", "vss", "vss", 0, "g")
+    mpd = sheet.mos(2140, 450, "MPD", *pull, "vdm", "pd", "vss", "vss", 0, "g")
+    mpr = sheet.mos(2140, 100, "MPR", *pull, "vdr", "pd", "vss", "vss", 0, "g")
     mzd = sheet.mos(0, 750, "MZD", *pull, "drain_md", "pd", "vss", "vss", 0, "dg")
     mzr = sheet.mos(400, 750, "MZR", *pull, "drain_mr", "pd", "vss", "vss", 1, "dg")
     mpb = sheet.mos(3800, -100, "MPB", "nfet_01v8", 1, 0.15, 1, "rfb", "pd", "vss", "vss", 0, "g")
@@ -208,22 +209,23 @@ def build():
         x, y = sheet.row(units, net, "vbn", bus, rail)
         sheet.wire("vbn", (x - 60, y), (x, y))
         sheet.label(x - 60, y, "vbn", 0)
-        sheet.wire("vss", (620, rail), (2060, rail))
-        sheet.label(2060, rail, "vss", 1)
+        sheet.wire("vss", (620, rail), (2160, rail))
+        sheet.label(2160, rail, "vss", 1)
     for units, gate in ((mkr[6:7], "select0"), (mkr[7:], "select1")):
         x, y = sheet.row(units, "vdr", gate, 0, 200, below=30 if gate == "select0" else 50)
         sheet.wire(gate, (x, y), (x, y + 20))
         sheet.label(x, y + 20, gate, 0)
     sheet.text(1320, 240, "MKR7 leaves with thr0, MKR8 and MKR9 with thr1", 0.2)
     sheet.wire("vdr", (1580, 0), (2200, 0))
-    for cap, net, bus, rail in ((cd, "vdm", 350, 550), (cr, "vdr", 0, 200)):
-        sheet.wire(net, cap["c0"], (cap["c0"][0], bus))
-        sheet.wire("vss", cap["c1"], (cap["c1"][0], rail))
+    for caps, net, bus, rail in ((cds, "vdm", 350, 550), (crs, "vdr", 0, 200)):
+        for cap in caps:
+            sheet.wire(net, cap["c0"], (cap["c0"][0], bus))
+            sheet.wire("vss", cap["c1"], (cap["c1"][0], rail))
     for device, net, bus, rail in ((mpd, "vdm", 350, 550), (mpr, "vdr", 0, 200)):
         sheet.wire(net, device["d"], (device["d"][0], bus))
         sheet.wire("vss", device["s"], (device["s"][0], rail))
-    sheet.text(1760, 230, "CD and CR: matched source capacitors, 11.3 pF,\ncarrier ripple on vdm under 3 mV", 0.2)
-    sheet.text(1760, 580, "MPD and MPR: power-down pulls,\nminimum, off in operation", 0.2)
+    sheet.text(1640, 230, "CD and CR: matched source capacitors, 11.3 pF, eight 25 x 28.125 units each,\ncarrier ripple on vdm under 3 mV", 0.2)
+    sheet.text(2060, 580, "MPD and MPR: power-down pulls,\nminimum, off in operation", 0.2)
 
     # threshold select: a removed unit's gate goes from vbn to vss, nothing switches its current
     sheet.text(2400, 280, "threshold select, static pins, changed only with pd high", 0.2)
@@ -315,17 +317,6 @@ def build():
     sheet.label(mpb["s"][0], 0, "vss", 1)
     sheet.text(3860, -80, "MPB empties\nrfb in pd", 0.2)
 
-    # wire loads
-    sheet.text(-100, 1760, "wire loads until drawn", 0.2)
-    loads = [("rfin", "20f"), ("rfb", "20f"), ("vdm", "10f"), ("vdr", "10f"), ("drain_md", "5f"),
-             ("drain_mr", "5f"), ("level", "3f"), ("error", "2f"), ("charge_gate", "3f"),
-             ("levelsource", "3f"), ("sensesource", "3f"), ("select0", "2f"), ("select1", "3f"),
-             ("thr0", "2f"), ("thr1", "2f"), ("thr0b", "1f"), ("thr1b", "1f")]
-    for n, (net, value) in enumerate(loads):
-        sheet.lines.append(f"C {{capa.sym}} {160 * n} 1880 0 0 {{name=CW{n + 1} value={value} m=1}}")
-        sheet.label(160 * n, 1850, net, 0)
-    sheet.wire("vss", (0, 1910), (160 * (len(loads) - 1), 1910))
-    sheet.label(160 * (len(loads) - 1), 1910, "vss", 1)
     return "\n".join(sheet.lines) + "\n"
 
 
