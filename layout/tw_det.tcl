@@ -1,8 +1,10 @@
 # tw_det layout: the envelope detector, its replica, the sink array, the
 # threshold select and the rfb generator of teawake.
 #
-# Rows are stacked from vss up to vdd as in tw_ota, with the source
-# capacitors in their own array above the PMOS region. Gate contacts sit at
+# Rows are stacked from vss up to vdd as in tw_ota: the rfb generator and the
+# small devices, then the follower pair and the sink array each in a ring of
+# its own, then the PMOS region, and the source capacitors in their own array
+# on top. Gate contacts sit at
 # the bottom of each device, stripes rise in metal1 to metal2 buses in the
 # channel above, and the buses run out to metal3 trunks left and right of
 # the rings. The capacitor array takes vdm, vdr and vss from the extended
@@ -76,6 +78,76 @@ foreach prefix {RGL RS} top_net {levelsource sensesource} {
 lappend strings {RDUMMY2 vss vss}
 resistors $strings $string_l
 
+# rfb decoupling, three rows of three
+set k 0
+foreach i {1 4 7} {
+    channel {rfb} p
+    set r {}
+    foreach j {0 1 2} {
+        lappend r [list MCB[expr {$i + $j}] $nfet $decouple vss vss rfb]
+    }
+    row $r
+}
+
+# Clamp, rfb pull and error mirror
+channel {rfin rfb pd error} p
+row [list \
+    [list MCLD $nfet $clamp rfin rfb rfb] \
+    [list MCLU $nfet $clamp rfb rfin rfin] \
+    [list MPB $nfet $pull_wide vss rfb pd] \
+    [list MED $nfet $error_unit vss error error] \
+    [list MEM1 $nfet $error_unit vss charge_gate error] \
+    [list MEM2 $nfet $error_unit vss charge_gate error] \
+    [list MEM3 $nfet $error_unit vss charge_gate error] \
+    [list MEM4 $nfet $error_unit vss charge_gate error]]
+
+# Level follower, level diode and its sense copy side by side
+channel {rfb level} p
+row [list \
+    [list MGF $nfetlvt $level_follower level rfb rfb] \
+    [list MGL $nfetlvt $level_unit levelsource level level] \
+    [list MS $nfetlvt $level_unit sensesource error level]]
+
+# Power-down pulls and threshold select
+channel {pd thr0 thr1 thr0b thr1b} p
+row [list \
+    [list MZD $nfet $pull vss drain_md pd] \
+    [list MPD $nfet $pull vss vdm pd] \
+    [list MPR $nfet $pull vss vdr pd] \
+    [list MZR $nfet $pull vss drain_mr pd] \
+    [list MIN0 $nfet $pull vss thr0b thr0] \
+    [list MSW0 $nfet $pass select0 vbn thr0b] \
+    [list MOF0 $nfet $pull vss select0 thr0] \
+    [list MIN1 $nfet $pull vss thr1b thr1] \
+    [list MSW1 $nfet $pass select1 vbn thr1b] \
+    [list MOF1 $nfet $pull vss select1 thr1]]
+channel {} p
+region_end
+
+# Follower pair in its own ring
+
+region_begin follower vss
+# Follower pair: ABBA over BAAB, dummies at the ends
+array set names {A 0 B 0 X 0}
+foreach p {{X A B B A X} {X B A A B X}} {
+    set r {}
+    foreach s $p {
+        set i [incr names($s)]
+        switch $s {
+            X {lappend r [list DFOLLOWER$i $nfetlvt $follower_dummy vss vss vss]}
+            A {lappend r [list MD$i $nfetlvt $follower vdm drain_md rfin]}
+            B {lappend r [list MR$i $nfetlvt $follower vdr drain_mr rfb]}
+        }
+    }
+    channel {rfin rfb vss} p
+    row $r
+}
+channel {}
+region_end
+
+# Sink array in its own ring
+
+region_begin sinks vss
 # Sink array: 3 x 7 common centroid in a ring of dummies. MKR7 (thr0) is
 # the centre, MKR8 and MKR9 (thr1) sit on either side of it, and the
 # detector and fixed replica units are point symmetric about it.
@@ -126,67 +198,7 @@ foreach r $sink_rows {
     row $r
     incr k
 }
-
-# Follower pair: ABBA over BAAB, dummies at the ends
-array set names {A 0 B 0 X 0}
-foreach p {{X A B B A X} {X B A A B X}} {
-    set r {}
-    foreach s $p {
-        set i [incr names($s)]
-        switch $s {
-            X {lappend r [list DFOLLOWER$i $nfetlvt $follower_dummy vss vss vss]}
-            A {lappend r [list MD$i $nfetlvt $follower vdm drain_md rfin]}
-            B {lappend r [list MR$i $nfetlvt $follower vdr drain_mr rfb]}
-        }
-    }
-    channel {rfin rfb vss} p
-    row $r
-}
-
-# rfb decoupling, three rows of three
-set k 0
-foreach i {1 4 7} {
-    channel {rfb} p
-    set r {}
-    foreach j {0 1 2} {
-        lappend r [list MCB[expr {$i + $j}] $nfet $decouple vss vss rfb]
-    }
-    row $r
-}
-
-# Clamp, rfb pull and error mirror
-channel {rfin rfb pd error} p
-row [list \
-    [list MCLD $nfet $clamp rfin rfb rfb] \
-    [list MCLU $nfet $clamp rfb rfin rfin] \
-    [list MPB $nfet $pull_wide vss rfb pd] \
-    [list MED $nfet $error_unit vss error error] \
-    [list MEM1 $nfet $error_unit vss charge_gate error] \
-    [list MEM2 $nfet $error_unit vss charge_gate error] \
-    [list MEM3 $nfet $error_unit vss charge_gate error] \
-    [list MEM4 $nfet $error_unit vss charge_gate error]]
-
-# Level follower, level diode and its sense copy side by side
-channel {rfb level} p
-row [list \
-    [list MGF $nfetlvt $level_follower level rfb rfb] \
-    [list MGL $nfetlvt $level_unit levelsource level level] \
-    [list MS $nfetlvt $level_unit sensesource error level]]
-
-# Power-down pulls and threshold select
-channel {pd thr0 thr1 thr0b thr1b} p
-row [list \
-    [list MZD $nfet $pull vss drain_md pd] \
-    [list MPD $nfet $pull vss vdm pd] \
-    [list MPR $nfet $pull vss vdr pd] \
-    [list MZR $nfet $pull vss drain_mr pd] \
-    [list MIN0 $nfet $pull vss thr0b thr0] \
-    [list MSW0 $nfet $pass select0 vbn thr0b] \
-    [list MOF0 $nfet $pull vss select0 thr0] \
-    [list MIN1 $nfet $pull vss thr1b thr1] \
-    [list MSW1 $nfet $pass select1 vbn thr1b] \
-    [list MOF1 $nfet $pull vss select1 thr1]]
-channel {} p
+channel {}
 region_end
 
 # PMOS region
@@ -242,11 +254,19 @@ dict for {key b} $buses {
         via1 [expr {-$ring_x + 0.3}] $y
         via1 [expr {$ring_x - 0.3}] $y
     }
-    if {[dict exists $trunk $net] && !($net eq "vss" && $reg ne "nmos")} {
+    if {[dict exists $trunk $net]} {
         set trunk_x [dict get $trunk $net]
         set x1 [expr {min($x1, $trunk_x)}]
         set x2 [expr {max($x2, $trunk_x)}]
         via2 $trunk_x $y
+        # close the notch between the pads of two buses one pitch apart
+        if {[dict exists $reach $net]} {
+            foreach other [dict get $reach $net] {
+                if {abs($other - $y) < 0.6} {
+                    rect m2 [expr {$trunk_x - 0.19}] [expr {min($other, $y)}] [expr {$trunk_x + 0.19}] [expr {max($other, $y)}]
+                }
+            }
+        }
         dict lappend reach $net $y
     }
     rect m2 [expr {$x1 - 0.16}] [expr {$y - $bus_half}] [expr {$x2 + 0.16}] [expr {$y + $bus_half}]
