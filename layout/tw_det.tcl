@@ -16,7 +16,7 @@
 
 # Unit sizes in um. The kit generator's w is the width of one finger.
 set follower       {w 10.5 l 2.1 nf 5}   ;# MD, MR as four units a side
-set follower_dummy {w 10.5 l 2.1 nf 2}
+set follower_dummy {w 10.5 l 2.1 nf 5}   ;# full units, so the end units see the same edges
 set sink           {w 1.2 l 7.33 nf 1}   ;# MKD1..10, MKR1..9 and their dummies
 set decouple       {w 10 l 12 nf 2}      ;# MCB1..9
 set clamp          {w 5 l 0.5 nf 4}      ;# MCLD, MCLU
