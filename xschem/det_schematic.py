@@ -124,7 +124,7 @@ def build():
     # ports: rfin, rfb and the outputs sit on their wires, the rest in a list
     places = {"vdd": (-560, -640), "vss": (-560, -600), "pd": (-560, -560), "pdb": (-560, -520),
               "vbn": (-560, -480), "vbp": (-560, -440), "rfin": (-520, -120), "rfb": (3960, -200),
-              "vdm": (2200, 350), "vdr": (2200, 0), "thr1": (2420, 800), "thr0": (2420, 760)}
+              "vdm": (2380, 350), "vdr": (2380, 0), "thr1": (2420, 800), "thr0": (2420, 760)}
     for n, (kind, net) in enumerate(PINS):
         x, y = places[net]
         flip = 1 if net == "rfin" else 0
@@ -143,11 +143,11 @@ def build():
     mkr = [sheet.mos(600 + 120 * n, 100, f"MKR{n + 1}", *sink, "vdr", gate, "vss", "vss")
            for n, gate in enumerate(gates)]
     # CD and CR as eight equal units each, the kit generator's largest MIM side being 30 um
-    cds = [sheet.mim(1640 + 60 * n, 450, f"CD{n + 1}", 25, 28.125) for n in range(8)]
-    crs = [sheet.mim(1640 + 60 * n, 100, f"CR{n + 1}", 25, 28.125) for n in range(8)]
+    cds = [sheet.mim(1760 + 70 * n, 450, f"CD{n + 1}", 25, 28.125) for n in range(8)]
+    crs = [sheet.mim(1760 + 70 * n, 100, f"CR{n + 1}", 25, 28.125) for n in range(8)]
     pull = ("nfet_01v8", 0.42, 0.15, 1)
-    mpd = sheet.mos(2140, 450, "MPD", *pull, "vdm", "pd", "vss", "vss", 0, "g")
-    mpr = sheet.mos(2140, 100, "MPR", *pull, "vdr", "pd", "vss", "vss", 0, "g")
+    mpd = sheet.mos(2320, 450, "MPD", *pull, "vdm", "pd", "vss", "vss", 0, "g")
+    mpr = sheet.mos(2320, 100, "MPR", *pull, "vdr", "pd", "vss", "vss", 0, "g")
     mzd = sheet.mos(0, 750, "MZD", *pull, "drain_md", "pd", "vss", "vss", 0, "dg")
     mzr = sheet.mos(400, 750, "MZR", *pull, "drain_mr", "pd", "vss", "vss", 1, "dg")
     mpb = sheet.mos(3800, -100, "MPB", "nfet_01v8", 1, 0.15, 1, "rfb", "pd", "vss", "vss", 0, "g")
@@ -203,20 +203,20 @@ def build():
     sheet.text(600, -110, "unit sinks, about 90 nA each off the W=2 L=4 bias diode", 0.2)
     sheet.text(600, -60, "WL 8.8 um2: ten detector units keep the area and current of five W 2.2 L 8\n"
                          "(W 1.1 L 8 lost 14 percent to narrow width), the replica's nine are the same unit", 0.2)
-    sheet.wire("vdr", mr["s"], (380, 0), (2200, 0))
-    sheet.wire("vdm", md["s"], (20, 350), (2200, 350))
+    sheet.wire("vdr", mr["s"], (380, 0), (2380, 0))
+    sheet.wire("vdm", md["s"], (20, 350), (2380, 350))
     for units, net, bus, rail in ((mkr[:6], "vdr", 0, 200), (mkd, "vdm", 350, 550)):
         x, y = sheet.row(units, net, "vbn", bus, rail)
         sheet.wire("vbn", (x - 60, y), (x, y))
         sheet.label(x - 60, y, "vbn", 0)
-        sheet.wire("vss", (620, rail), (2160, rail))
-        sheet.label(2160, rail, "vss", 1)
+        sheet.wire("vss", (620, rail), (2340, rail))
+        sheet.label(2340, rail, "vss", 1)
     for units, gate in ((mkr[6:7], "select0"), (mkr[7:], "select1")):
         x, y = sheet.row(units, "vdr", gate, 0, 200, below=30 if gate == "select0" else 50)
         sheet.wire(gate, (x, y), (x, y + 20))
         sheet.label(x, y + 20, gate, 0)
     sheet.text(1320, 240, "MKR7 leaves with thr0, MKR8 and MKR9 with thr1", 0.2)
-    sheet.wire("vdr", (1580, 0), (2200, 0))
+    sheet.wire("vdr", (1580, 0), (2380, 0))
     for caps, net, bus, rail in ((cds, "vdm", 350, 550), (crs, "vdr", 0, 200)):
         for cap in caps:
             sheet.wire(net, cap["c0"], (cap["c0"][0], bus))
@@ -224,8 +224,8 @@ def build():
     for device, net, bus, rail in ((mpd, "vdm", 350, 550), (mpr, "vdr", 0, 200)):
         sheet.wire(net, device["d"], (device["d"][0], bus))
         sheet.wire("vss", device["s"], (device["s"][0], rail))
-    sheet.text(1640, 230, "CD and CR: matched source capacitors, 11.3 pF, eight 25 x 28.125 units each,\ncarrier ripple on vdm under 3 mV", 0.2)
-    sheet.text(2060, 580, "MPD and MPR: power-down pulls,\nminimum, off in operation", 0.2)
+    sheet.text(1760, 230, "CD and CR: matched source capacitors, 11.3 pF, \neight 25 x 28.125 units each, carrier ripple on vdm under 3 mV", 0.2)
+    sheet.text(2240, 580, "MPD and MPR: power-down pulls,\nminimum, off in operation", 0.2)
 
     # threshold select: a removed unit's gate goes from vbn to vss, nothing switches its current
     sheet.text(2400, 280, "threshold select, static pins, changed only with pd high", 0.2)
