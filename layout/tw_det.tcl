@@ -58,8 +58,9 @@ set regions [dict create]
 
 region_begin nmos vss
 
-# Level and sense strings as two meanders of eight, dummies at both ends
-set strings {{RDUMMY1 vss vss}}
+# Level and sense strings as two meanders of eight, interleaved ABBA so
+# that both share one centroid, dummies at both ends
+array set element {}
 foreach prefix {RGL RS} top_net {levelsource sensesource} {
     set nets [list $top_net]
     for {set k 1} {$k < 8} {incr k} {lappend nets $top_net$k}
@@ -69,11 +70,17 @@ foreach prefix {RGL RS} top_net {levelsource sensesource} {
         set lower [lindex $nets $k]
         # the string turns at alternate ends
         if {$k % 2} {
-            lappend strings [list $prefix$k $upper $lower]
+            set element($prefix,$k) [list $prefix$k $upper $lower]
         } else {
-            lappend strings [list $prefix$k $lower $upper]
+            set element($prefix,$k) [list $prefix$k $lower $upper]
         }
     }
+}
+set strings {{RDUMMY1 vss vss}}
+array set string_count {RGL 0 RS 0}
+foreach s {A B B A A B B A A B B A A B B A} {
+    set prefix [expr {$s eq "A" ? "RGL" : "RS"}]
+    lappend strings $element($prefix,[incr string_count($prefix)])
 }
 lappend strings {RDUMMY2 vss vss}
 resistors $strings $string_l
@@ -228,10 +235,22 @@ dict for {key b} $buses {
     lassign $b net y x1 x2
     if {[regexp {^(level|sense)source[0-9]$} $net]} {dict lappend turns $net [list $x1 $y]}
 }
+# A turn between neighbours is straight; one that passes the other
+# string's two ends steps 1 um outwards to clear their pads.
 dict for {net ends} $turns {
     lassign $ends a b
-    rect m2 [expr {[lindex $a 0] - 0.16}] [expr {min([lindex $a 1], [lindex $b 1])}] \
-        [expr {[lindex $a 0] + 0.16}] [expr {max([lindex $a 1], [lindex $b 1])}]
+    lassign $a x ya
+    set yb [lindex $b 1]
+    set y1 [expr {min($ya, $yb)}]
+    set y2 [expr {max($ya, $yb)}]
+    if {$y2 - $y1 < 1.0} {
+        rect m2 [expr {$x - 0.16}] $y1 [expr {$x + 0.16}] $y2
+    } else {
+        set jog [expr {$x + ($x > 0 ? 1.0 : -1.0)}]
+        rect m2 [expr {min($x, $jog) - 0.16}] [expr {$y1 - 0.16}] [expr {max($x, $jog) + 0.16}] [expr {$y1 + 0.16}]
+        rect m2 [expr {min($x, $jog) - 0.16}] [expr {$y2 - 0.16}] [expr {max($x, $jog) + 0.16}] [expr {$y2 + 0.16}]
+        rect m2 [expr {$jog - 0.16}] $y1 [expr {$jog + 0.16}] $y2
+    }
 }
 
 # Buses out to the trunks and rings
