@@ -43,8 +43,10 @@ source layout/draw.tcl
 
 # Trunk side of each net that leaves its channel. vss and vdd also join
 # their region's tap ring; vss, vdm and vdr run on up to the capacitors.
-set left_nets  {rfin pd pdb vbn vbp thr1 thr0 thr1b thr0b select1 select0 drain_md drain_mr levelsource sensesource}
-set right_nets {vdm vdr vss rfb level error charge_gate}
+# The loop's error, charge_gate and level trunks have a quiet one on either
+# side, since any coupling between them is a Miller capacitance of the loop.
+set left_nets  {rfin pdb vbn vbp thr1 thr0 thr1b thr0b select1 select0 drain_md drain_mr levelsource sensesource}
+set right_nets {vdm vdr vss error rfb charge_gate pd level}
 set ports      {vdd vss pd pdb vbn vbp rfin rfb vdm vdr thr1 thr0}
 
 # Top cell
@@ -367,18 +369,23 @@ rect m4 [expr {$cap_x0 + $cap_gap / 2.0 - $line_half}] [expr {$vdr_line - $line_
     [expr {max($vdr_x, $cap_x0 + $cap_width - $cap_gap / 2.0) + $line_half}] [expr {$vdr_line + $line_half}]
 via3 $vdr_x $vdr_line
 
-# Trunks down to the lower edge; vdm, vdr and vss run on up to the array
+# Port trunks down to the lower edge, inner ones only over their buses;
+# vdm, vdr and vss run on up to the array
 dict for {net trunk_x} $trunk {
+    set y1 $ybot
     set y2 [expr {$ybot + 2.0}]
     if {[dict exists $reach $net]} {
         set y2 [expr {max($y2, [tcl::mathfunc::max {*}[dict get $reach $net]] + 0.3)}]
+        if {$net ni $ports} {
+            set y1 [expr {[tcl::mathfunc::min {*}[dict get $reach $net]] - 0.3}]
+        }
     }
     switch $net {
         vdm {set y2 [expr {$vdm_line + 0.3}]}
         vdr {set y2 [expr {$vdr_line + 0.3}]}
         vss {set y2 [expr {$cap_y0 + 1.0}]}
     }
-    rect m3 [expr {$trunk_x - $trunk_half}] $ybot [expr {$trunk_x + $trunk_half}] $y2
+    rect m3 [expr {$trunk_x - $trunk_half}] $y1 [expr {$trunk_x + $trunk_half}] $y2
 }
 
 paint_vias
