@@ -1,6 +1,6 @@
 # rfb loop slowed by its own trunks
 
-With the first drawn tw_det extracted in the detector bench, the no-carrier settling of rfb, vdm and vdr into a 5 mV band after the release of pd took 9.03 us at typical, against 6.14 us with tw_det on its schematic without wire loads. The other figures of the bench stayed within 0.03 mV.
+With the first drawn tw_det extracted in the detector bench, the no-carrier settling of rfb, vdm and vdr into a 5 mV band after the release of pd took 9.03 us at typical, against 6.14 us with tw_det on its schematic without wire loads. The bench's margins and its no-carrier offset moved by less than 0.02 mV.
 
 ## Cause
 
