@@ -4,6 +4,31 @@ The threshold row of the specification holds the threshold's sigma over 30 misma
 
 The threshold is the rise of vdm above its no-field level at which the chain's decisions change, averaged over the up and down ramps and over the two chopper phases. The detector bench gives the rise of vdm at a 50 mV and at a 15 mV peak. The margin at 50 mV is the rise at 50 mV less the mean threshold, and the margin at 15 mV is the mean threshold less the rise at 15 mV. The worse-phase figure is the higher phase's threshold for the 50 mV margin and the lower one's for the 15 mV margin.
 
+## Where the sigma comes from
+
+Before the blocks were drawn, the threshold's sigma at slow was split by block. Each set below is the threshold bench at slow, `signoff sim signoff/teawake.toml threshold --corner slow --schematic --samples 15 -j 2`, on a copy of the tree of 531af77 (every block on its schematic with its estimated wire loads) whose netlists give every device outside the named block mult=1e12. In the kit's models mult only divides the mismatch draw, so each device keeps its own draw and the samples stay paired by seed across the sets. The kit's standard cells inside tw_clkgen and tw_latch keep their mismatch in every set. The bench with no mismatch reads 5.841 mV on the same tree.
+
+| Mismatch on in | Sigma over 15 samples at slow | RMS of the change from no mismatch |
+| --- | --- | --- |
+| every block | 0.646 mV | 0.635 mV |
+| tw_det | 0.570 mV | 0.552 mV |
+| tw_ota and tw_fb, with the amplifier's capacitors | 0.201 mV | 0.230 mV |
+| tw_latch, with the latch input filters' capacitors | 0.194 mV | 0.253 mV |
+| tw_clkgen and tw_bias | 0.082 mV | 0.090 mV |
+| root sum of the four blocks' squares | 0.640 mV | |
+
+The squares add up to the whole within a percent, but the samples do not. The amplifier's and the latch's changes are not spread like their offsets. Every one of their 15 changes falls on about 0, +0.24 or +0.44 mV. The threshold is the mean of four crossings, one per ramp and chopper phase, and each crossing can only move by a whole decision, about 0.9 mV of vdm apart on the sign-off ramp. A small offset from the amplifier or the latch therefore moves one or two of the four crossings by a decision or leaves all of them, and the mean moves by a quarter or a half of that spacing. The sum of the four blocks' changes misses the whole sample's change by -0.41 mV on average and 0.28 mV in sigma for the same reason. The part of the sigma that did not close against the blocks' offsets is this quantisation of the ramp's decisions, and not a missing block.
+
+The detector holds nearly all of the rest. Its no-field offset at code 01 alone, from the select_offset bench at slow with 30 samples on the same kind of copies, splits as follows.
+
+| Mismatch on in | Sigma of the no-field offset at code 01 |
+| --- | --- |
+| all of tw_det | 0.477 mV |
+| MD and MR alone | 0.348 mV |
+| the nineteen sink units alone | 0.292 mV |
+
+The follower pair sets 53 percent of the offset's variance and the sink units 37 percent, and the two add to 0.454 mV. The drawn arrays were placed for both. MD and MR share one common-centroid array with dummies, and the sink units one array whose every code shares the centre. A layout can only keep gradients and wiring out of the ratio, since the random part is set by the devices' area, which the drawing leaves as it was.
+
 ## Results
 
 The typical and fast columns come from `make threshold-mismatch JOBS=5` on 2026-12-24, on the tree of commit ad890b6, after the sink units were enlarged and with the latch tail gate and the make-before-break demodulator landed. That target runs `signoff sim signoff/teawake.toml threshold -D threshold_deck=threshold_wide --corner C --samples 30` and `signoff sim signoff/teawake.toml detector --corner C` for each corner. The wide deck's netlist differs from the sign-off deck only in the ramp's top, 55 mV in place of 42 mV. The slow column comes from the sign-off run's threshold bench (30 samples, sign-off deck) and detector bench in the clean-clone CI of 8d7bce2, after the sink change and before the latch and demodulator changes. Every sample found a crossing on both ramps at every corner. The tw_ota core is extracted and every other block is a schematic. The sigma is the sample standard deviation of the 30 thresholds.
