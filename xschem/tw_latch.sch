@@ -36,7 +36,6 @@ the keeper's pfet with the output near 1.2 V at slow. Equal loads
 on outp and outn. pd clears dec through a third.} 1940 -520 0 0 0.2 0.2 {}
 T {keeper pair of inv_1, the one on decb
 drives dec and its load} 2040 -130 0 0 0.2 0.2 {}
-T {estimated wire loads} -600 240 0 0 0.2 0.2 {}
 C {iopin.sym} -1000 -640 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -1000 -600 0 0 {name=p2 lab=vss}
 C {ipin.sym} -1000 -560 0 0 {name=p3 lab=pd}
@@ -66,17 +65,6 @@ C {sky130_fd_pr/nfet_01v8.sym} 2200 0 0 1 {name=M15 L=0.15 W=1 nf=1 mult=1 ad=0.
 C {sky130_fd_pr/nfet_01v8.sym} 2460 0 0 0 {name=M16 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_stdcells/inv_1.sym} 2100 -300 0 0 {name=xdec VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {sky130_stdcells/inv_1.sym} 2100 -180 0 1 {name=xdecb VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {capa.sym} -560 340 0 0 {name=C1 value=2f m=1}
-C {capa.sym} -400 340 0 0 {name=C2 value=2f m=1}
-C {capa.sym} -240 340 0 0 {name=C3 value=2f m=1}
-C {capa.sym} -80 340 0 0 {name=C4 value=4f m=1}
-C {capa.sym} 80 340 0 0 {name=C5 value=4f m=1}
-C {capa.sym} 240 340 0 0 {name=C6 value=5f m=1}
-C {capa.sym} 400 340 0 0 {name=C7 value=2f m=1}
-C {capa.sym} 560 340 0 0 {name=C8 value=2f m=1}
-C {capa.sym} 720 340 0 0 {name=C9 value=2f m=1}
-C {capa.sym} 880 340 0 0 {name=C10 value=2f m=1}
-C {capa.sym} 1040 340 0 0 {name=C11 value=5f m=1}
 N 0 -420 0 -450 {lab=vdd}
 N -40 -420 -70 -420 {lab=tailgate}
 C {lab_pin.sym} -70 -420 0 0 {name=l1 lab=tailgate}
@@ -217,16 +205,3 @@ C {lab_pin.sym} -60 -500 0 0 {name=l30 lab=vdd}
 N -60 -500 0 -500 {lab=vdd}
 C {lab_pin.sym} -600 150 0 0 {name=l31 lab=vss}
 N -600 150 -540 150 {lab=vss}
-C {lab_pin.sym} -560 310 0 0 {name=l32 lab=tail}
-C {lab_pin.sym} -400 310 0 0 {name=l33 lab=midn}
-C {lab_pin.sym} -240 310 0 0 {name=l34 lab=midp}
-C {lab_pin.sym} -80 310 0 0 {name=l35 lab=outn}
-C {lab_pin.sym} 80 310 0 0 {name=l36 lab=outp}
-C {lab_pin.sym} 240 310 0 0 {name=l37 lab=reset}
-C {lab_pin.sym} 400 310 0 0 {name=l38 lab=enable}
-C {lab_pin.sym} 560 310 0 0 {name=l39 lab=tailgate}
-C {lab_pin.sym} 720 310 0 0 {name=l40 lab=done}
-C {lab_pin.sym} 880 310 0 0 {name=l41 lab=decb}
-C {lab_pin.sym} 1040 310 0 0 {name=l42 lab=dec}
-N -560 370 1040 370 {lab=vss}
-C {lab_pin.sym} 1040 370 0 1 {name=l43 lab=vss}
