@@ -26,7 +26,7 @@ build/xschem/%.spice: xschem/%.sch
 	@test -s $@ || { cat $@.log; echo "xschem wrote no netlist for $<"; exit 1; }
 
 # drawn blocks; Magic waits at a prompt after a script error, hence /dev/null and the check
-LAYOUTS := tw_ota
+LAYOUTS := tw_ota tw_latch
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 .PHONY: layout
 layout:

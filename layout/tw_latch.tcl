@@ -1,0 +1,288 @@
+# tw_latch layout: the StrongARM latch of teawake with its hold stage.
+#
+# The kit's devices are placed with magic::gencell in rows centred on the
+# latch's axis, x = 0, and every row that carries outp and outn is mirror
+# symmetric about it. The nets of each pair (outp and outn, midp and midn) have
+# metal3 trunks on both sides at mirrored places, so their buses are mirror
+# images too. The kit's standard cells sit upside down in one row under the
+# NMOS region, VGND up against its ring, with their pins dropped on metal2 to
+# metal3 tracks that run out to the trunks.
+#
+# Run from the project root (make layout):
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/tw_latch.tcl
+# Writes build/layout/tw_latch.gds.
+
+# Unit sizes in um. The kit generator's w is the width of one finger.
+set pair          {w 6 l 1.5 nf 2}    ;# M1, M2 as four units a side
+set pair_dummy    {w 6 l 1.5 nf 1}
+set cross_p       {w 2 l 0.5 nf 1}    ;# M3, M4 as two units a side
+set cross_n       {w 1 l 0.5 nf 1}    ;# M5, M6 as two units a side
+set mid_reset     {w 0.42 l 0.15 nf 1}   ;# M7, M8
+set out_reset     {w 2 l 1 nf 1}      ;# M9, M10
+set tail_switch   {w 0.42 l 1 nf 1}   ;# MT
+set precharge     {w 0.42 l 0.15 nf 1}   ;# M11
+set detect        {w 0.42 l 0.5 nf 1}    ;# M12, M13
+set hold          {w 1 l 0.15 nf 1}   ;# M14, M15, M16
+
+set nfet    sky130_fd_pr__nfet_01v8
+set pfet    sky130_fd_pr__pfet_01v8
+set pfetlvt sky130_fd_pr__pfet_01v8_lvt
+
+source layout/draw.tcl
+
+# Trunks from the ring outwards. The right list mirrors the left one with
+# each pair swapped, so outp's two trunks are the mirror images of outn's.
+set left_nets  {outn outp midn midp inp vdd lclk reset tail}
+set right_nets {outp outn midp midn inn dec decb done tailgate pd}
+set trunk_first 1.2
+set ports {vdd vss pd inp inn lclk dec}
+
+set top tw_latch
+load $top
+select top cell
+set regions [dict create]
+
+# Standard cells, upside down: name, cell, pins {pin net} at the cell's own
+# x and y. The nand3 output is taken on its upper drain strip, clear of C.
+set cell_path $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag
+addpath $cell_path
+set std_cells {
+    {tapleft  tapvpwrvgnd_1 0.46 {}}
+    {xenable  inv_1   1.38 {{0.445 1.19 pd} {0.905 1.19 enable}}}
+    {xreset   nand2_1 1.38 {{1.145 1.19 lclk} {0.225 1.19 enable} {0.685 1.19 reset}}}
+    {xtail    nand3_1 1.84 {{1.615 1.19 lclk} {1.155 1.19 enable} {0.235 1.19 done} {0.695 1.87 tailgate}}}
+    {xdec     inv_1   1.38 {{0.445 1.19 decb} {0.905 1.19 dec}}}
+    {xdecb    inv_1   1.38 {{0.445 1.19 dec} {0.905 1.19 decb}}}
+    {tapright tapvpwrvgnd_1 0.46 {}}
+}
+
+# Metal3 tracks under the cells, lowest first. On each side a trunk nearer
+# the ring has a higher track, so no track crosses another net's trunk.
+set std_tracks {enable pd tailgate done reset decb lclk dec}
+set track_pitch 0.8
+set track_y [dict create]
+set y 0.6
+foreach n $std_tracks {
+    dict set track_y $n $y
+    set y [expr {$y + $track_pitch}]
+}
+set vpwr_y [expr {$y + 0.2}]
+set vgnd_y [expr {$vpwr_y + 2.72}]
+
+set row_width 0
+foreach c $std_cells {set row_width [expr {$row_width + [lindex $c 2]}]}
+set x [expr {-$row_width / 2.0}]
+set std_pins {}
+set tap_x {}
+foreach c $std_cells {
+    lassign $c name cell width pins
+    box [on_grid $x]um [on_grid $vpwr_y]um [on_grid $x]um [on_grid $vpwr_y]um
+    getcell sky130_fd_sc_hd__$cell
+    identify $name
+    select cell $name
+    lassign [lmap v [select bbox] {magic::i2u $v}] b1 b2 b3 b4
+    upsidedown
+    # flipped about the middle of its outline
+    set shift [on_grid [expr {$vpwr_y - ($b2 + $b4 - $vpwr_y - 2.72)}]]
+    if {$shift > 0} {move n ${shift}um} elseif {$shift < 0} {move s [expr {-$shift}]um}
+    select clear
+    foreach p $pins {
+        lassign $p u v net
+        lappend std_pins [list $net [expr {$x + $u}] [expr {$vpwr_y + 2.72 - $v}]]
+    }
+    if {$cell eq "tapvpwrvgnd_1"} {lappend tap_x [expr {$x + $width / 2.0}]}
+    set x [expr {$x + $width}]
+}
+set std_half [expr {$row_width / 2.0}]
+
+# Pins dropped to their tracks
+set track_span [dict create]
+foreach p $std_pins {
+    lassign $p net x y
+    rect li [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    via1 $x $y
+    set ty [dict get $track_y $net]
+    rect m2 [expr {$x - 0.1}] $ty [expr {$x + 0.1}] $y
+    via2 $x $ty
+    dict lappend track_span $net $x
+}
+
+# VGND up to the NMOS ring, VPWR on metal3 to the vdd trunk
+set level [expr {$vgnd_y + 1.2}]
+rect m1 -$std_half $vgnd_y $std_half [expr {$level + 0.3}]
+foreach x $tap_x {
+    via1 $x $vpwr_y
+    via2 $x $vpwr_y
+}
+dict set track_y vdd $vpwr_y
+dict set track_span vdd $tap_x
+
+# NMOS region
+
+region_begin nmos vss
+
+# Hold and detect: M14 and M12 on outp, mirrored by M15 and M13 on outn.
+# A dummy mirrors M16 so the row stays symmetric.
+set r [list \
+    [list M16 $nfet $hold vss dec pd] \
+    [list M14 $nfet $hold vss decb outp] \
+    [list M12 $nfet $detect vss done outp] \
+    [list M13 $nfet $detect done vss outn] \
+    [list M15 $nfet $hold dec vss outn] \
+    [list DHOLD $nfet $hold vss vss vss]]
+channel [lsort -unique [lmap u $r {lindex $u 5}]] p
+row $r
+
+# Reset switches, mirror symmetric
+channel {reset}
+row [list \
+    [list M9 $nfet $out_reset vss outn reset] \
+    [list M7 $nfet $mid_reset vss midn reset] \
+    [list M8 $nfet $mid_reset midp vss reset] \
+    [list M10 $nfet $out_reset outp vss reset]]
+
+# Regenerative NMOS pair: ABBA, dummies outside
+channel {outn outp vss}
+row [list \
+    [list DCROSSN1 $nfet $cross_n vss vss vss] \
+    [list M5A $nfet $cross_n vss outn outp] \
+    [list M6A $nfet $cross_n vss outp outn] \
+    [list M6B $nfet $cross_n outp vss outn] \
+    [list M5B $nfet $cross_n outn vss outp] \
+    [list DCROSSN2 $nfet $cross_n vss vss vss]]
+channel {} p
+region_end
+
+# PMOS region
+
+region_begin pmos vdd
+
+# Regenerative PMOS pair: ABBA, dummies outside
+channel {outn outp vdd} n
+row [list \
+    [list DCROSSP1 $pfet $cross_p vdd vdd vdd] \
+    [list M3A $pfet $cross_p midn outn outp] \
+    [list M4A $pfet $cross_p midp outp outn] \
+    [list M4B $pfet $cross_p outp midp outn] \
+    [list M3B $pfet $cross_p outn midn outp] \
+    [list DCROSSP2 $pfet $cross_p vdd vdd vdd]]
+
+# Input pair: ABBA over BAAB, dummies outside
+set count [dict create 1 0 2 0]
+set dummies 0
+foreach pattern {{1 2 2 1} {2 1 1 2}} tap {"" n} {
+    set r [list [list DPAIR[incr dummies] $pfetlvt $pair_dummy vdd vdd vdd]]
+    foreach device $pattern {
+        dict incr count $device
+        set unit M$device[string index ABCD [expr {[dict get $count $device] - 1}]]
+        if {$device == 1} {
+            lappend r [list $unit $pfetlvt $pair tail midn inp]
+        } else {
+            lappend r [list $unit $pfetlvt $pair tail midp inn]
+        }
+    }
+    lappend r [list DPAIR[incr dummies] $pfetlvt $pair_dummy vdd vdd vdd]
+    channel {inp inn vdd} $tap
+    row $r
+}
+
+# Tail switch on the axis, precharge beside it
+channel {tailgate lclk vdd}
+row [list \
+    [list DTAIL $pfet $tail_switch vdd vdd vdd] \
+    [list MT $pfet $tail_switch vdd tail tailgate] \
+    [list M11 $pfet $precharge vdd done lclk]]
+channel {} n
+region_end
+
+# Rings, wells and tap strips
+
+set ring_x [expr {ceil($half_width + 1.5)}]
+rings $ring_x
+
+# Trunk places: a list a net, one place a side it has a trunk on
+set trunk [dict create]
+foreach side {-1 1} nets [list $left_nets $right_nets] {
+    set i 0
+    foreach n $nets {
+        dict lappend trunk $n [expr {$side * ($ring_x + $trunk_first + $i * $trunk_pitch)}]
+        incr i
+    }
+}
+set reach [dict create]
+
+# Buses out to the rings and trunks
+
+dict for {key b} $buses {
+    lassign $b net y x1 x2 reg
+    set ringnet [lindex [dict get $regions $reg] 0]
+    if {$net eq $ringnet} {
+        set x1 [expr {min($x1, -$ring_x + 0.3)}]
+        set x2 [expr {max($x2, $ring_x - 0.3)}]
+        via1 [expr {-$ring_x + 0.3}] $y
+        via1 [expr {$ring_x - 0.3}] $y
+    }
+    if {[dict exists $trunk $net]} {
+        foreach trunk_x [dict get $trunk $net] {
+            set x1 [expr {min($x1, $trunk_x)}]
+            set x2 [expr {max($x2, $trunk_x)}]
+            via2 $trunk_x $y
+            dict lappend reach $trunk_x $y
+        }
+    }
+    rect m2 [expr {$x1 - 0.16}] [expr {$y - $bus_half}] [expr {$x2 + 0.16}] [expr {$y + $bus_half}]
+}
+
+# Metal3 tracks of the standard cells out to their trunks
+dict for {net xs} $track_span {
+    set y [dict get $track_y $net]
+    set x1 [tcl::mathfunc::min {*}$xs]
+    set x2 [tcl::mathfunc::max {*}$xs]
+    if {[dict exists $trunk $net]} {
+        set trunk_x [lindex [dict get $trunk $net] 0]
+        set x1 [expr {min($x1, $trunk_x)}]
+        set x2 [expr {max($x2, $trunk_x)}]
+        dict lappend reach $trunk_x $y
+    }
+    rect m3 [expr {$x1 - 0.2}] [expr {$y - 0.2}] [expr {$x2 + 0.2}] [expr {$y + 0.2}]
+}
+
+# Trunks over the heights that they reach
+dict for {net places} $trunk {
+    foreach trunk_x $places {
+        set ys [dict get $reach $trunk_x]
+        set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.3}]
+        set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
+        rect m3 [expr {$trunk_x - $trunk_half}] $y1 [expr {$trunk_x + $trunk_half}] $y2
+    }
+}
+
+paint_vias
+
+# Port labels in schematic order
+
+set index 0
+foreach p $ports {
+    incr index
+    if {$p eq "vdd"} {
+        set y1 [lindex [dict get $regions pmos] 2]
+        box -1um [on_grid [expr {$y1 - $ring_band}]]um 1um [on_grid $y1]um
+        set layer metal1
+    } elseif {$p eq "vss"} {
+        set y0 [lindex [dict get $regions nmos] 1]
+        box [on_grid [expr {-$ring_x}]]um [on_grid $y0]um [on_grid [expr {-$ring_x + $ring_band}]]um \
+            [on_grid [expr {$y0 + $ring_band}]]um
+        set layer metal1
+    } else {
+        set x [lindex [dict get $trunk $p] 0]
+        set y [tcl::mathfunc::min {*}[dict get $reach $x]]
+        box [on_grid [expr {$x - $trunk_half}]]um [on_grid [expr {$y - 0.3}]]um \
+            [on_grid [expr {$x + $trunk_half}]]um [on_grid [expr {$y + 0.1}]]um
+        set layer metal3
+    }
+    label $p c $layer
+    port make $index
+}
+
+write_gds $top
