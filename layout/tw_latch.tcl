@@ -30,11 +30,13 @@ set pfetlvt sky130_fd_pr__pfet_01v8_lvt
 
 source layout/draw.tcl
 
-# Trunks from the ring outwards. The right list mirrors the left one with
-# each pair swapped, so outp's two trunks are the mirror images of outn's.
-set left_nets  {outn outp midn midp inp vdd lclk reset tail}
-set right_nets {outp outn midp midn inn dec decb done tailgate pd}
+# Trunks outside the rings, from the ring outwards, and spines inside them.
+# The pairs' spines are mirror images about the axis.
+set left_nets  {inp vdd lclk reset}
+set right_nets {inn dec decb done tailgate pd}
 set trunk_first 1.2
+set spines {tail 0 outn -0.8 outp 0.8 midn -1.6 midp 1.6}
+set pairs {outp outn midp midn inp inn}
 set ports {vdd vss pd inp inn lclk dec}
 
 set top tw_latch
@@ -118,39 +120,69 @@ foreach x $tap_x {
 dict set track_y vdd $vpwr_y
 dict set track_span vdd $tap_x
 
+# Bus order in a channel
+
+# A channel stacks its buses in the order of their names. Each row names its
+# stripe and gate nets rank/net, so a pair's buses nest about a supply or
+# tail bus and each member of a pair has the same neighbours. The top bus of
+# one channel would couple to the bottom bus of the next, which no order can
+# make the same for both members of a pair, so stripes and gates get
+# channels of their own with a wider gap between them.
+set group_gap 1.5
+proc flush {} {
+    global level group_gap
+    channel {}
+    set level [expr {$level + $group_gap}]
+}
+proc ranked {net order} {
+    return "[lsearch -exact $order $net]/$net"
+}
+proc ranked_row {units stripes gates} {
+    lmap u $units {
+        lassign $u name model params even odd gate
+        list $name $model $params [ranked $even $stripes] [ranked $odd $stripes] [ranked $gate $gates]
+    }
+}
+proc ranked_gates {gates} {
+    lmap n $gates {ranked $n $gates}
+}
+
 # NMOS region
 
 region_begin nmos vss
 
 # Hold and detect: M14 and M12 on outp, mirrored by M15 and M13 on outn.
 # A dummy mirrors M16 so the row stays symmetric.
-set r [list \
+# pd is low in operation, so outp sees it as outn sees vss
+set gates {vss outn outp pd}
+channel [ranked_gates $gates] p
+row [ranked_row [list \
     [list M16 $nfet $hold vss dec pd] \
     [list M14 $nfet $hold vss decb outp] \
     [list M12 $nfet $detect vss done outp] \
     [list M13 $nfet $detect done vss outn] \
     [list M15 $nfet $hold dec vss outn] \
-    [list DHOLD $nfet $hold vss vss vss]]
-channel [lsort -unique [lmap u $r {lindex $u 5}]] p
-row $r
+    [list DHOLD $nfet $hold vss vss vss]] {done decb dec vss} $gates]
 
 # Reset switches, mirror symmetric
-channel {reset}
-row [list \
+channel [ranked_gates {reset}]
+row [ranked_row [list \
     [list M9 $nfet $out_reset vss outn reset] \
     [list M7 $nfet $mid_reset vss midn reset] \
     [list M8 $nfet $mid_reset midp vss reset] \
-    [list M10 $nfet $out_reset outp vss reset]]
+    [list M10 $nfet $out_reset outp vss reset]] {midn outn vss outp midp} {reset}]
+flush
 
 # Regenerative NMOS pair: ABBA, dummies outside
-channel {outn outp vss}
-row [list \
+set gates {outn vss outp}
+channel [ranked_gates $gates]
+row [ranked_row [list \
     [list DCROSSN1 $nfet $cross_n vss vss vss] \
     [list M5A $nfet $cross_n vss outn outp] \
     [list M6A $nfet $cross_n vss outp outn] \
     [list M6B $nfet $cross_n outp vss outn] \
     [list M5B $nfet $cross_n outn vss outp] \
-    [list DCROSSN2 $nfet $cross_n vss vss vss]]
+    [list DCROSSN2 $nfet $cross_n vss vss vss]] {outn vss outp} $gates]
 channel {} p
 region_end
 
@@ -159,20 +191,23 @@ region_end
 region_begin pmos vdd
 
 # Regenerative PMOS pair: ABBA, dummies outside
-channel {outn outp vdd} n
-row [list \
+set gates {outn vdd outp}
+channel [ranked_gates $gates] n
+row [ranked_row [list \
     [list DCROSSP1 $pfet $cross_p vdd vdd vdd] \
     [list M3A $pfet $cross_p midn outn outp] \
     [list M4A $pfet $cross_p midp outp outn] \
     [list M4B $pfet $cross_p outp midp outn] \
     [list M3B $pfet $cross_p outn midn outp] \
-    [list DCROSSP2 $pfet $cross_p vdd vdd vdd]]
+    [list DCROSSP2 $pfet $cross_p vdd vdd vdd]] {midn outn vdd outp midp} $gates]
+flush
 
-# Input pair: ABBA over BAAB, dummies outside
+# Input pair: ABBA over BAAB, dummies on tail outside
+set gates {inp tail inn}
 set count [dict create 1 0 2 0]
 set dummies 0
 foreach pattern {{1 2 2 1} {2 1 1 2}} tap {"" n} {
-    set r [list [list DPAIR[incr dummies] $pfetlvt $pair_dummy vdd vdd vdd]]
+    set r [list [list DPAIR[incr dummies] $pfetlvt $pair_dummy tail tail tail]]
     foreach device $pattern {
         dict incr count $device
         set unit M$device[string index ABCD [expr {[dict get $count $device] - 1}]]
@@ -182,17 +217,19 @@ foreach pattern {{1 2 2 1} {2 1 1 2}} tap {"" n} {
             lappend r [list $unit $pfetlvt $pair tail midp inn]
         }
     }
-    lappend r [list DPAIR[incr dummies] $pfetlvt $pair_dummy vdd vdd vdd]
-    channel {inp inn vdd} $tap
-    row $r
+    lappend r [list DPAIR[incr dummies] $pfetlvt $pair_dummy tail tail tail]
+    channel [ranked_gates $gates] $tap
+    row [ranked_row $r {midn tail midp} $gates]
+    flush
 }
 
 # Tail switch on the axis, precharge beside it
-channel {tailgate lclk vdd}
-row [list \
+set gates {vdd tailgate lclk}
+channel [ranked_gates $gates]
+row [ranked_row [list \
     [list DTAIL $pfet $tail_switch vdd vdd vdd] \
     [list MT $pfet $tail_switch vdd tail tailgate] \
-    [list M11 $pfet $precharge vdd done lclk]]
+    [list M11 $pfet $precharge vdd done lclk]] {vdd tail done} $gates]
 channel {} n
 region_end
 
@@ -201,7 +238,7 @@ region_end
 set ring_x [expr {ceil($half_width + 1.5)}]
 rings $ring_x
 
-# Trunk places: a list a net, one place a side it has a trunk on
+# Trunk and spine places, a list a net
 set trunk [dict create]
 foreach side {-1 1} nets [list $left_nets $right_nets] {
     set i 0
@@ -210,12 +247,15 @@ foreach side {-1 1} nets [list $left_nets $right_nets] {
         incr i
     }
 }
+dict for {n x} $spines {dict lappend trunk $n $x}
 set reach [dict create]
 
-# Buses out to the rings and trunks
+# Buses out to the rings, trunks and spines
 
+set spans [dict create]
 dict for {key b} $buses {
-    lassign $b net y x1 x2 reg
+    lassign $b name y x1 x2 reg
+    set net [lindex [split $name /] end]
     set ringnet [lindex [dict get $regions $reg] 0]
     if {$net eq $ringnet} {
         set x1 [expr {min($x1, -$ring_x + 0.3)}]
@@ -230,6 +270,29 @@ dict for {key b} $buses {
             via2 $trunk_x $y
             dict lappend reach $trunk_x $y
         }
+    }
+    dict set spans $key [list $net $y $x1 $x2]
+}
+
+# Each member of a pair gets the span of the nearest bus of the other,
+# mirrored, so the two buses are equal in length.
+dict for {key b} $spans {
+    lassign $b net y x1 x2
+    set reach_x [expr {max(-$x1, $x2)}]
+    set i [lsearch -exact $pairs $net]
+    if {$i >= 0} {
+        set other [lindex $pairs [expr {$i ^ 1}]]
+        set best 1e9
+        dict for {k c} $spans {
+            lassign $c n yy xx1 xx2
+            if {$n eq $other && abs($yy - $y) < $best} {
+                set best [expr {abs($yy - $y)}]
+                set other_x [expr {max(-$xx1, $xx2)}]
+            }
+        }
+        set reach_x [expr {max($reach_x, $other_x)}]
+        set x1 [expr {-$reach_x}]
+        set x2 $reach_x
     }
     rect m2 [expr {$x1 - 0.16}] [expr {$y - $bus_half}] [expr {$x2 + 0.16}] [expr {$y + $bus_half}]
 }
