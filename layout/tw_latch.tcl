@@ -30,12 +30,11 @@ set pfetlvt sky130_fd_pr__pfet_01v8_lvt
 
 source layout/draw.tcl
 
-# Trunks outside the rings, from the ring outwards, and spines inside them.
-# The pairs' spines are mirror images about the axis.
+# Trunks outside the rings, from the ring outwards, and spines inside them,
+# placed once the rows are drawn.
 set left_nets  {inp vdd lclk reset}
 set right_nets {inn dec decb done tailgate pd}
 set trunk_first 1.2
-set spines {tail 0 outn -0.8 outp 0.8 midn -1.6 midp 1.6}
 set pairs {outp outn midp midn inp inn}
 set ports {vdd vss pd inp inn lclk dec}
 
@@ -129,10 +128,11 @@ dict set track_span vdd $tap_x
 # make the same for both members of a pair, so stripes and gates get
 # channels of their own with a wider gap between them.
 set group_gap 1.5
-proc flush {} {
+proc flush {{gap ""}} {
     global level group_gap
-    channel {}
-    set level [expr {$level + $group_gap}]
+    if {$gap eq ""} {set gap $group_gap}
+    paired_channel {}
+    set level [expr {$level + $gap}]
 }
 proc ranked {net order} {
     return "[lsearch -exact $order $net]/$net"
@@ -147,6 +147,65 @@ proc ranked_gates {gates} {
     lmap n $gates {ranked $n $gates}
 }
 
+# Equal stubs
+
+# A stub rising to its bus crosses only the buses below it, so in a 1-D stack
+# one member of a pair would always cross more than the other. Where a
+# channel holds a pair, every stripe stub is carried on in metal1 to the top
+# bus of the channel, and every gate stub down to the bottom bus, so each
+# stub crosses every bus and the pairs see the same crossings.
+proc net_of {name} {
+    return [lindex [split $name /] end]
+}
+proc holds_pair {names} {
+    global pairs
+    foreach n $names {
+        if {[net_of $n] in $pairs} {return 1}
+    }
+    return 0
+}
+proc paired_channel {gates {tap ""}} {
+    global pending buses level
+    set stubs $pending
+    set bottom $level
+    channel $gates $tap
+    set names [lsort -unique [lmap s $stubs {lindex $s 0}]]
+    if {![holds_pair $names]} return
+    set height [dict create]
+    dict for {key b} $buses {
+        lassign $b name y
+        if {$y > $bottom && $y < $level && $name in $names} {dict set height $name $y}
+    }
+    set top [tcl::mathfunc::max {*}[dict values $height]]
+    foreach s $stubs {
+        lassign $s name x
+        set y [dict get $height $name]
+        if {$y < $top} {rect m1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] $top}
+    }
+}
+proc paired_row {units} {
+    global gate_bus unit_gap
+    row $units
+    set names [lsort -unique [lmap u $units {lindex $u 5}]]
+    if {![holds_pair $names]} return
+    set width 0
+    foreach u $units {
+        select cell [lindex $u 0]
+        lassign [lmap v [select bbox] {magic::i2u $v}] x1 y1 x2 y2
+        set width [expr {max($width, $x2 - $x1)}]
+    }
+    select clear
+    set bottom [tcl::mathfunc::min {*}[lmap n $names {dict get $gate_bus $n}]]
+    set n [llength $units]
+    set i 0
+    foreach u $units {
+        set y [dict get $gate_bus [lindex $u 5]]
+        set x [expr {($i - ($n - 1) / 2.0) * ($width + $unit_gap)}]
+        if {$y > $bottom} {rect m1 [expr {$x - 0.115}] $bottom [expr {$x + 0.115}] $y}
+        incr i
+    }
+}
+
 # NMOS region
 
 region_begin nmos vss
@@ -155,8 +214,8 @@ region_begin nmos vss
 # A dummy mirrors M16 so the row stays symmetric.
 # pd is low in operation, so outp sees it as outn sees vss
 set gates {vss outn outp pd}
-channel [ranked_gates $gates] p
-row [ranked_row [list \
+paired_channel [ranked_gates $gates] p
+paired_row [ranked_row [list \
     [list M16 $nfet $hold vss dec pd] \
     [list M14 $nfet $hold vss decb outp] \
     [list M12 $nfet $detect vss done outp] \
@@ -165,48 +224,50 @@ row [ranked_row [list \
     [list DHOLD $nfet $hold vss vss vss]] {done decb dec vss} $gates]
 
 # Reset switches, mirror symmetric
-channel [ranked_gates {reset}]
-row [ranked_row [list \
+paired_channel [ranked_gates {reset}]
+paired_row [ranked_row [list \
     [list M9 $nfet $out_reset vss outn reset] \
     [list M7 $nfet $mid_reset vss midn reset] \
     [list M8 $nfet $mid_reset midp vss reset] \
     [list M10 $nfet $out_reset outp vss reset]] {midn outn vss outp midp} {reset}]
-flush
+flush 4.0
 
-# Regenerative NMOS pair: ABBA, dummies outside
+# Regenerative NMOS pair: ABBA, dummies outside. Facing stripes are outn
+# against outp and vss against vss, the same for both members.
 set gates {outn vss outp}
-channel [ranked_gates $gates]
-row [ranked_row [list \
+paired_channel [ranked_gates $gates]
+paired_row [ranked_row [list \
     [list DCROSSN1 $nfet $cross_n vss vss vss] \
     [list M5A $nfet $cross_n vss outn outp] \
-    [list M6A $nfet $cross_n vss outp outn] \
-    [list M6B $nfet $cross_n outp vss outn] \
+    [list M6A $nfet $cross_n outp vss outn] \
+    [list M6B $nfet $cross_n vss outp outn] \
     [list M5B $nfet $cross_n outn vss outp] \
     [list DCROSSN2 $nfet $cross_n vss vss vss]] {outn vss outp} $gates]
-channel {} p
+paired_channel {} p
 region_end
 
 # PMOS region
 
 region_begin pmos vdd
 
-# Regenerative PMOS pair: ABBA, dummies outside
+# Regenerative PMOS pair: ABBA, dummies outside, outn facing outp and midp
+# facing midp
 set gates {outn vdd outp}
-channel [ranked_gates $gates] n
-row [ranked_row [list \
+paired_channel [ranked_gates $gates] n
+paired_row [ranked_row [list \
     [list DCROSSP1 $pfet $cross_p vdd vdd vdd] \
     [list M3A $pfet $cross_p midn outn outp] \
-    [list M4A $pfet $cross_p midp outp outn] \
-    [list M4B $pfet $cross_p outp midp outn] \
+    [list M4A $pfet $cross_p outp midp outn] \
+    [list M4B $pfet $cross_p midp outp outn] \
     [list M3B $pfet $cross_p outn midn outp] \
     [list DCROSSP2 $pfet $cross_p vdd vdd vdd]] {midn outn vdd outp midp} $gates]
+set cross_stripes $pending
 flush
 
 # Input pair: ABBA over BAAB, dummies on tail outside
-set gates {inp tail inn}
 set count [dict create 1 0 2 0]
 set dummies 0
-foreach pattern {{1 2 2 1} {2 1 1 2}} tap {"" n} {
+foreach pattern {{1 2 2 1} {2 1 1 2}} tap {"" n} gates {{inp tail inn} {inn tail inp}} stripes {{midp tail midn} {midn tail midp}} gap {"" 4.0} {
     set r [list [list DPAIR[incr dummies] $pfetlvt $pair_dummy tail tail tail]]
     foreach device $pattern {
         dict incr count $device
@@ -218,19 +279,19 @@ foreach pattern {{1 2 2 1} {2 1 1 2}} tap {"" n} {
         }
     }
     lappend r [list DPAIR[incr dummies] $pfetlvt $pair_dummy tail tail tail]
-    channel [ranked_gates $gates] $tap
-    row [ranked_row $r {midn tail midp} $gates]
-    flush
+    paired_channel [ranked_gates $gates] $tap
+    paired_row [ranked_row $r $stripes $gates]
+    flush $gap
 }
 
 # Tail switch on the axis, precharge beside it
 set gates {vdd tailgate lclk}
-channel [ranked_gates $gates]
-row [ranked_row [list \
+paired_channel [ranked_gates $gates]
+paired_row [ranked_row [list \
     [list DTAIL $pfet $tail_switch vdd vdd vdd] \
     [list MT $pfet $tail_switch vdd tail tailgate] \
     [list M11 $pfet $precharge vdd done lclk]] {vdd tail done} $gates]
-channel {} n
+paired_channel {} n
 region_end
 
 # Rings, wells and tap strips
@@ -247,6 +308,30 @@ foreach side {-1 1} nets [list $left_nets $right_nets] {
         incr i
     }
 }
+# Spines of a pair run where both members pass the same nets, since the units
+# at mirrored places in a common-centroid row are the same device. In the
+# PMOS cross-coupled row the inner units are M4, so the mid spines sit on its
+# midp stripes and the out spines on its outp stripes, and the same places in
+# the other rows fall on vss, tail or on a pair's own stripes. The tail spine
+# runs in a gap of the input pair, between two tail stripes.
+proc outline {name} {
+    select cell $name
+    set b [lmap v [select bbox] {magic::i2u $v}]
+    select clear
+    return $b
+}
+proc inner_stripe {stripes net} {
+    set xs {}
+    foreach s $stripes {
+        lassign $s name x
+        if {[net_of $name] eq $net && $x > 0} {lappend xs $x}
+    }
+    return [tcl::mathfunc::min {*}$xs]
+}
+set mid_x [inner_stripe $cross_stripes midp]
+set out_x [inner_stripe $cross_stripes outp]
+set tail_x [expr {([lindex [outline M1A] 2] + [lindex [outline M2A] 0]) / 2.0}]
+set spines [list tail $tail_x midn -$mid_x midp $mid_x outn -$out_x outp $out_x]
 dict for {n x} $spines {dict lappend trunk $n $x}
 set reach [dict create]
 
@@ -274,25 +359,23 @@ dict for {key b} $buses {
     dict set spans $key [list $net $y $x1 $x2]
 }
 
-# Each member of a pair gets the span of the nearest bus of the other,
-# mirrored, so the two buses are equal in length.
+# Every bus of a pair runs over the widest span of either member, mirrored,
+# so the two members are equal in length and in what they pass.
+set pair_reach [dict create]
 dict for {key b} $spans {
     lassign $b net y x1 x2
-    set reach_x [expr {max(-$x1, $x2)}]
-    set i [lsearch -exact $pairs $net]
-    if {$i >= 0} {
-        set other [lindex $pairs [expr {$i ^ 1}]]
-        set best 1e9
-        dict for {k c} $spans {
-            lassign $c n yy xx1 xx2
-            if {$n eq $other && abs($yy - $y) < $best} {
-                set best [expr {abs($yy - $y)}]
-                set other_x [expr {max(-$xx1, $xx2)}]
-            }
-        }
-        set reach_x [expr {max($reach_x, $other_x)}]
-        set x1 [expr {-$reach_x}]
-        set x2 $reach_x
+    if {$net ni $pairs} continue
+    set other [lindex $pairs [expr {[lsearch -exact $pairs $net] ^ 1}]]
+    set x [expr {max(-$x1, $x2)}]
+    foreach n [list $net $other] {
+        if {![dict exists $pair_reach $n] || [dict get $pair_reach $n] < $x} {dict set pair_reach $n $x}
+    }
+}
+dict for {key b} $spans {
+    lassign $b net y x1 x2
+    if {$net in $pairs} {
+        set x2 [dict get $pair_reach $net]
+        set x1 [expr {-$x2}]
     }
     rect m2 [expr {$x1 - 0.16}] [expr {$y - $bus_half}] [expr {$x2 + 0.16}] [expr {$y + $bus_half}]
 }
@@ -315,6 +398,10 @@ dict for {net xs} $track_span {
 dict for {net places} $trunk {
     foreach trunk_x $places {
         set ys [dict get $reach $trunk_x]
+        if {$net in $pairs} {
+            # the pair's two trunks equal in length
+            lappend ys {*}[dict get $reach [expr {-$trunk_x}]]
+        }
         set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.3}]
         set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
         rect m3 [expr {$trunk_x - $trunk_half}] $y1 [expr {$trunk_x + $trunk_half}] $y2
