@@ -1,12 +1,14 @@
 # tw_latch layout: the StrongARM latch of teawake with its hold stage.
 #
 # The kit's devices are placed with magic::gencell in rows centred on the
-# latch's axis, x = 0, and every row that carries outp and outn is mirror
-# symmetric about it. The nets of each pair (outp and outn, midp and midn) have
-# metal3 trunks on both sides at mirrored places, so their buses are mirror
-# images too. The kit's standard cells sit upside down in one row under the
-# NMOS region, VGND up against its ring, with their pins dropped on metal2 to
-# metal3 tracks that run out to the trunks.
+# latch's axis, x = 0. The input pair and the two cross-coupled pairs are
+# common-centroid rows with dummies, and the reset switches, the decision
+# detect and the hold stage's inputs are mirror-symmetric pairs. Each pair
+# of nets (outp and outn, midp and midn, inp and inn) gets buses of equal
+# span and metal3 spines at mirrored places. The kit's standard cells sit
+# upside down in one row under the NMOS region, VGND up against its ring,
+# with their pins dropped on metal2 to metal3 tracks that run out to the
+# trunks.
 #
 # Run from the project root (make layout):
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/tw_latch.tcl
@@ -126,7 +128,8 @@ dict set track_span vdd $tap_x
 # tail bus and each member of a pair has the same neighbours. The top bus of
 # one channel would couple to the bottom bus of the next, which no order can
 # make the same for both members of a pair, so stripes and gates get
-# channels of their own with a wider gap between them.
+# channels of their own with a wider gap between them, and the mids take
+# the top of alternate channels.
 set group_gap 1.5
 proc flush {{gap ""}} {
     global level group_gap
@@ -211,8 +214,8 @@ proc paired_row {units} {
 region_begin nmos vss
 
 # Hold and detect: M14 and M12 on outp, mirrored by M15 and M13 on outn.
-# A dummy mirrors M16 so the row stays symmetric.
-# pd is low in operation, so outp sees it as outn sees vss
+# A dummy mirrors M16 so the row stays symmetric. pd is low in operation,
+# so outp sees its bus as outn sees the vss bus.
 set gates {vss outn outp pd}
 paired_channel [ranked_gates $gates] p
 paired_row [ranked_row [list \
@@ -340,7 +343,7 @@ set reach [dict create]
 set spans [dict create]
 dict for {key b} $buses {
     lassign $b name y x1 x2 reg
-    set net [lindex [split $name /] end]
+    set net [net_of $name]
     set ringnet [lindex [dict get $regions $reg] 0]
     if {$net eq $ringnet} {
         set x1 [expr {min($x1, -$ring_x + 0.3)}]
