@@ -313,10 +313,11 @@ foreach side {-1 1} nets [list $left_nets $right_nets] {
 }
 # Spines of a pair run where both members pass the same nets, since the units
 # at mirrored places in a common-centroid row are the same device. In the
-# PMOS cross-coupled row the inner units are M4, so the mid spines sit on its
-# midp stripes and the out spines on its outp stripes, and the same places in
-# the other rows fall on vss, tail or on a pair's own stripes. The tail spine
-# runs in a gap of the input pair, between two tail stripes.
+# PMOS cross-coupled row the mid spines sit on M4's midp stripes and the out
+# spines on M3's outn stripes, a unit apart to keep outs and mids from
+# coupling, and the same places in the other rows fall on vss, tail or on a
+# pair's own stripes and gates. The tail spine runs in a gap of the input
+# pair, between two tail stripes.
 proc outline {name} {
     select cell $name
     set b [lmap v [select bbox] {magic::i2u $v}]
@@ -332,7 +333,7 @@ proc inner_stripe {stripes net} {
     return [tcl::mathfunc::min {*}$xs]
 }
 set mid_x [inner_stripe $cross_stripes midp]
-set out_x [inner_stripe $cross_stripes outp]
+set out_x [inner_stripe $cross_stripes outn]
 set tail_x [expr {([lindex [outline M1A] 2] + [lindex [outline M2A] 0]) / 2.0}]
 set spines [list tail $tail_x midn -$mid_x midp $mid_x outn -$out_x outp $out_x]
 dict for {n x} $spines {dict lappend trunk $n $x}
