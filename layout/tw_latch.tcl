@@ -233,7 +233,7 @@ paired_row [ranked_row [list \
     [list M7 $nfet $mid_reset vss midn reset] \
     [list M8 $nfet $mid_reset midp vss reset] \
     [list M10 $nfet $out_reset outp vss reset]] {midn outn vss outp midp} {reset}]
-flush 4.0
+flush
 
 # Regenerative NMOS pair: ABBA, dummies outside. Facing stripes are outn
 # against outp and vss against vss, the same for both members.

@@ -16,7 +16,7 @@ With the spines moved inside the rings, each net's stubs still cross only the bu
 
 The script names every bus rank/net so that each pair nests about a supply or tail bus, gives stripes and gates channels of their own with wider gaps between them, and lets midn and midp take the top of alternate channels. Every stripe stub runs on in metal1 to the top bus of its channel and every gate stub down to the bottom bus, so all stubs cross the same buses. The facing stripes of the cross-coupled rows are outn against outp and midp against midp or vss against vss. The mid spines lie on M4's midp stripes and the out spines on M3's outn stripes, where every row under them shows a supply, tail or the pair's own stripes and gates, and each pair's buses and spines are equal in length.
 
-The extracted latch now resolves alternating inputs down to 1.0 mV of either sign at every corner, with its trip point between -0.75 and -1.0 mV at slow, typical and fast. outp and outn carry 21.35 and 21.34 fF of wiring, midp and midn 26.62 and 27.24 fF. With the out spines on M4's outp stripes, next to the mid spines, the trip point lay between -0.25 and -0.75 mV, but each output carried 1 fF more and the latch resolved 9 ns later at slow (see "Drawn latch slower than its schematic"), so the spines were moved a unit apart.
+The extracted latch now resolves alternating inputs down to 0.25 mV of either sign at fast, 0.5 mV at typical and 0.75 mV at slow, so its trip point lies between -0.25 and -0.5 mV at typical and between -0.5 and -0.75 mV at slow. outp and outn carry 21.11 and 21.12 fF of wiring, midp and midn 26.35 and 26.96 fF. With the out spines on M4's outp stripes, next to the mid spines, each output carried 1 fF more and the latch resolved 13 ns later at slow (see "Drawn latch slower than its schematic"), so the spines were moved a unit apart.
 
 ## Runs
 
