@@ -12,7 +12,7 @@ The extracted wiring put 22.4 fF on each output and 27.7 to 28.3 fF on each mid 
 
 ## Fix
 
-The out spines now lie on M3's outn stripes, a unit away from the mid spines, and the gap above the reset switches is no wider than the others, which together take 1.3 fF off each output and each mid node. The latch resolves in 81.3 and 90.0 ns at slow, 40.4 and 43.3 ns at typical and 34.2 and 34.5 ns at fast, so the chain's latch_resolve row keeps 10 ns at slow. Narrower gaps everywhere took off another 0.3 fF but moved the trip point at fast to between +1.25 and +1.5 mV, and a wider bus pitch made the latch slower through its longer spines, so neither was kept. A shorter NMOS region and shorter out spines are what remains, with the trip point checked again at each corner.
+The out spines now lie on M3's outn stripes, a unit away from the mid spines, and the gap above the reset switches is no wider than the others, which together take 1.3 fF off each output and each mid node. The latch resolves in 81.3 and 90.0 ns at slow, 40.4 and 43.3 ns at typical and 34.2 and 34.5 ns at fast, so the chain's latch_resolve row keeps 10 ns at slow. On the version before these two changes, gaps of 0.8 um everywhere took 0.5 fF off each output but moved the trip point at fast to between +1.25 and +1.5 mV, and a bus pitch of 0.8 um made the latch slower through its longer spines, so neither was kept. A shorter NMOS region and shorter out spines are what remains, with the trip point checked again at each corner.
 
 ## Runs
 
