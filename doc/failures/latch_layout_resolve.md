@@ -4,11 +4,11 @@ The latch resolves a decision in two steps. The input pair charges midp and midn
 
 ## Failure
 
-The first drawn latch that passed its own row took 92.6 and 103.0 ns at slow from lclk at half supply to dec at half supply, for 2 mV after a decision of the other sign (rising and falling dec). The schematic gives 31.4 and 31.0 ns at slow in the same deck, 14.7 and 14.6 ns at typical and 13.4 and 13.4 ns at fast. The chain's latch_resolve row holds the resolve time to 100 ns, and read 35.4 ns at slow on the schematic in the sign-off run of the README.
+The drawn latch of commit fc2d8b1, which passed its own row, took 92.6 and 103.0 ns at slow from lclk at half supply to dec at half supply, for 2 mV after a decision of the other sign (rising and falling dec). The schematic gives 31.4 and 31.0 ns at slow in the same deck, 14.7 and 14.6 ns at typical and 13.4 and 13.4 ns at fast. The chain's latch_resolve row holds the resolve time to 100 ns, and read 35.4 ns at slow on the schematic in the sign-off run of the README.
 
 ## Cause
 
-The extracted wiring put 22.4 fF on each output and 27.7 to 28.3 fF on each mid node. About half of the mid nodes' share lies inside the input pair's units, where the drain stripes run beside the tail stripes and the gate fingers (6.8 to 7.2 fF to tail and 3.8 to 4.0 fF to the own gate). Removing every capacitor on outp and outn from the extracted netlist brought the slow figures to 51.3 and 52.8 ns, and removing those on midp and midn brought them to 65.7 and 64.4 ns, while the capacitors on dec, decb, done and tailgate moved them by under 1 ns. The falling dec is the slower one because the trip point lies below zero, which leaves the -2 mV decision with less overdrive.
+The extracted wiring put 22.4 fF on each output and 27.7 to 28.3 fF on each mid node. About half of the mid nodes' share lies inside the input pair's units, where the drain stripes run beside the tail stripes and the gate fingers (6.8 to 7.2 fF to tail and 3.8 to 4.0 fF to the own gate). Removing every capacitor on outp and outn from the extracted netlist brought the slow figures to 51.3 and 52.8 ns, and removing those on midp and midn brought them to 65.7 and 64.4 ns, while the capacitors on dec and decb moved them by under 1 ns and those on done and tailgate by under 1.5 ns. The falling dec is the slower one because the trip point lies below zero, which leaves the -2 mV decision with less overdrive.
 
 ## Fix
 
