@@ -66,7 +66,9 @@ crossings: build
 BENCHES = $(shell $(PYTHON) -c "import glob, tomllib; print(*(b['name'] for f in sorted(glob.glob('signoff/benches/*.toml')) for b in tomllib.load(open(f, 'rb')).get('bench', [])))")
 schematic-column: build
 	signoff sim $(CONFIG) $(BENCHES) --schematic -j $(JOBS) --out build/schematic-column >build/schematic-column.log 2>&1; tail -3 build/schematic-column.log
-	@cat build/schematic-column/spec/table.md
+	{ echo "# Figures on the schematics"; echo; \
+	  echo "Written by make schematic-column on the tree of $$(git rev-parse --short HEAD) on $$(date -u +%F), every block on its schematic. The table is the one that signoff sim wrote."; \
+	  echo; cat build/schematic-column/spec/table.md; } >doc/schematic_column.md
 
 # the threshold's 30 mismatch samples at typical and fast too, on the wide ramp, outside CI (CI runs slow)
 threshold-mismatch: build
