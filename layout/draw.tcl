@@ -325,3 +325,24 @@ proc write_gds {top} {
     gds write build/layout/$top.gds
     quit -noprompt
 }
+
+# Added for tw_det
+
+# Tap columns in the gaps between neighbouring units of the last row, from
+# y1 up to y2. A column that reaches down into a channel's tap strip is
+# tied to the ring through it.
+proc tap_columns {kind names y1 y2} {
+    foreach left [lrange $names 0 end-1] right [lrange $names 1 end] {
+        select clear
+        select cell $left
+        set x1 [lindex [lmap v [select bbox] {magic::i2u $v}] 2]
+        select clear
+        select cell $right
+        set x2 [lindex [lmap v [select bbox] {magic::i2u $v}] 0]
+        select clear
+        set x [on_grid [expr {($x1 + $x2) / 2.0}]]
+        rect ${kind}sd [expr {$x - 0.25}] $y1 [expr {$x + 0.25}] $y2
+        rect li [expr {$x - 0.165}] $y1 [expr {$x + 0.165}] $y2
+        rect ${kind}sc [expr {$x - 0.085}] [expr {$y1 + 0.2}] [expr {$x + 0.085}] [expr {$y2 - 0.2}]
+    }
+}

@@ -15,11 +15,12 @@
 # Writes build/layout/tw_det.gds.
 
 # Unit sizes in um. The kit generator's w is the width of one finger.
-set follower       {w 10.5 l 2.1 nf 5}   ;# MD, MR as four units a side
-set follower_dummy {w 10.5 l 2.1 nf 5}   ;# full units, so the end units see the same edges
+set follower       {w 52.5 l 2.1 nf 1}   ;# MD, MR as four units a side
+set follower_dummy {w 52.5 l 2.1 nf 1}   ;# same finger, so the end units see the same edges
+set follower_gap   2.0                   ;# room for a tap column
 set sink           {w 1.2 l 7.33 nf 1}   ;# MKD1..10, MKR1..9 and their dummies
-set decouple       {w 10 l 12 nf 2}      ;# MCB1..9
-set clamp          {w 5 l 0.5 nf 4}      ;# MCLD, MCLU
+set decouple       {w 20 l 12 nf 1}      ;# MCB1..9
+set clamp          {w 20 l 0.5 nf 1}     ;# MCLD, MCLU
 set level_follower {w 15 l 2.1 nf 2}     ;# MGF
 set level_unit     {w 2 l 4 nf 1}        ;# MGL, MS
 set error_unit     {w 0.42 l 1 nf 1}     ;# MED, MEM1..4
@@ -29,7 +30,7 @@ set pass           {w 0.42 l 0.5 nf 1}   ;# MSW0, MSW1
 set drain_switch   {w 1 l 0.15 nf 1}     ;# MSD, MSR
 set reference      {w 1.6 l 4 nf 1}      ;# MT
 set mirror_diode   {w 2 l 1 nf 1}        ;# MCD
-set charge         {w 2 l 1 nf 5}        ;# MC
+set charge         {w 10 l 1 nf 1}       ;# MC
 set pfet_pull      {w 0.42 l 0.15 nf 1}  ;# MCP, MIP0, MIP1
 set string_l       75                    ;# RGL1..8, RS1..8, 0.35 wide
 set cap_w          25                    ;# CD1..8, CR1..8
@@ -136,7 +137,10 @@ region_end
 # Follower pair in its own ring
 
 region_begin follower vss
-# Follower pair: ABBA over BAAB, dummies at the ends
+# Follower pair: ABBA over BAAB, dummies at the ends. Each unit is one
+# finger 52.5 um wide, so the tap strips above and below are too far from
+# the middle of its diffusion for the latch-up rule, and a tap column runs
+# up every gap of the row.
 array set names {A 0 B 0 X 0}
 foreach p {{X A B B A X} {X B A A B X}} {
     set r {}
@@ -149,7 +153,9 @@ foreach p {{X A B B A X} {X B A A B X}} {
         }
     }
     channel {rfin rfb vss} p
-    row $r
+    set strip_y [lindex $strips end 1]
+    row $r $follower_gap
+    tap_columns p [lmap u $r {lindex $u 0}] [expr {$strip_y - 0.25}] $level
 }
 channel {}
 region_end
@@ -159,7 +165,9 @@ region_end
 region_begin sinks vss
 # Sink array: 3 x 7 common centroid in a ring of dummies. MKR7 (thr0) is
 # the centre, MKR8 and MKR9 (thr1) sit on either side of it, and the
-# detector and fixed replica units are point symmetric about it.
+# detector and fixed replica units are point symmetric about it. The ring
+# leaves out its corners, and the middle row's own end dummies close its
+# sides, so every unit has a dummy or a unit of its size on all four sides.
 set sink_pattern {
     {D R D R D R D}
     {X D T S T D X}
@@ -176,10 +184,12 @@ array set count {D 0 R 0 T 7}
 set dummies 0
 set sink_rows {}
 set r {}
-for {set c 0} {$c < 9} {incr c} {lappend r [list DSINK[incr dummies] $nfet $sink vss vss vss]}
+for {set c 0} {$c < 7} {incr c} {lappend r [list DSINK[incr dummies] $nfet $sink vss vss vss]}
 lappend sink_rows $r
 foreach p $sink_pattern {
-    set r [list [list DSINK[incr dummies] $nfet $sink vss vss vss]]
+    set closed [expr {[lindex $p 0] eq "X"}]
+    set r {}
+    if {!$closed} {lappend r [list DSINK[incr dummies] $nfet $sink vss vss vss]}
     foreach s $p {
         switch $s {
             D {set name MKD[incr count(D)]}
@@ -194,11 +204,11 @@ foreach p $sink_pattern {
             lappend r [list $name $nfet $sink {*}[dict get $sink_nets $name]]
         }
     }
-    lappend r [list DSINK[incr dummies] $nfet $sink vss vss vss]
+    if {!$closed} {lappend r [list DSINK[incr dummies] $nfet $sink vss vss vss]}
     lappend sink_rows $r
 }
 set r {}
-for {set c 0} {$c < 9} {incr c} {lappend r [list DSINK[incr dummies] $nfet $sink vss vss vss]}
+for {set c 0} {$c < 7} {incr c} {lappend r [list DSINK[incr dummies] $nfet $sink vss vss vss]}
 lappend sink_rows $r
 
 set k 0
