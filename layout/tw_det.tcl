@@ -30,7 +30,7 @@ set pass           {w 0.42 l 0.5 nf 1}   ;# MSW0, MSW1
 set drain_switch   {w 1 l 0.15 nf 1}     ;# MSD, MSR
 set reference      {w 1.6 l 4 nf 1}      ;# MT
 set mirror_diode   {w 2 l 1 nf 1}        ;# MCD
-set charge         {w 10 l 1 nf 1}       ;# MC
+set charge         {w 2 l 1 nf 5}        ;# MC, fingers as MCD, since the two are a mirror
 set pfet_pull      {w 0.42 l 0.15 nf 1}  ;# MCP, MIP0, MIP1
 set string_l       75                    ;# RGL1..8, RS1..8, 0.35 wide
 set cap_w          25                    ;# CD1..8, CR1..8
