@@ -1,10 +1,12 @@
 # tw_det layout: the envelope detector, its replica, the sink array, the
 # threshold select and the rfb generator of teawake.
 #
-# Rows are stacked from vss up to vdd as in tw_ota: the rfb generator and the
-# small devices, then the follower pair and the sink array each in a ring of
-# its own, then the PMOS region, and the source capacitors in their own array
-# on top. Gate contacts sit at
+# Rows are stacked from vss up to vdd as in tw_ota: the follower pair in a
+# ring of its own, the rfb generator and the small devices, the sink array in
+# a ring of its own, then the PMOS region, and the source capacitors in their
+# own array on top. The follower pair sits at the bottom so that the loop's
+# error and charge_gate trunks, which run from the rfb generator up to the
+# PMOS region, do not pass its tall rows. Gate contacts sit at
 # the bottom of each device, stripes rise in metal1 to metal2 buses in the
 # channel above, and the buses run out to metal3 trunks left and right of
 # the rings. The capacitor array takes vdm, vdr and vss from the extended
@@ -56,6 +58,32 @@ set top tw_det
 load $top
 select top cell
 set regions [dict create]
+
+# Follower pair in its own ring
+
+region_begin follower vss
+# Follower pair: ABBA over BAAB, dummies at the ends. Each unit is one
+# finger 52.5 um wide, so the tap strips above and below are too far from
+# the middle of its diffusion for the latch-up rule, and a tap column runs
+# up every gap of the row.
+array set names {A 0 B 0 X 0}
+foreach p {{X A B B A X} {X B A A B X}} {
+    set r {}
+    foreach s $p {
+        set i [incr names($s)]
+        switch $s {
+            X {lappend r [list DFOLLOWER$i $nfetlvt $follower_dummy vss vss vss]}
+            A {lappend r [list MD$i $nfetlvt $follower vdm drain_md rfin]}
+            B {lappend r [list MR$i $nfetlvt $follower vdr drain_mr rfb]}
+        }
+    }
+    channel {rfin rfb vss} p
+    set strip_y [lindex $strips end 1]
+    row $r $follower_gap
+    tap_columns p [lmap u $r {lindex $u 0}] [expr {$strip_y - 0.25}] $level
+}
+channel {}
+region_end
 
 # NMOS region
 
@@ -132,32 +160,6 @@ row [list \
     [list MSW1 $nfet $pass select1 vbn thr1b] \
     [list MOF1 $nfet $pull vss select1 thr1]]
 channel {} p
-region_end
-
-# Follower pair in its own ring
-
-region_begin follower vss
-# Follower pair: ABBA over BAAB, dummies at the ends. Each unit is one
-# finger 52.5 um wide, so the tap strips above and below are too far from
-# the middle of its diffusion for the latch-up rule, and a tap column runs
-# up every gap of the row.
-array set names {A 0 B 0 X 0}
-foreach p {{X A B B A X} {X B A A B X}} {
-    set r {}
-    foreach s $p {
-        set i [incr names($s)]
-        switch $s {
-            X {lappend r [list DFOLLOWER$i $nfetlvt $follower_dummy vss vss vss]}
-            A {lappend r [list MD$i $nfetlvt $follower vdm drain_md rfin]}
-            B {lappend r [list MR$i $nfetlvt $follower vdr drain_mr rfb]}
-        }
-    }
-    channel {rfin rfb vss} p
-    set strip_y [lindex $strips end 1]
-    row $r $follower_gap
-    tap_columns p [lmap u $r {lindex $u 0}] [expr {$strip_y - 0.25}] $level
-}
-channel {}
 region_end
 
 # Sink array in its own ring
@@ -274,7 +276,7 @@ foreach side {-1 1} nets [list $left_nets $right_nets] {
     foreach n $nets {dict set trunk $n [expr {$side * ($ring_x + $trunk_first + $i * $trunk_pitch)}]; incr i}
 }
 set reach [dict create]
-set ybot [lindex [dict get $regions nmos] 1]
+set ybot [lindex [dict get $regions follower] 1]
 
 dict for {key b} $buses {
     lassign $b net y x1 x2 reg
