@@ -8,7 +8,7 @@ The chain's benches became slower once they simulated the extracted tw_det, tw_l
 
 ## Cause
 
-The time of a chain deck is mostly device evaluation. In the detector deck at typical, ngspice spent 83 s of its 118 s of analysis loading the matrix, over 2100 circuit equations and 43949 time points. Each finger adds a device to evaluate and, through its internal nodes, equations to factor.
+The time of a chain deck is mostly device evaluation. In the detector deck at typical, ngspice spent 79.7 s of its 112.9 s of analysis loading the matrix, over 2100 circuit equations and 43949 time points. Each finger adds a device to evaluate and, through its internal nodes, equations to factor.
 
 ## Fix
 
@@ -29,7 +29,7 @@ A follower finger 52.5 um wide puts the middle of its diffusion more than 15 um 
 
 The follower region now sits at the bottom of the stack, below the rfb generator. The first drawing kept it between the rfb generator and the sink array, where its taller rows lengthened the loop's error and charge_gate trunks by about 100 um. The wiring capacitance from error to rfb rose from 21.8 to 30.8 fF and from charge_gate to rfb from 11.3 to 18.7 fF, and rfb took 9.3 us in place of 6.8 us to settle within 5 mV after the power-down release. At the bottom, the follower rows lie outside those trunks, which now carry 19.5 and 7.6 fF, and rfb settles in 6.8 us again.
 
-MC keeps its five fingers of W 2. Drawn as one finger of W 10 it fell in another model bin than its diode MCD of W 2, and rfb at the end of the settling fell from 0.9935 to 0.9855 V in the detector bench.
+MGF keeps its two fingers of W 15, since one finger of W 30 broke the same rule and saves only one device. MC keeps its five fingers of W 2. Drawn as one finger of W 10 it fell in another model bin than its diode MCD of W 2, and rfb at the end of the settling fell from 0.9935 to 0.9855 V in the detector bench.
 
 ### Gate resistance of the wide follower finger
 
@@ -59,10 +59,10 @@ Each follower finger is contacted at its lower end. With the kit's 48.2 Ohm per 
 | user time of the detector bench at typical | 108.7 s | 91.3 s |
 | tw_det area | 35500 um² | 50650 um² |
 
-The detector bench's time falls by 16 percent and not by the share of devices removed, since tw_ota, tw_bias and tw_fb stay in the deck as they were. The cell grew taller, by 129 um, because the follower rows are five times as tall as before.
+The detector bench's time falls by 16 percent and not by the share of devices removed, since tw_ota, tw_bias and tw_fb stay in the deck as they were. In copies of the two run decks, run side by side with `rusage all`, the matrix load took 69.0 s against 79.7 s and the factoring 14.9 s against 17.0 s, over 1755 against 2100 circuit equations and 43971 against 43949 time points. The cell grew taller, by 129 um, because the follower rows are five times as tall as before.
 
 The replica fault still fails the sign-off. On a patched copy offset_ratio_01 reads 1.74 to 1.81 over the three corners, and LVS finds 21 nfet_01v8 in the layout against 20 in the schematic.
 
 ## Runs
 
-`signoff run signoff/tw_det.toml -j 2` ended in SIGNOFF PASS. The device counts come from `signoff extract signoff/tw_det.toml`. The detector figures and times come from `/usr/bin/time -v signoff sim signoff/teawake.toml detector --corner typical --samples 0 -j 1`, on the drawing before and after, run side by side on 2026-12-25 beside other work on the machine. The matrix load time is from `rusage all` added to a copy of that run's deck. The settling figures are the bench's rfb_settle_us, and the wiring capacitances are read from the extracted netlists in the run folders.
+`signoff run signoff/tw_det.toml -j 2` ended in SIGNOFF PASS. The device counts come from `signoff extract signoff/tw_det.toml`. The detector figures and times come from `/usr/bin/time -v signoff sim signoff/teawake.toml detector --corner typical --samples 0 -j 1`, on the drawing before and after, run side by side on 2026-12-25 beside other work on the machine. The matrix load and factor times are from `rusage all` added to copies of those runs' decks. The settling figures are the bench's rfb_settle_us, and the wiring capacitances are read from the extracted netlists in the run folders.
