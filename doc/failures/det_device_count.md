@@ -8,7 +8,7 @@ The chain's benches became slower once they simulated the extracted tw_det, tw_l
 
 ## Cause
 
-The time of a chain deck is mostly device evaluation. In the detector deck at typical, ngspice spent 79.7 s of its 112.9 s of analysis loading the matrix, over 2100 circuit equations and 43949 time points. Each finger adds a device to evaluate and, through its internal nodes, equations to factor.
+The detector deck spends most of its time evaluating devices. At typical, ngspice spent 79.7 s of its 112.9 s of analysis loading the matrix, over 2100 circuit equations and 43949 time points. Each finger adds a device to evaluate and, through its internal nodes, equations to factor.
 
 ## Fix
 
