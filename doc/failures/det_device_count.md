@@ -57,12 +57,14 @@ Each follower finger is contacted at its lower end. With the kit's 48.2 Ohm per 
 | offset_ratio_01 in the detector bench, typical | 1.0369 | 1.0364 |
 | rfb settling after the power-down release | 6.75 us | 6.78 us |
 | user time of the detector bench at typical | 108.7 s | 91.3 s |
+| threshold_mv of the threshold bench at slow, no samples | 5.727 mV | 5.705 mV |
+| user time of the threshold bench at slow, no samples | 294.5 s | 246.4 s |
 | tw_det area | 35500 um² | 50650 um² |
 
-The detector bench's time falls by 16 percent and not by the share of devices removed, since tw_ota, tw_bias and tw_fb stay in the deck as they were. In copies of the two run decks, run side by side with `rusage all`, the matrix load took 69.0 s against 79.7 s and the factoring 14.9 s against 17.0 s, over 1755 against 2100 circuit equations and 43971 against 43949 time points. The cell grew taller, by 129 um, because the follower rows are five times as tall as before.
+The detector bench's time and the threshold bench's time both fall by 16 percent and not by the share of devices removed, since the other blocks stay in the decks as they were. In copies of the two run decks, run side by side with `rusage all`, the matrix load took 69.0 s against 79.7 s and the factoring 14.9 s against 17.0 s, over 1755 against 2100 circuit equations and 43971 against 43949 time points. The cell grew taller, by 129 um, because the follower rows are five times as tall as before.
 
 The replica fault still fails the sign-off. On a patched copy offset_ratio_01 reads 1.74 to 1.81 over the three corners, and LVS finds 21 nfet_01v8 in the layout against 20 in the schematic.
 
 ## Runs
 
-`signoff run signoff/tw_det.toml -j 2` ended in SIGNOFF PASS. The device counts come from `signoff extract signoff/tw_det.toml`. The detector figures and times come from `/usr/bin/time -v signoff sim signoff/teawake.toml detector --corner typical --samples 0 -j 1`, on the drawing before and after, run side by side on 2026-12-25 beside other work on the machine. The matrix load and factor times are from `rusage all` added to copies of those runs' decks. The settling figures are the bench's rfb_settle_us, and the wiring capacitances are read from the extracted netlists in the run folders.
+`signoff run signoff/tw_det.toml -j 2` ended in SIGNOFF PASS. The device counts come from `signoff extract signoff/tw_det.toml`. The detector figures and times come from `/usr/bin/time -v signoff sim signoff/teawake.toml detector --corner typical --samples 0 -j 1`, and the threshold figures from the same command for the threshold bench at slow, each on the drawing before and after, run side by side on 2026-12-25 beside other work on the machine. The matrix load and factor times are from `rusage all` added to copies of those runs' decks. The settling figures are the bench's rfb_settle_us, and the wiring capacitances are read from the extracted netlists in the run folders.
