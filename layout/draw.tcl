@@ -325,3 +325,88 @@ proc write_gds {top} {
     gds write build/layout/$top.gds
     quit -noprompt
 }
+
+# Added for tw_latch
+
+# A row drawn upside down, its gate contacts on top. Each stripe runs down to
+# the channel below, to the gate bus of its name there or else to the highest
+# bus of its name, which a row under the channel may share. Each gate pad
+# waits for the next channel as a stripe does.
+# With equal set, every stripe stub runs on to the lowest of the row's buses,
+# so each stub crosses the same buses.
+proc row_flipped {units {equal 0} {gap ""}} {
+    global level pending unit_gap half_width buses gate_bus
+    if {$gap eq ""} {set gap $unit_gap}
+    # highest bus of each name under the row
+    set below [dict create]
+    dict for {key b} $buses {
+        lassign $b name y
+        if {$y < $level && (![dict exists $below $name] || [dict get $below $name] < $y)} {
+            dict set below $name $y
+        }
+    }
+    set below [dict merge $below $gate_bus]
+    set shapes {}
+    set width 0
+    foreach u $units {
+        lassign $u name model params
+        set d [generate $name $model $params]
+        select clear
+        select cell $name
+        upsidedown
+        set outline [lmap v [select bbox] {magic::i2u $v}]
+        lassign $outline x1 y1 x2 y2
+        box [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
+        dict set d bbox $outline
+        dict set d chan [probe "nfet,nfetlvt,pfet,pfetlvt"]
+        dict set d cont [probe "ndc,pdc"]
+        dict set d poly [probe "pc"]
+        lappend shapes $d
+        set width [expr {max($width, $x2 - $x1)}]
+    }
+    set pitch [expr {$width + $gap}]
+    set n [llength $units]
+    set bottom [expr {$level + 0.1}]
+    set top $level
+    set stubs {}
+    set i 0
+    foreach u $units d $shapes {
+        lassign $u name model params even odd gate
+        set centre [expr {($i - ($n - 1) / 2.0) * $pitch}]
+        lassign [dict get $d chan] c1 c2 c3 c4
+        set dx [on_grid [expr {$centre - ($c1 + $c3) / 2.0}]]
+        set dy [on_grid [expr {$bottom - $c2}]]
+        move_use $name [dict get $d bbox] $dx $dy
+        lassign [shift [dict get $d bbox] $dx $dy] b1 b2 b3 b4
+        set half_width [expr {max($half_width, abs($b1), abs($b3))}]
+        lassign [shift [dict get $d chan] $dx $dy] c1 c2 c3 c4
+        lassign [shift [dict get $d poly] $dx $dy] p1 p2 p3 p4
+        lassign [shift [dict get $d cont] $dx $dy] k1 k2 k3 k4
+        # gate pad, up to the next channel
+        set pad_y [expr {($p2 + $p4) / 2.0}]
+        rect m1 $p1 [expr {$pad_y - 0.115}] $p3 [expr {$pad_y + 0.115}]
+        lappend pending [list $gate $centre $pad_y]
+        set top [expr {max($top, $pad_y + 0.2)}]
+        # stripes down to their buses
+        set nf [dict get $d nf]
+        set step [expr {($k3 - $k1 - 0.17) / $nf}]
+        for {set k 0} {$k <= $nf} {incr k} {
+            set x [expr {$k1 + 0.085 + $k * $step}]
+            set net [expr {$k % 2 ? $odd : $even}]
+            set bus_y [dict get $below $net]
+            rect m1 [expr {$x - 0.115}] $bus_y [expr {$x + 0.115}] [expr {($c2 + $c4) / 2.0}]
+            via1 $x $bus_y
+            bus_add $net $bus_y $x
+            lappend stubs [list $x $bus_y]
+        }
+        incr i
+    }
+    if {$equal} {
+        set low [tcl::mathfunc::min {*}[lmap s $stubs {lindex $s 1}]]
+        foreach s $stubs {
+            lassign $s x y
+            if {$y > $low} {rect m1 [expr {$x - 0.115}] $low [expr {$x + 0.115}] $y}
+        }
+    }
+    set level $top
+}

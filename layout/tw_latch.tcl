@@ -213,39 +213,40 @@ proc paired_row {units} {
 
 region_begin nmos vss
 
-# Hold and detect: M14 and M12 on outp, mirrored by M15 and M13 on outn.
-# A dummy mirrors M16 so the row stays symmetric. pd is low in operation,
-# so outp sees its bus as outn sees the vss bus.
-set gates {vss outn outp pd}
+# Regenerative NMOS pair in ABBA with dummies outside, and beyond them the
+# detect and hold devices, whose gates share the pair's out buses. M14 and
+# M12 on outp are mirrored by M15 and M13 on outn, and a dummy mirrors M16.
+# pd is low in operation, so outn sees its bus as outp sees the vss bus,
+# and dec beside outp mirrors decb beside outn.
+# The row takes the pitch of the PMOS cross-coupled row, so that the out
+# spines pass both rows in the gaps between outn and outp stripes.
+set gates {outn pd vss outp}
 paired_channel [ranked_gates $gates] p
+set unit_gap [expr {1.44 + 0.7 - 1.08}]
 paired_row [ranked_row [list \
     [list M16 $nfet $hold vss dec pd] \
     [list M14 $nfet $hold vss decb outp] \
     [list M12 $nfet $detect vss done outp] \
-    [list M13 $nfet $detect done vss outn] \
-    [list M15 $nfet $hold dec vss outn] \
-    [list DHOLD $nfet $hold vss vss vss]] {done decb dec vss} $gates]
-
-# Reset switches, mirror symmetric
-paired_channel [ranked_gates {reset}]
-paired_row [ranked_row [list \
-    [list M9 $nfet $out_reset vss outn reset] \
-    [list M7 $nfet $mid_reset vss midn reset] \
-    [list M8 $nfet $mid_reset midp vss reset] \
-    [list M10 $nfet $out_reset outp vss reset]] {midn outn vss outp midp} {reset}]
-flush
-
-# Regenerative NMOS pair: ABBA, dummies outside. Facing stripes are outn
-# against outp and vss against vss, the same for both members.
-set gates {outn vss outp}
-paired_channel [ranked_gates $gates]
-paired_row [ranked_row [list \
     [list DCROSSN1 $nfet $cross_n vss vss vss] \
     [list M5A $nfet $cross_n vss outn outp] \
     [list M6A $nfet $cross_n outp vss outn] \
     [list M6B $nfet $cross_n vss outp outn] \
     [list M5B $nfet $cross_n outn vss outp] \
-    [list DCROSSN2 $nfet $cross_n vss vss vss]] {outn vss outp} $gates]
+    [list DCROSSN2 $nfet $cross_n vss vss vss] \
+    [list M13 $nfet $detect done vss outn] \
+    [list M15 $nfet $hold dec vss outn] \
+    [list DHOLD $nfet $hold vss vss vss]] {done decb outn vss outp dec} $gates]
+set unit_gap 0.7
+paired_channel {}
+flush
+
+# Reset switches, mirror symmetric, on top so that the mid nodes stop here
+paired_channel [ranked_gates {reset}]
+paired_row [ranked_row [list \
+    [list M9 $nfet $out_reset vss outn reset] \
+    [list M7 $nfet $mid_reset vss midn reset] \
+    [list M8 $nfet $mid_reset midp vss reset] \
+    [list M10 $nfet $out_reset outp vss reset]] {midp outp vss outn midn} {reset}]
 paired_channel {} p
 region_end
 
@@ -263,14 +264,21 @@ paired_row [ranked_row [list \
     [list M4A $pfet $cross_p outp midp outn] \
     [list M4B $pfet $cross_p midp outp outn] \
     [list M3B $pfet $cross_p outn midn outp] \
-    [list DCROSSP2 $pfet $cross_p vdd vdd vdd]] {midn outn vdd outp midp} $gates]
-set cross_stripes $pending
+    [list DCROSSP2 $pfet $cross_p vdd vdd vdd]] {midp outp vdd outn midn} $gates]
 flush
 
-# Input pair: ABBA over BAAB, dummies on tail outside
+# Input pair: ABBA over BAAB, dummies on tail outside. The upper row is
+# drawn upside down, so both rows' drains meet in one channel between them
+# and the mid nodes go no higher. Each row keeps its own buses there, the
+# lower row's under the upper row's, since a stub from below and one from
+# above at the same place must not overlap. A bare vdd bus parts the two
+# sets, and each set has a mid bus at its outer edge, midp in the lower set
+# and midn in the upper.
 set count [dict create 1 0 2 0]
 set dummies 0
-foreach pattern {{1 2 2 1} {2 1 1 2}} tap {"" n} gates {{inp tail inn} {inn tail inp}} stripes {{midp tail midn} {midn tail midp}} gap {"" 4.0} {
+set stripes {midp tail midn}
+set pair_rows {}
+foreach pattern {{1 2 2 1} {2 1 1 2}} {
     set r [list [list DPAIR[incr dummies] $pfetlvt $pair_dummy tail tail tail]]
     foreach device $pattern {
         dict incr count $device
@@ -282,10 +290,20 @@ foreach pattern {{1 2 2 1} {2 1 1 2}} tap {"" n} gates {{inp tail inn} {inn tail
         }
     }
     lappend r [list DPAIR[incr dummies] $pfetlvt $pair_dummy tail tail tail]
-    paired_channel [ranked_gates $gates] $tap
-    paired_row [ranked_row $r $stripes $gates]
-    flush $gap
+    lappend pair_rows $r
 }
+set gates {inp tail inn}
+paired_channel [ranked_gates $gates]
+paired_row [ranked_row [lindex $pair_rows 0] $stripes $gates]
+set bus_pitch 0.8
+paired_channel {}
+set level [expr {$level - 0.15}]
+channel [ranked_gates {midp tail midn}] "" 1
+set bus_pitch 0.5
+set gates {inp tail inn}
+row_flipped [ranked_row [lindex $pair_rows 1] $stripes $gates] 1
+paired_channel {} n
+flush 4.0
 
 # Tail switch on the axis, precharge beside it
 set gates {vdd tailgate lclk}
@@ -312,29 +330,21 @@ foreach side {-1 1} nets [list $left_nets $right_nets] {
     }
 }
 # Spines of a pair run where both members pass the same nets, since the units
-# at mirrored places in a common-centroid row are the same device. In the
-# PMOS cross-coupled row the mid spines sit on M4's midp stripes and the out
-# spines on M3's outn stripes, a unit apart to keep outs and mids from
-# coupling, and the same places in the other rows fall on vss, tail or on a
-# pair's own stripes and gates. The tail spine runs in a gap of the input
-# pair, between two tail stripes.
+# at mirrored places in a common-centroid row are the same device. The mid
+# spines run in the gaps between M1 and M2 units of the input pair, between
+# two tail stripes, and over the dummies of the PMOS cross-coupled row. The
+# out spines run in the gaps between M3 and M4 units and between M5 and M6
+# units, each between an outn and an outp stripe, and beside the out resets.
+# The tail spine runs on the axis, between two tail stripes of the input pair.
 proc outline {name} {
     select cell $name
     set b [lmap v [select bbox] {magic::i2u $v}]
     select clear
     return $b
 }
-proc inner_stripe {stripes net} {
-    set xs {}
-    foreach s $stripes {
-        lassign $s name x
-        if {[net_of $name] eq $net && $x > 0} {lappend xs $x}
-    }
-    return [tcl::mathfunc::min {*}$xs]
-}
-set mid_x [inner_stripe $cross_stripes midp]
-set out_x [inner_stripe $cross_stripes outn]
-set tail_x [expr {([lindex [outline M1A] 2] + [lindex [outline M2A] 0]) / 2.0}]
+set mid_x [expr {([lindex [outline M2B] 2] + [lindex [outline M1B] 0]) / 2.0}]
+set out_x [expr {([lindex [outline M4B] 2] + [lindex [outline M3B] 0]) / 2.0}]
+set tail_x 0
 set spines [list tail $tail_x midn -$mid_x midp $mid_x outn -$out_x outp $out_x]
 dict for {n x} $spines {dict lappend trunk $n $x}
 set reach [dict create]
@@ -363,22 +373,32 @@ dict for {key b} $buses {
     dict set spans $key [list $net $y $x1 $x2]
 }
 
-# Every bus of a pair runs over the widest span of either member, mirrored,
-# so the two members are equal in length and in what they pass.
+# Within a channel, every bus of a pair runs over the widest span of either
+# member there, mirrored, so the two members are equal in length and in what
+# they pass. Buses closer than a unit in height share a channel.
+set channel_of [dict create]
+set channel 0
+set last -100
+foreach y [lsort -real -unique [lmap {key b} $spans {lindex $b 1}]] {
+    if {$y - $last > 1.0} {incr channel}
+    dict set channel_of $y $channel
+    set last $y
+}
 set pair_reach [dict create]
 dict for {key b} $spans {
     lassign $b net y x1 x2
     if {$net ni $pairs} continue
     set other [lindex $pairs [expr {[lsearch -exact $pairs $net] ^ 1}]]
     set x [expr {max(-$x1, $x2)}]
+    set c [dict get $channel_of $y]
     foreach n [list $net $other] {
-        if {![dict exists $pair_reach $n] || [dict get $pair_reach $n] < $x} {dict set pair_reach $n $x}
+        if {![dict exists $pair_reach $c/$n] || [dict get $pair_reach $c/$n] < $x} {dict set pair_reach $c/$n $x}
     }
 }
 dict for {key b} $spans {
     lassign $b net y x1 x2
     if {$net in $pairs} {
-        set x2 [dict get $pair_reach $net]
+        set x2 [dict get $pair_reach [dict get $channel_of $y]/$net]
         set x1 [expr {-$x2}]
     }
     rect m2 [expr {$x1 - 0.16}] [expr {$y - $bus_half}] [expr {$x2 + 0.16}] [expr {$y + $bus_half}]
