@@ -14,13 +14,15 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/tw_latch.tcl
 # Writes build/layout/tw_latch.gds.
 
-# Unit sizes in um. The kit generator's w is the width of one finger.
-set pair          {w 6 l 1.5 nf 2}    ;# M1, M2 as four units a side
-set pair_dummy    {w 6 l 1.5 nf 1}
-set cross_p       {w 2 l 0.5 nf 1}    ;# M3, M4 as two units a side
-set cross_n       {w 1 l 0.5 nf 1}    ;# M5, M6 as two units a side
+# Unit sizes in um. The kit generator's w is the width of one finger. The
+# input pair's stripes carry metal1 on the half towards their bus only, which
+# takes drain and tail coupling off the mid nodes.
+set pair          {w 6 l 1.5 nf 2 viasrc -50 viadrn -50}    ;# M1, M2 as four units a side
+set pair_dummy    {w 6 l 1.5 nf 1 viasrc -50 viadrn -50}
+set cross_p       {w 2 l 0.5 nf 1 viasrc -50 viadrn -50}    ;# M3, M4 as two units a side
+set cross_n       {w 1 l 0.5 nf 1 viasrc -50 viadrn -50}    ;# M5, M6 as two units a side
 set mid_reset     {w 0.42 l 0.15 nf 1}   ;# M7, M8
-set out_reset     {w 2 l 1 nf 1}      ;# M9, M10
+set out_reset     {w 2 l 1 nf 1 viasrc -50 viadrn -50}      ;# M9, M10
 set tail_switch   {w 0.42 l 1 nf 1}   ;# MT
 set precharge     {w 0.42 l 0.15 nf 1}   ;# M11
 set detect        {w 0.42 l 0.5 nf 1}    ;# M12, M13
@@ -345,6 +347,11 @@ proc outline {name} {
 set mid_x [expr {([lindex [outline M2B] 2] + [lindex [outline M1B] 0]) / 2.0}]
 set out_x [expr {([lindex [outline M4B] 2] + [lindex [outline M3B] 0]) / 2.0}]
 set tail_x 0
+# The midn spine runs on past its last bus, between two tail stripes of the
+# upper pair row. Without it the extracted latch favoured outn by 0.3 to
+# 0.4 mV at fast with ideal inputs, and the chain's latch bench decided the
+# swapped copy's +2 mV wrong. The length is a trim found by simulation.
+set midn_trim 2.4
 set spines [list tail $tail_x midn -$mid_x midp $mid_x outn -$out_x outp $out_x]
 dict for {n x} $spines {dict lappend trunk $n $x}
 set reach [dict create]
@@ -428,6 +435,7 @@ dict for {net places} $trunk {
         }
         set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.3}]
         set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
+        if {$net eq "midn"} {set y2 [expr {$y2 + $midn_trim}]}
         rect m3 [expr {$trunk_x - $trunk_half}] $y1 [expr {$trunk_x + $trunk_half}] $y2
     }
 }
