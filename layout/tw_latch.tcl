@@ -15,8 +15,9 @@
 # Writes build/layout/tw_latch.gds.
 
 # Unit sizes in um. The kit generator's w is the width of one finger. The
-# input pair's stripes carry metal1 on the half towards their bus only, which
-# takes drain and tail coupling off the mid nodes.
+# stripes of the input pair, the cross-coupled pairs and the out resets carry
+# metal1 only on the half towards their bus, which takes stripe coupling off
+# the mid and out nodes.
 set pair          {w 6 l 1.5 nf 2 viasrc -50 viadrn -50}    ;# M1, M2 as four units a side
 set pair_dummy    {w 6 l 1.5 nf 1 viasrc -50 viadrn -50}
 set cross_p       {w 2 l 0.5 nf 1 viasrc -50 viadrn -50}    ;# M3, M4 as two units a side
@@ -275,7 +276,8 @@ flush
 # lower row's under the upper row's, since a stub from below and one from
 # above at the same place must not overlap. A bare vdd bus parts the two
 # sets, and each set has a mid bus at its outer edge, midp in the lower set
-# and midn in the upper.
+# and midn in the upper. The channel's pitch of 0.8 um keeps the mid buses
+# further from the tail buses.
 set count [dict create 1 0 2 0]
 set dummies 0
 set stripes {midp tail midn}
@@ -348,9 +350,10 @@ set mid_x [expr {([lindex [outline M2B] 2] + [lindex [outline M1B] 0]) / 2.0}]
 set out_x [expr {([lindex [outline M4B] 2] + [lindex [outline M3B] 0]) / 2.0}]
 set tail_x 0
 # The midn spine runs on past its last bus, between two tail stripes of the
-# upper pair row. Without it the extracted latch favoured outn by 0.3 to
-# 0.4 mV at fast with ideal inputs, and the chain's latch bench decided the
-# swapped copy's +2 mV wrong. The length is a trim found by simulation.
+# upper pair row. Without it the extracted latch favoured outn by 0.4 to
+# 0.5 mV at fast with ideal inputs after a decision for outn, and with it the
+# trip point lies within 0.125 mV of zero after a decision of either sign.
+# The length is a trim found by simulation.
 set midn_trim 2.4
 set spines [list tail $tail_x midn -$mid_x midp $mid_x outn -$out_x outp $out_x]
 dict for {n x} $spines {dict lappend trunk $n $x}
