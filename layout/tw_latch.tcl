@@ -350,8 +350,8 @@ set mid_x [expr {([lindex [outline M2B] 2] + [lindex [outline M1B] 0]) / 2.0}]
 set out_x [expr {([lindex [outline M4B] 2] + [lindex [outline M3B] 0]) / 2.0}]
 set tail_x 0
 # The midn spine runs on past its last bus, between two tail stripes of the
-# upper pair row. Without it the extracted latch favoured outn by 0.4 to
-# 0.5 mV at fast with ideal inputs after a decision for outn, and with it the
+# upper pair row. Without it the extracted latch favoured outn by more than
+# 0.375 mV at fast with ideal inputs after a decision for outn, and with it the
 # trip point lies within 0.125 mV of zero after a decision of either sign.
 # The length is a trim found by simulation.
 set midn_trim 2.4
