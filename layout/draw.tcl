@@ -331,9 +331,9 @@ proc write_gds {top} {
 # A row drawn upside down, its gate contacts on top. Each stripe runs down to
 # the channel below, to the gate bus of its name there or else to the highest
 # bus of its name, which a row under the channel may share. Each gate pad
-# waits for the next channel as a stripe does.
-# With equal set, every stripe stub runs on to the lowest of the row's buses,
-# so each stub crosses the same buses.
+# waits for the next channel as a stripe does. With equal set, every stripe
+# stub runs on to the lowest of the row's buses, so each stub crosses the
+# same buses.
 proc row_flipped {units {equal 0} {gap ""}} {
     global level pending unit_gap half_width buses gate_bus
     if {$gap eq ""} {set gap $unit_gap}
@@ -351,6 +351,7 @@ proc row_flipped {units {equal 0} {gap ""}} {
     foreach u $units {
         lassign $u name model params
         set d [generate $name $model $params]
+        # flipped and measured again
         select clear
         select cell $name
         upsidedown
@@ -366,7 +367,7 @@ proc row_flipped {units {equal 0} {gap ""}} {
     }
     set pitch [expr {$width + $gap}]
     set n [llength $units]
-    set bottom [expr {$level + 0.1}]
+    set bottom [expr {$level + 0.1}]    ;# channel edge
     set top $level
     set stubs {}
     set i 0
