@@ -345,6 +345,7 @@ proc tap_columns {kind names y1 y2} {
         rect li [expr {$x - 0.165}] $y1 [expr {$x + 0.165}] $y2
         rect ${kind}sc [expr {$x - 0.085}] [expr {$y1 + 0.2}] [expr {$x + 0.085}] [expr {$y2 - 0.2}]
     }
+}
 
 # Added for tw_latch
 
