@@ -260,3 +260,50 @@ The built macro was read as netlists, benches, sign-off logs and failure notes, 
      - detector at every corner, and the crossings.
 
 Also worked through and not a fault: N_R = 9 - thr holds at every code with no switch in a unit's current path; the pass switch passes vbn within 0.3 mV at slow and 1.4 V, and an off switch leaks 0.08 pA at typical and 1.85 pA at fast; a switched gate settles within 0.2 mV of vbn 1 us after release; the codes' operating points agree with the transient's no-field offsets within 10 uV; every code's threshold peak sits at least 20 percent above the one below at every corner.
+
+Review of the drawn blocks
+--------------------------
+
+Before tw_det, tw_latch and tw_bias were drawn, the threshold's sigma was split by block, as the shared review's finding 30 asked. Once they were drawn, one reviewer who had no part in the layouts read the scripts, the pictures and the extracted netlists for matching, symmetry and parasitics, before the sign-off run. Its findings follow as L1 to L5. The figures come from the extracted netlists of 2026-12-25 and from ngspice runs on them, unless they name the sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 30
+     - The threshold's sigma at slow did not close against its parts, so arrays drawn for the detector's matching alone might not move it.
+     - minor
+     - With mismatch on in one block at a time, the detector gives 0.570 mV of the whole 0.646 mV over 15 samples, and the squares of the four blocks add to the whole within a percent. The amplifier's and the latch's shares fall on steps of a quarter and a half of the ramp's decision spacing, which is the part that did not close. Within the detector, MD and MR set 53 percent of the no-field offset's variance and the sink units 37 percent, and both are drawn in common centroid with dummies.
+     - "Threshold mismatch at typical and fast", section on where the sigma comes from. The sign-off run's threshold bench, row threshold_sigma.
+   * - L1
+     - The first drawing of tw_latch put both mid spines over midp stripes and both out spines over outn stripes, so outp couples 3.50 fF into midp against 3.66 fF from outn into midn. With its inputs at the level of vdr, the extracted latch alone trips at +1.46 mV at typical and 0.45 V and at +9.57 mV at fast and 0.36 V, while the latch benches drive their inputs at 0.6 V, where it trips within 0.25 mV. At the detector output 9.57 mV is about 0.7 mV.
+     - serious
+     - The second drawing moves the spines into the gaps between units and keeps each pair's buses equal within each channel (see "Drawn latch in the chain's latch bench at fast", attempt 2). L1TRIP No bench holds the trip point at vdr's level yet, and the item stays open in signoff/pending.
+     - A trip-point search on the extracted latch alone with its inputs at 0.36 and 0.45 V, 0.1 ns largest step. The chain's threshold, detect and select rows carry the latch at vdr's real level.
+   * - L2
+     - midn runs 2.85 um above the reset gate bus and midp 4.85 um, so midn couples 0.25 fF to reset against 0.03 fF for midp, and inn couples 0.41 fF to done while inp does not.
+     - minor
+     - Part of the residual after L1. The second drawing moved the reset switches to the top of the NMOS region. Its couplings were not read again.
+     - As L1.
+   * - L3
+     - tw_bias's MP1 and MP2 sit side by side with no common centroid, 5.64 um apart, and their outer neighbours differ (MP3 of W 4 beside MP1, MP4 of W 1 beside MP2). A mirror error moves the unit current by 0.72 of it.
+     - minor
+     - Not redrawn. The item stays open in signoff/pending. Half units of MP1 and MP2 in ABBA with equal outer neighbours would remove it.
+     - startup_pd_mismatch and startup_kick_share_mismatch over 30 samples at slow hold with the drawn bias in the sign-off run.
+   * - L4
+     - The channel under tw_det's centre sink row holds select0, select1 and a tap strip, so the row pitches are 5.425 and 4.425 um. The detector and replica centroids part by -0.067 to +0.100 um in y over the four codes.
+     - minor
+     - Not redrawn. The item stays open in signoff/pending. Equal channel heights and tap strips mirrored about the centre row would remove it.
+     - offset_ratio rows at every code in the sign-off run.
+   * - L5
+     - Three of the five metal4 lines in tw_det's capacitor array carry vdr, so vdr has 772 fF of wiring against 723 fF on vdm, 0.4 percent of the 11.25 pF source capacitors. drain_mr couples 10.5 fF into vdm against 2.2 fF from drain_md into vdr.
+     - minor
+     - Not redrawn. The item stays open in signoff/pending.
+     - The detector bench's ripple and margins in the sign-off run.
+
+Also read and not a fault: the MD and MR array, the sink array, the CD and CR checkerboard and the interleaved resistor strings each share a centroid in x; rfin couples 0.07 fF into vdr, and lclk 0.003 and 0.002 fF into inp and inn; tw_bias's K = 4 array is centred on MN1 with full-size dummies at both ends. tw_det was later redrawn with single-finger followers and fewer dummies to shorten the chain's runs ("Device count of the extracted tw_det"), which kept both arrays' centroids.

@@ -17,9 +17,9 @@ The leaf cells are xschem schematics in xschem/, netlisted by the build. The lev
 
 ## Results
 
-The tw_ota core is drawn in Magic (layout/tw_ota.tcl) and extracted, and every bench that holds the amplifier simulates that extracted core. The other blocks are simulated from their schematics with estimated wire loads. The Source column says which of the two a figure rests on: "extracted core" means the extracted tw_ota with the other blocks on their schematics. The model_agreement rows compare the real-number model with the transistors, and the logic and flow rows come from Icarus Verilog and the OpenROAD flow. Rows of the specification that are not met, and parts that are not built, are listed in signoff/pending, which CI prints. Every row of the specification is measured with the threshold select at code 01.
+Four blocks are drawn in Magic and extracted: tw_ota, tw_det, tw_latch and tw_bias, each by one script in layout/ that shares the helpers of layout/draw.tcl. Every bench simulates their extracted netlists, and tw_fb and tw_clkgen are simulated from their schematics with estimated wire loads. "Extracted blocks" in the Source column means that netlist. The model_agreement rows compare the real-number model with the transistors, and the logic and flow rows come from Icarus Verilog and the OpenROAD flow. Rows of the specification that are not met, and parts that are not built, are listed in signoff/pending, which CI prints. Every row of the specification is measured with the threshold select at code 01.
 
-The sign-off run is `signoff run signoff/teawake.toml -j 8` in `.ci/run` on the clean-clone run of ae18c23 on 2026-12-25, and the Run column names its bench. It ends in SIGNOFF OPEN with exit status 0. The figure is the worst over the corners that the row covers, and the corner is where it fell. Threshold margins at typical and fast, outside CI, are in "Threshold mismatch at typical and fast", and the blocks' figures at the crossings of the ranges are in "Crossings". Both come from trees before the threshold select, the start-up repair and the latch filter change, apart from the start-up bench at three crossings that "Chopper dead time at slow and 1.4 V" records.
+The sign-off run is `signoff run signoff/teawake.toml -j 8` in `.ci/run` on a clean clone of RUNCOMMIT on 2026-12-25, and the Run column names its bench. It ends in SIGNOFF OPEN with exit status 0. The figure is the worst over the corners that the row covers, and the corner is where it fell. The Schematic column gives the same row's worst figure with every block on its schematic and its estimated wire loads, from `make schematic-column` on the tree of 531af77, just before the blocks were drawn ("Figures on the schematics"), so the two columns show what the layout cost. Threshold margins at typical and fast, outside CI, are in "Threshold mismatch at typical and fast", with the threshold's sigma split by block, and the blocks' figures at the crossings of the ranges are in "Crossings". Both name the tree they ran on.
 
 | Row | Limit | Figure | Corner | Source | Run | Status |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -88,9 +88,9 @@ The project adds rows of its own for the design reviews' findings, the blocks' t
 | wakeup_above_nofield, wakeup_wake_nofield, wakeup_above_field15, wakeup_wake_field15 | at most 0 | 0 | all three | extracted core | met |
 | powerup_wake, powerup_above | at most 0 | 0 | all three | extracted core | met |
 
-`signoff run signoff/tw_ota.toml` signs off the drawn core on its own. It passes DRC and LVS, and its one row holds the loaded open-loop gain of the extracted core at 46.76 dB or more against the 43 dB that the loop needs. The four planted faults are patches that the sign-off applies to a copy, and each is caught. The demodulating chopper on the wrong phase fails stability in the loop bench, and the mirror's diode drawn to the wrong drain fails LVS of tw_ota. The replica with one sink unit lost fails offset_ratio_01 in the detector bench, and the qualifier that lets one miss pass fails logic_bench.
+Each drawn block has its own configuration, signoff/tw_ota.toml, tw_det.toml, tw_latch.toml and tw_bias.toml, which CI runs before the macro's. Each passes DRC in KLayout's deck and in Magic, LVS and extraction, and holds one row on that block alone with ideal bias: the loaded open-loop gain of tw_ota against the 43 dB that the loop needs, the replica's no-carrier offset ratio of tw_det at code 01, the decisions of tw_latch at 2 and 10 mV, and the unit current of tw_bias. The planted faults are patches that the sign-off applies to a copy, and each is caught. The demodulating chopper on the wrong phase fails stability in the loop bench, and the mirror's diode drawn to the wrong drain fails LVS of tw_ota. A fixed replica sink unit drawn with its drain on vss in tw_det's layout fails offset_ratio_01 in the detector bench and in tw_det's own bench, and the qualifier that lets one miss pass fails logic_bench.
 
-The clean-clone `.ci/run` took 205 CPU-minutes of user time in all (215 in a later run of 06cebfb with the same figures), against the 180 CPU-minutes that a CI machine with two cores needs, so that item is open in signoff/pending. "CPU time of the benches" gives the figure bench by bench.
+CPUPARAGRAPH
 
 ## Ports
 
@@ -98,7 +98,7 @@ The pins and the operating sequence from power-down release are in the "Pins" an
 
 ## Tools
 
-The project needs these tools on PATH, as installed on the build machine: `signoff` (the project's sign-off command), ngspice 45 with its XSPICE code models and Icarus's `ivlng` bridge, xschem, Icarus Verilog 13, Magic and Netgen for the drawn core, OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow) with OpenROAD, Yosys and KLayout for the qualifier's flow, the SKY130 kit under `$PDK_ROOT` (sky130A), and Python 3.11 or newer with NumPy and pytest. Outside CI, the layout picture is drawn by KLayout's Python module (`$PYTHON_EXE tools/layout_picture.py CELL`) and the datasheet's plots by tools/datasheet_plots.py, which needs matplotlib.
+The project needs these tools on PATH, as installed on the build machine: `signoff` (the project's sign-off command), ngspice 45 with its XSPICE code models and Icarus's `ivlng` bridge, xschem, Icarus Verilog 13, Magic and Netgen for the drawn blocks, OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow) with OpenROAD, Yosys and KLayout for the qualifier's flow, the SKY130 kit under `$PDK_ROOT` (sky130A), and Python 3.11 or newer with NumPy and pytest. Outside CI, the layout picture is drawn by KLayout's Python module (`$PYTHON_EXE tools/layout_picture.py CELL`) and the datasheet's plots by tools/datasheet_plots.py, which needs matplotlib.
 
 `signoff run signoff/teawake.toml` judges the project. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, and SIGNOFF FAIL means that something failed outside it. The project is not signed off: the run above ends in SIGNOFF OPEN, with the rows and parts of signoff/pending still open.
 
@@ -108,10 +108,10 @@ Two commands do all the set-up and the work:
 
 ```
 make chain     # builds the netlists and the qualifier, runs the detect chain deck at typical and prints its figures
-make ci        # everything CI runs: build, signoff run on tw_ota and on the whole macro, the pending list, the pytest tests
+make ci        # everything CI runs: build, signoff run on each drawn block and on the whole macro, the pending list, the pytest tests
 ```
 
-`.ci/run` installs what it needs and calls `make ci`. While designing, `make bench BENCH=offset CORNER=slow` runs one bench at one corner, and `SAMPLES=30` adds the mismatch samples. Outside CI, `make crossings` runs each block's shortest bench at the crossings of the ranges, `make threshold-mismatch` runs the threshold's 30 samples at typical and fast, `make offset-without-fb` runs the offset samples with and without the fb capacitance, and `make false-wake` runs the model's long noisy records.
+`.ci/run` installs what it needs and calls `make ci`. While designing, `make bench BENCH=offset CORNER=slow` runs one bench at one corner, and `SAMPLES=30` adds the mismatch samples. Outside CI, `make crossings` runs each block's shortest bench at the crossings of the ranges, `make threshold-mismatch` runs the threshold's 30 samples at typical and fast, `make schematic-column` runs every bench on the schematics into "Figures on the schematics", `make offset-without-fb` runs the offset samples with and without the fb capacitance, and `make false-wake` runs the model's long noisy records.
 
 ## Layout of the repository
 
@@ -122,9 +122,9 @@ make ci        # everything CI runs: build, signoff run on tw_ota and on the who
 | rtl/ | the burst qualifier |
 | model/ | the real-number model, its threshold and long-record benches, and its noise deck |
 | flow/ | the qualifier's stock OpenROAD flow script, its configuration, constraints and report readers |
-| layout/ | the Magic Tcl script that draws the tw_ota core |
+| layout/ | the Magic Tcl scripts that draw tw_ota, tw_det, tw_latch and tw_bias, and their shared drawing helpers |
 | benches/ | ngspice decks, the loop antenna model, the rigs of the chain and amplifier benches, and the qualifier's Icarus benches |
-| signoff/ | the sign-off configurations of the macro and of tw_ota, the locked limits, the project's own rows and the pending list |
+| signoff/ | the sign-off configurations of the macro and of each drawn block, the locked limits, the project's own rows and the pending list |
 | crossings/ | the extra corners of `make crossings` |
 | tools/ | the chain decks' decision script, the model bench and its long records, the datasheet's plots and the layout picture script |
 | tests/ | pytest tests of the scripts and generators, and the planted faults |

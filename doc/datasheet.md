@@ -136,9 +136,24 @@ pd, vdm - vdr, dec and wake in the detect bench at typical, with a 15 mV burst f
 
 Detection probability for bursts of 100 us and false wakes per hour against the carrier peak at code 01, from the model's long records at typical, with its noise scaled by 1, 10, 30 and 100. The records come from tools/false_wake.py, the script behind `make false-wake`, run on the model parameters of the sign-off run of ae18c23 with 2 x 10^5 decisions a rate record in place of the target's 10^6, and the figures are the model's.
 
-![tw_ota drawn core](tw_ota_layout.png)
+## Layout
 
-The drawn tw_ota core, from KLayout, drawn by tools/layout_picture.py from the GDS that layout/tw_ota.tcl writes.
+The four drawn blocks, from KLayout, drawn by tools/layout_picture.py from the GDS that each block's script in layout/ writes. Implants and markers are hidden.
+
+| Block | Size | Matched arrays |
+| --- | --- | --- |
+| tw_ota | 20667 um2 | input pair ABBA over BAAB, sources and sinks in common centroid with dummies |
+| tw_det | 50650 um2 | MD and MR ABBA over BAAB in single fingers with dummies, nineteen sink units in a 3 by 7 array centred on the thr0 unit, CD and CR as a 4 by 4 checkerboard of MIM units, the rfb generator's resistor strings interleaved |
+| tw_latch | 3105 um2 | input pair ABBA over BAAB with the upper row drawn upside down, both cross-coupled pairs ABBA with dummies, kit cells for the clock gates and the hold stage |
+| tw_bias | 7270 um2 | the K = 4 array with MN1 at its centre and dummies at the ends, the vbp mirror row with dummies, the degeneration bars with dummy bars |
+
+![tw_ota layout](tw_ota_layout.png)
+
+![tw_det layout](tw_det_layout.png)
+
+![tw_latch layout](tw_latch_layout.png)
+
+![tw_bias layout](tw_bias_layout.png)
 
 ## Open items
 
