@@ -283,7 +283,7 @@ Before tw_det, tw_latch and tw_bias were drawn, the threshold's sigma was split 
    * - L1
      - The first drawing of tw_latch put both mid spines over midp stripes and both out spines over outn stripes, so outp couples 3.50 fF into midp against 3.66 fF from outn into midn. With its inputs at the level of vdr, the extracted latch alone trips at +1.46 mV at typical and 0.45 V and at +9.57 mV at fast and 0.36 V, while the latch benches drive their inputs at 0.6 V, where it trips within 0.25 mV. At the detector output 9.57 mV is about 0.7 mV.
      - serious
-     - The second drawing moves the spines into the gaps between units and keeps each pair's buses equal within each channel (see "Drawn latch in the chain's latch bench at fast", attempt 2). L1TRIP No bench holds the trip point at vdr's level yet, and the item stays open in signoff/pending.
+     - The second drawing moves the spines into the gaps between units and keeps each pair's buses equal within each channel (see "Drawn latch in the chain's latch bench at fast", attempt 2). The extracted latch of the second drawing alone trips at -0.33 mV with its inputs at 0.45 V at typical and at fast, and at -0.72 and -0.68 mV at 0.36 V at typical and fast. No bench holds the trip point at vdr's level yet, and the item stays open in signoff/pending.
      - A trip-point search on the extracted latch alone with its inputs at 0.36 and 0.45 V, 0.1 ns largest step. The chain's threshold, detect and select rows carry the latch at vdr's real level.
    * - L2
      - midn runs 2.85 um above the reset gate bus and midp 4.85 um, so midn couples 0.25 fF to reset against 0.03 fF for midp, and inn couples 0.41 fF to done while inp does not.
