@@ -10,7 +10,7 @@ The sign-off corners put slow transistors with cold, low supply and high passive
 | slow_low_passives | ss | 1.5 V | 0 C | low |
 | fast_high_passives | ff | 1.95 V | 70 C | high |
 
-The figures come from `make crossings` on the tree of fa698f2 on 2026-12-25, on the schematic of every block except tw_ota, which is its extracted core. Each figure is the row's own, and its limit is that of the row in the sign-off configuration.
+The figures come from `make crossings` on the tree of fa698f2 on 2026-12-25, on the schematic of every block except tw_ota, which is its extracted core. They predate the drawn tw_det, tw_latch and tw_bias, and `make crossings` has not run on those extracted blocks yet, which signoff/pending lists. Each figure is the row's own, and its limit is that of the row in the sign-off configuration.
 
 ## Results
 

@@ -31,7 +31,7 @@ The follower pair sets 53 percent of the offset's variance and the sink units 37
 
 ## Results
 
-The typical and fast columns come from `make threshold-mismatch JOBS=5` on 2026-12-24, on the tree of commit ad890b6, after the sink units were enlarged and with the latch tail gate and the make-before-break demodulator landed. That target runs `signoff sim signoff/teawake.toml threshold -D threshold_deck=threshold_wide --corner C --samples 30` and `signoff sim signoff/teawake.toml detector --corner C` for each corner. The wide deck's netlist differs from the sign-off deck only in the ramp's top, 55 mV in place of 42 mV. The slow column comes from the sign-off run's threshold bench (30 samples, sign-off deck) and detector bench in the clean-clone CI of 8d7bce2, after the sink change and before the latch and demodulator changes. Every sample found a crossing on both ramps at every corner. The tw_ota core is extracted and every other block is a schematic. The sigma is the sample standard deviation of the 30 thresholds.
+The results below predate the drawn tw_det, tw_latch and tw_bias. `make threshold-mismatch` has not run on those extracted blocks yet, which signoff/pending lists. The typical and fast columns come from `make threshold-mismatch JOBS=5` on 2026-12-24, on the tree of commit ad890b6, after the sink units were enlarged and with the latch tail gate and the make-before-break demodulator landed. That target runs `signoff sim signoff/teawake.toml threshold -D threshold_deck=threshold_wide --corner C --samples 30` and `signoff sim signoff/teawake.toml detector --corner C` for each corner. The wide deck's netlist differs from the sign-off deck only in the ramp's top, 55 mV in place of 42 mV. The slow column comes from the sign-off run's threshold bench (30 samples, sign-off deck) and detector bench in the clean-clone CI of 8d7bce2, after the sink change and before the latch and demodulator changes. Every sample found a crossing on both ramps at every corner. The tw_ota core is extracted and every other block is a schematic. The sigma is the sample standard deviation of the 30 thresholds.
 
 | Figure | slow | typical | fast |
 | --- | --- | --- | --- |
