@@ -8,7 +8,7 @@ A loop antenna of Q 20 outside the core drives rfin, the gate of MD, an nfet_01v
 
 A chopped PMOS-input folded-cascode OTA in a gain-of-20 loop amplifies vdm - vdr. The loop's divider tw_fb is a row of 20 res_high_po units of 500 kOhm, 10 MOhm in all, so that it barely loads the single-stage OTA. A 0.6 pF lead capacitor across the upper 19 units cancels the pole that the string makes with the 11.3 pF from fb to vdr, and the loop bench of the sign-off run gives a loop gain of 13.6 to 16.1 over the three corners, on the extracted core. Its input chopper moves the offset to 250 kHz, and a demodulating chopper ahead of the unswitched cascodes brings the signal back, so the residual offset follows twice the input spike's area times the chopping frequency. A StrongARM latch behind a 125 kOhm and 2 pF filter on each input samples out against vdr once a clock period, half-way through each chopper phase. The filter keeps the latch's kick off vdr, and its lag is short enough that the mid-phase sample falls on the filtered ripple's zero crossing. The SystemVerilog qualifier counts its decisions. A weak-inversion beta multiplier with a start-up sense and power-down feeds every block, and tw_clkgen makes the non-overlapping chopper phases and the latch clock from the 500 kHz clock.
 
-The amplifier core tw_ota is drawn in Magic with a common-centroid input pair and mirror, and every figure that involves the amplifier comes from its extracted netlist. The other blocks are simulated from their schematics with junction areas and estimated wire loads.
+The amplifier core tw_ota, the detector tw_det, the latch tw_latch and the bias tw_bias are drawn in Magic with their matched devices in common centroid, and every figure of the electrical characteristics comes from their extracted netlists. tw_fb and tw_clkgen are simulated from their schematics with junction areas and estimated wire loads.
 
 ## Pins
 
@@ -33,7 +33,7 @@ The amplifier core tw_ota is drawn in Magic with a common-centroid input pair an
 | 0 to 32 us | the qualifier ignores the first 16 decisions and holds its count at zero |
 | from 32 us | each decision counts, and wake rises on the 32nd above-threshold decision in a row |
 
-The times in the table come from the sign-off run on the extracted core. The bias settles within 10 percent in 2.7 to 5.2 us over the corners (startup bench), and its lowest current after the kick is 0.72 to 0.99 of its final value, 0.60 at worst over 30 samples at slow. rfb, vdm and vdr come within 5 mV of their levels in 5.5 to 7.1 us (detector bench). With a 50 mV burst present at release, the decisions are all correct from 5.0 to 9.0 us after pd falls over the corners, against the 40 us limit (wakeup bench). With no field or a 15 mV field, no decision after the ignored ones reads above the threshold and wake stays low. A burst that starts after the ignored decisions raises wake 68.0 us after its start, and the 32nd decision falls at 67.0 us (detect bench). thr may change only while pd is high.
+The times in the table come from the sign-off run of ae18c23 on the extracted tw_ota, before the other blocks were drawn. The bias settles within 10 percent in 2.7 to 5.2 us over the corners (startup bench), and its lowest current after the kick is 0.72 to 0.99 of its final value, 0.60 at worst over 30 samples at slow. rfb, vdm and vdr come within 5 mV of their levels in 5.5 to 7.1 us (detector bench). With a 50 mV burst present at release, the decisions are all correct from 5.0 to 9.0 us after pd falls over the corners, against the 40 us limit (wakeup bench). With no field or a 15 mV field, no decision after the ignored ones reads above the threshold and wake stays low. A burst that starts after the ignored decisions raises wake 68.0 us after its start, and the 32nd decision falls at 67.0 us (detect bench). thr may change only while pd is high.
 
 ### Power-up
 
@@ -50,7 +50,7 @@ thr[1:0] sets how many of the replica's nine sink units carry current, N_R = 9 -
 | 10 | 10 : 7 | 42.0 / 46.1 / 52.7 mV | 9.42 mV | 0.457 mV | 8.3 sigma |
 | 11 | 10 : 6 | 50.6 / 55.5 / 63.5 mV | 13.33 mV | 0.467 mV | |
 
-The peaks and rises come from the detector bench at each corner, whose 5:4 staircase is shifted by each code's change of no-field offset. Each peak sits 20.5 percent above the one below at every corner (row code_step, at least 15 percent), and each offset reads 1.00 to 1.06 times UT ln(10 / N_R) (rows offset_ratio_00 to offset_ratio_11). The sigma is that of each code's no-field offset in mV of vdm over 30 mismatch samples at slow (select_offset bench, rows select_sigma_00 to select_sigma_11, at most 0.8 mV), and the margin to the next code is the difference of the two rises over the larger sigma. These figures come from the sign-off run named under "Electrical characteristics", with tw_det on its schematic. In the chain at typical, code 11 gives no above-threshold decision at 0.8 times its peak and wakes 68.0 us after the field steps to 1.2 times, and code 00 does the same at its own peak (select_chain bench). Released straight into 0.8 times its peak, code 00 reads above up to its 16th decision, the last that the qualifier ignores, and below from the 17th, so that case has no decision to spare.
+The peaks and rises come from the detector bench of the sign-off run of ae18c23 at each corner, with only tw_ota extracted, whose 5:4 staircase is shifted by each code's change of no-field offset. Each peak sits 20.5 percent above the one below at every corner (row code_step, at least 15 percent), and each offset reads 1.00 to 1.06 times UT ln(10 / N_R) (rows offset_ratio_00 to offset_ratio_11). The sigma is that of each code's no-field offset in mV of vdm over 30 mismatch samples at slow (select_offset bench, rows select_sigma_00 to select_sigma_11, at most 0.8 mV), and the margin to the next code is the difference of the two rises over the larger sigma. These figures come from the sign-off run named under "Electrical characteristics", with tw_det on its schematic. In the chain at typical, code 11 gives no above-threshold decision at 0.8 times its peak and wakes 68.0 us after the field steps to 1.2 times, and code 00 does the same at its own peak (select_chain bench). Released straight into 0.8 times its peak, code 00 reads above up to its 16th decision, the last that the qualifier ignores, and below from the 17th, so that case has no decision to spare.
 
 ![Detection probability against carrier peak for the four codes, from the model](threshold_codes.png)
 
@@ -58,7 +58,7 @@ Detection probability for bursts of 100 us against the carrier peak at each code
 
 ## Electrical characteristics
 
-The figures are the worst over the corners that each row covers, from the sign-off run `signoff run signoff/teawake.toml -j 8` in CI on a clean clone of ae18c23 on 2026-12-25, with thr at 01. "Extracted core" means the extracted tw_ota with the other blocks on their schematics. The project's own rows, such as the amplifier's closed-loop gain of 18.53 to 18.73 and the threshold select's rows, are in the README's results.
+The figures are the worst over the corners that each row covers, from the sign-off run `signoff run signoff/teawake.toml -j 8` in CI on a clean clone of RUNCOMMIT on 2026-12-25, with thr at 01. "Extracted blocks" means the extracted tw_ota, tw_det, tw_latch and tw_bias with tw_fb and tw_clkgen on their schematics. The Schematic column is the same row with every block on its schematic and its estimated wire loads, from `make schematic-column` on the tree of 531af77 ("Figures on the schematics"). The project's own rows, such as the amplifier's closed-loop gain and the threshold select's rows, are in the README's results. The operating sequence, the threshold select table and the plots below still come from the sign-off run of ae18c23, with only tw_ota extracted, and say so.
 
 | Row | Limit | Figure | Corner | Source | Run | Status |
 | --- | --- | --- | --- | --- | --- | --- |
