@@ -17,9 +17,9 @@ The leaf cells are xschem schematics in xschem/, netlisted by the build. The lev
 
 ## Results
 
-Four blocks are drawn in Magic and extracted: tw_ota, tw_det, tw_latch and tw_bias, each by one script in layout/ that shares the helpers of layout/draw.tcl. Every bench simulates their extracted netlists, and tw_fb and tw_clkgen are simulated from their schematics with estimated wire loads. "Extracted blocks" in the Source column means that netlist. The model_agreement rows compare the real-number model with the transistors, and the logic and flow rows come from Icarus Verilog and the OpenROAD flow. Rows of the specification that are not met, and parts that are not built, are listed in signoff/pending, which CI prints. Every row of the specification is measured with the threshold select at code 01.
+Four blocks are drawn in Magic: tw_ota, tw_det, tw_latch and tw_bias, each by one script in layout/ that shares the helpers of layout/draw.tcl, and each passes DRC, LVS and a row of its own in its own configuration. The chain's benches simulate the extracted tw_ota and tw_bias. tw_det and tw_latch are simulated from their schematics, which lost their estimated wire loads when the blocks were drawn, because with all four blocks extracted the clean-clone run took 428 CPU-minutes, two benches ran out of time and the latch's clock current was missed ("The chain on the drawn blocks" gives that run's figures). tw_fb and tw_clkgen are simulated from their schematics with estimated wire loads. The model_agreement rows compare the real-number model with the transistors, and the logic and flow rows come from Icarus Verilog and the OpenROAD flow. Rows of the specification that are not met, and parts that are not built, are listed in signoff/pending, which CI prints. Every row of the specification is measured with the threshold select at code 01.
 
-The sign-off run is `signoff run signoff/teawake.toml -j 8` in `.ci/run` on a clean clone of RUNCOMMIT on 2026-12-25, and the Run column names its bench. It ends in SIGNOFF OPEN with exit status 0. The figure is the worst over the corners that the row covers, and the corner is where it fell. The Schematic column gives the same row's worst figure with every block on its schematic and its estimated wire loads, from `make schematic-column` on the tree of 531af77, just before the blocks were drawn ("Figures on the schematics"), so the two columns show what the layout cost. Threshold margins at typical and fast, outside CI, are in "Threshold mismatch at typical and fast", with the threshold's sigma split by block, and the blocks' figures at the crossings of the ranges are in "Crossings". Both name the tree they ran on.
+The sign-off run is `signoff run signoff/teawake.toml -j 8` in `.ci/run` on a clean clone of RUNCOMMIT on 2026-12-25, and the Run column names its bench. It ends in SIGNOFF OPEN with exit status 0. The figure is the worst over the corners that the row covers, and the corner is where it fell. The Schematic column gives the same row's worst figure with every block on its schematic and its estimated wire loads, from `make schematic-column` on the tree of 531af77, just before the blocks were drawn ("Figures on the schematics"). What the layout of all four blocks cost is in "The chain on the drawn blocks". Threshold margins at typical and fast, outside CI, are in "Threshold mismatch at typical and fast", with the threshold's sigma split by block, and the blocks' figures at the crossings of the ranges are in "Crossings". Both name the tree they ran on.
 
 | Row | Limit | Figure | Corner | Source | Run | Status |
 | --- | --- | --- | --- | --- | --- | --- |

@@ -8,7 +8,7 @@ A loop antenna of Q 20 outside the core drives rfin, the gate of MD, an nfet_01v
 
 A chopped PMOS-input folded-cascode OTA in a gain-of-20 loop amplifies vdm - vdr. The loop's divider tw_fb is a row of 20 res_high_po units of 500 kOhm, 10 MOhm in all, so that it barely loads the single-stage OTA. A 0.6 pF lead capacitor across the upper 19 units cancels the pole that the string makes with the 11.3 pF from fb to vdr, and the loop bench of the sign-off run gives a loop gain of 13.6 to 16.1 over the three corners, on the extracted core. Its input chopper moves the offset to 250 kHz, and a demodulating chopper ahead of the unswitched cascodes brings the signal back, so the residual offset follows twice the input spike's area times the chopping frequency. A StrongARM latch behind a 125 kOhm and 2 pF filter on each input samples out against vdr once a clock period, half-way through each chopper phase. The filter keeps the latch's kick off vdr, and its lag is short enough that the mid-phase sample falls on the filtered ripple's zero crossing. The SystemVerilog qualifier counts its decisions. A weak-inversion beta multiplier with a start-up sense and power-down feeds every block, and tw_clkgen makes the non-overlapping chopper phases and the latch clock from the 500 kHz clock.
 
-The amplifier core tw_ota, the detector tw_det, the latch tw_latch and the bias tw_bias are drawn in Magic with their matched devices in common centroid, and every figure of the electrical characteristics comes from their extracted netlists. tw_fb and tw_clkgen are simulated from their schematics with junction areas and estimated wire loads.
+The amplifier core tw_ota, the detector tw_det, the latch tw_latch and the bias tw_bias are drawn in Magic with their matched devices in common centroid. The figures of the electrical characteristics come from the extracted tw_ota and tw_bias, with tw_det and tw_latch on their schematics without wire loads and tw_fb and tw_clkgen on their schematics with junction areas and estimated wire loads. With all four drawn blocks extracted the chain ran out of time in two benches and missed the latch's clock current, as the open items say.
 
 ## Pins
 
@@ -58,7 +58,7 @@ Detection probability for bursts of 100 us against the carrier peak at each code
 
 ## Electrical characteristics
 
-The figures are the worst over the corners that each row covers, from the sign-off run `signoff run signoff/teawake.toml -j 8` in CI on a clean clone of RUNCOMMIT on 2026-12-25, with thr at 01. "Extracted blocks" means the extracted tw_ota, tw_det, tw_latch and tw_bias with tw_fb and tw_clkgen on their schematics. The Schematic column is the same row with every block on its schematic and its estimated wire loads, from `make schematic-column` on the tree of 531af77 ("Figures on the schematics"). The project's own rows, such as the amplifier's closed-loop gain and the threshold select's rows, are in the README's results. The operating sequence, the threshold select table and the plots below still come from the sign-off run of ae18c23, with only tw_ota extracted, and say so.
+The figures are the worst over the corners that each row covers, from the sign-off run `signoff run signoff/teawake.toml -j 8` in CI on a clean clone of RUNCOMMIT on 2026-12-25, with thr at 01. "Extracted tw_ota and tw_bias" means those two extracted with the other blocks on their schematics. The Schematic column is the same row with every block on its schematic and its estimated wire loads, from `make schematic-column` on the tree of 531af77 ("Figures on the schematics"). The project's own rows, such as the amplifier's closed-loop gain and the threshold select's rows, are in the README's results. The operating sequence, the threshold select table and the plots below still come from the sign-off run of ae18c23, with only tw_ota extracted, and say so.
 
 | Row | Limit | Figure | Corner | Source | Run | Status |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -157,10 +157,14 @@ The four drawn blocks, from KLayout, drawn by tools/layout_picture.py from the G
 
 ## Open items
 
-Three items are not met. They are listed in signoff/pending, which CI prints, and the sign-off ends in SIGNOFF OPEN until they close.
+These items are open. They are listed in signoff/pending, which CI prints, and the sign-off ends in SIGNOFF OPEN until they close.
 
 | Item | Best figure | Limit | Reason |
 | --- | --- | --- | --- |
-| amplifier_bandwidth (project row) | 29.1 kHz at slow, 38.2 kHz at typical, 50.7 kHz at fast | 40 to 70 kHz | the latch's input filters load out, which the loop bench left out until now. Detection still takes 67 us and the mid-phase samples are met |
+| amplifier_bandwidth (project row) | 29.1 kHz at slow, 38.2 kHz at typical, 50.7 kHz at fast | 40 to 70 kHz | the latch's input filters load out, which the loop bench left out until now. Detection still takes 67 to 69 us and the mid-phase samples are met |
 | threshold_mismatch | 7.7 sigma of margin at 50 mV against 14.4 at 15 mV, within the fast corner, before the threshold select | balanced margins | the threshold UT ln 1.25 rises with temperature while the rise at a given field falls, and a ratio of equal units cannot move one corner alone |
-| CPU of the sign-off run | 205 CPU-minutes | 180 CPU-minutes | the threshold bench's 30 chain runs hold 75 of them, and the qualifier's co-simulation takes about 45 percent of each chain run |
+| the chain on every drawn block | SIGNOFF FAIL with all four extracted, 428 CPU-minutes | every row met on the extracted blocks | select_chain and the model bench ran out of time, clock_latch_current read 589 nA at fast against 500 nA, and latch_decisions 2 at typical and fast |
+| latch decisions on the drawn latch | 1 wrong decision at fast, second drawing | 0 | the two copies of the latch bench trip 3.75 to 4.25 mV apart at fast, each favouring its last decision |
+| review of the drawn blocks | four findings open | | the latch's trip point at vdr's level has no bench yet, tw_bias's mirror pair has no common centroid, tw_det's sink rows have unequal pitch, and vdr carries 49 fF more wiring than vdm |
+| crossings and threshold margins on the drawn blocks | not run | | the CPU of the session went to the clean-clone runs |
+| CPU of the sign-off run | CPUFIGURE | 180 CPU-minutes | the threshold bench's 30 chain runs hold the largest share, and with every drawn block extracted the run took 428 CPU-minutes |
