@@ -41,6 +41,10 @@ The threshold bench's 30 samples hold 75 of the 205 CPU-minutes. With the qualif
 
 The offset bench holds 93 runs because its rows take 30 samples at each of three corners beside the three runs without mismatch, and the loop bench adds 5 samples at fast for stability_mismatch. The startup bench adds 30 samples at slow for startup_pd_mismatch. The latch bench holds two copies of the latch on 88 us, so that each input level settles behind the latch's input filters.
 
+## The chain on the drawn blocks
+
+With tw_det, tw_latch and tw_bias extracted beside tw_ota, the clean-clone `.ci/run` of 937a048 took 25659 s of user time, 428 CPU-minutes, and 119 minutes of wall time, with a second clean-clone run sharing the machine for its last hour. select_chain and the model bench at typical ran out of time, so the run ended in SIGNOFF FAIL ("The chain on the drawn blocks"). Magic extracts every finger and every dummy as a device of its own, and the first drawing of tw_det held 197 devices against its schematic's 91. The threshold deck at slow with no mismatch took 294.5 s of user time with all four blocks extracted and 246.4 s once tw_det was redrawn with single-finger followers and 128 devices, against 140 s with only tw_ota extracted (`signoff sim` and hand runs of the deck on 2026-12-25, beside other runs). The extracted blocks therefore about double every chain run, which no bench cut so far can absorb. The landed chain simulates tw_ota and tw_bias extracted and tw_det and tw_latch from their schematics, and its clean-clone run is in the README.
+
 ## Time step of the chain decks
 
 The chain decks run with a 5 ns largest step, which is 15 points per carrier cycle. The threshold bench at typical with no mismatch gives 6.57 mV at that step and 6.52 mV with a 2 ns largest step (`signoff sim` of each on 2026-12-23, schematic), so the step moves the threshold by about 0.05 mV and costs 2.5 times less than the finer one. The step does detune the antenna tank, which the tank gain in benches/antenna.spice allows for.
