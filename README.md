@@ -88,7 +88,7 @@ The project adds rows of its own for the design reviews' findings, the blocks' t
 | wakeup_above_nofield, wakeup_wake_nofield, wakeup_above_field15, wakeup_wake_field15 | at most 0 | 0 | all three | extracted core | met |
 | powerup_wake, powerup_above | at most 0 | 0 | all three | extracted core | met |
 
-Each drawn block has its own configuration, signoff/tw_ota.toml, tw_det.toml, tw_latch.toml and tw_bias.toml, which CI runs before the macro's. Each passes DRC in KLayout's deck and in Magic, LVS and extraction, and holds one row on that block alone with ideal bias: the loaded open-loop gain of tw_ota against the 43 dB that the loop needs, the replica's no-carrier offset ratio of tw_det at code 01, the decisions of tw_latch at 2 and 10 mV, and the unit current of tw_bias. The planted faults are patches that the sign-off applies to a copy, and each is caught. The demodulating chopper on the wrong phase fails stability in the loop bench, and the mirror's diode drawn to the wrong drain fails LVS of tw_ota. A fixed replica sink unit drawn with its drain on vss in tw_det's layout fails offset_ratio_01 in the detector bench and in tw_det's own bench, and the qualifier that lets one miss pass fails logic_bench.
+Each drawn block has its own configuration, signoff/tw_ota.toml, tw_det.toml, tw_latch.toml and tw_bias.toml, which CI runs before the macro's. Each passes DRC in KLayout's deck and in Magic, LVS and extraction, and holds one row on that block alone with ideal bias: the loaded open-loop gain of tw_ota against the 43 dB that the loop needs, the replica's no-carrier offset ratio of tw_det at code 01, the decisions of tw_latch at 2 and 10 mV, and the unit current of tw_bias. The planted faults are patches that the sign-off applies to a copy, and each is caught. The demodulating chopper on the wrong phase fails stability in the loop bench, and the mirror's diode drawn to the wrong drain fails LVS of tw_ota. A fixed replica sink unit drawn with its drain on vss fails offset_ratio_01, as a schematic patch in the chain's detector bench and as a layout patch in tw_det's own bench, and the qualifier that lets one miss pass fails logic_bench.
 
 CPUPARAGRAPH
 

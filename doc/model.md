@@ -43,7 +43,7 @@ The transistors' threshold sits 0.41 to 0.50 mV above the size of the replica of
 
 ## A planted fault through the model
 
-tests/faults/replica_units_layout.patch draws the drain of MKR6, one of the replica's six fixed sink units, on vss in tw_det's layout. At code 01 the replica then carries seven tenths of the detector's current, code 10's ratio. The fault lived in tw_det's schematic until the block was drawn, since a schematic patch no longer reaches the extracted netlist, and the figures here come from that schematic patch of the same unit. `signoff sim signoff/teawake.toml model detector --corner typical` on a patched copy on 2026-12-25, with the extracted tw_ota and every other block on its schematic, read a replica offset of -9.45 mV against -5.98 mV as built, a threshold peak of 46.3 mV, a model threshold of 10.38 mV and a transistor threshold of 10.20 mV. The threshold moved by about 3.8 mV in both, so the model's figure moves with the fault. The sign-off catches the fault on the detector bench's offset_ratio_01, which read 1.637 against its bar of 1.2 on that patch, while detector_offset_sign read -9.45 mV and would let it pass. With the layout patch, tw_det's own bench reads 1.739 to 1.815 over the three corners, and the extracted cell no longer matches its schematic.
+tests/faults/replica_units.patch draws one of the replica's six fixed sink units, MKR6, to vss in tw_det's schematic, which the chain simulates, and tests/faults/replica_units_layout.patch draws the same unit's drain on vss in tw_det's layout for the block's own configuration. At code 01 the replica then carries seven tenths of the detector's current, code 10's ratio. The figures here come from the schematic patch. `signoff sim signoff/teawake.toml model detector --corner typical` on a patched copy on 2026-12-25, with the extracted tw_ota and every other block on its schematic, read a replica offset of -9.45 mV against -5.98 mV as built, a threshold peak of 46.3 mV, a model threshold of 10.38 mV and a transistor threshold of 10.20 mV. The threshold moved by about 3.8 mV in both, so the model's figure moves with the fault. The sign-off catches the fault on the detector bench's offset_ratio_01, which read 1.637 against its bar of 1.2 on that patch, while detector_offset_sign read -9.45 mV and would let it pass. With the layout patch, tw_det's own bench reads 1.74 to 1.81 over the three corners, and the extracted cell no longer matches its schematic.
 
 ## Threshold codes
 
