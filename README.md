@@ -19,78 +19,79 @@ The leaf cells are xschem schematics in xschem/, netlisted by the build. The lev
 
 Four blocks are drawn in Magic: tw_ota, tw_det, tw_latch and tw_bias, each by one script in layout/ that shares the helpers of layout/draw.tcl, and each passes DRC, LVS and a row of its own in its own configuration. The chain's benches simulate the extracted tw_ota and tw_bias. tw_det and tw_latch are simulated from their schematics, which lost their estimated wire loads when the blocks were drawn, because with all four blocks extracted the clean-clone run took 428 CPU-minutes, two benches ran out of time and the latch's clock current was missed ("The chain on the drawn blocks" gives that run's figures). tw_fb and tw_clkgen are simulated from their schematics with estimated wire loads. The model_agreement rows compare the real-number model with the transistors, and the logic and flow rows come from Icarus Verilog and the OpenROAD flow. Rows of the specification that are not met, and parts that are not built, are listed in signoff/pending, which CI prints. Every row of the specification is measured with the threshold select at code 01.
 
-The sign-off run is `signoff run signoff/teawake.toml -j 8` in `.ci/run` on a clean clone of RUNCOMMIT on 2026-12-25, and the Run column names its bench. It ends in SIGNOFF OPEN with exit status 0. The figure is the worst over the corners that the row covers, and the corner is where it fell. The Schematic column gives the same row's worst figure with every block on its schematic and its estimated wire loads, from `make schematic-column` on the tree of 531af77, just before the blocks were drawn ("Figures on the schematics"). What the layout of all four blocks cost is in "The chain on the drawn blocks". Threshold margins at typical and fast, outside CI, are in "Threshold mismatch at typical and fast", with the threshold's sigma split by block, and the blocks' figures at the crossings of the ranges are in "Crossings". Both name the tree they ran on.
+The sign-off run is `signoff run signoff/teawake.toml -j 8` in `.ci/run` on a clean clone of 3cb1401 on 2026-12-25, and the Run column names its bench. It ends in SIGNOFF OPEN with exit status 0. The figure is the worst over the corners that the row covers, and the corner is where it fell. The Schematic column gives the same row's worst figure with every block on its schematic and its estimated wire loads, from `make schematic-column` on the tree of 531af77, just before the blocks were drawn ("Figures on the schematics"). What the layout of all four blocks cost is in "The chain on the drawn blocks". Threshold margins at typical and fast, outside CI, are in "Threshold mismatch at typical and fast", with the threshold's sigma split by block, and the blocks' figures at the crossings of the ranges are in "Crossings". Both name the tree they ran on.
 
-| Row | Limit | Figure | Corner | Source | Run | Status |
-| --- | --- | --- | --- | --- | --- | --- |
-| wake_typical | at most 100 us | 68.0 us | typical | extracted core | sign-off run, bench detect | met |
-| wake | at most 100 us | 68.0 us | slow (68.0 at all three) | extracted core | sign-off run, bench detect | met |
-| detect_50mv | at most 100 us | 67.0 us | slow (67.0 at all three) | extracted core | sign-off run, bench detect | met |
-| reject_15mv | at most 0 | 0 | all three | extracted core | sign-off run, bench detect | met |
-| detect_50mv_1v4 (stretch) | at most 100 us | 69.0 us | slow at 1.4 V (67.0 to 69.0) | extracted core | sign-off run, bench detect | met |
-| reject_15mv_1v4 (stretch) | at most 0 | 0 | all three at 1.4 V | extracted core | sign-off run, bench detect | met |
-| threshold_sigma | at most 1.0 mV | 0.570 mV | slow, 30 samples | extracted core | sign-off run, bench threshold | met |
-| threshold_sigma_stretch (stretch) | at most 0.6 mV | 0.570 mV | slow, 30 samples | extracted core | sign-off run, bench threshold | met |
-| offset_residual | within 200 uV | -73.6 to 79.5 uV | slow, mean and 3 sigma of 30 samples at each corner | extracted core | sign-off run, bench offset | met |
-| residual_law | 0.5 to 2.0 | 1.175 to 1.199 | all three | extracted core | sign-off run, bench law | met |
-| noise_500k | at most 60 nV/rtHz | 50.6 nV/rtHz | slow | extracted core, estimate from .noise | sign-off run, bench noise | met |
-| stability | at least 60 deg | 96.9 deg | slow | extracted core | sign-off run, bench loop | met |
-| startup_pd | at most 10 us | 5.18 us | slow | extracted core | sign-off run, bench startup | met |
-| startup_ramp | at most 10 us | 0 us | all three | extracted core | sign-off run, bench startup | met |
-| wakeup | at most 40 us | 9.02 us | slow | extracted core | sign-off run, bench wakeup | met |
-| supply_active | at most 12 uA | 8.89 uA | typical | extracted core | sign-off run, bench supply | met |
-| supply_pd | at most 50 nA | 0.91 nA | typical | extracted core | sign-off run, bench supply | met |
-| model_agreement | at most 0.5 mV | 0.087 mV | typical (0.062 slow, 0.062 fast) | model against extracted core | sign-off run, bench model | met |
-| logic_bench | 0 failures | 0 | no corner | model in Icarus | sign-off run, bench qualifier | met |
-| logic_reset | 0 unknowns | 0 | no corner | Icarus | sign-off run, bench qualifier | met |
-| flow_violations | 0 | 0 | slow and fast, 5 percent derate | OpenROAD flow | sign-off run, bench flow | met |
-| flow_setup | at least 0 ns | 495.86 ns | slow and fast | OpenROAD flow | sign-off run, bench flow | met |
-| flow_hold | at least 0 ns | 0.203 ns | slow and fast | OpenROAD flow | sign-off run, bench flow | met |
+| Row | Limit | Figure | Corner | Schematic | Source | Run | Status |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| wake_typical | at most 100 us | 68.0 us | typical | 68.0 us | extracted tw_ota and tw_bias | sign-off run, bench detect | met |
+| wake | at most 100 us | 68.0 us | slow | 68.0 us | extracted tw_ota and tw_bias | sign-off run, bench detect | met |
+| detect_50mv | at most 100 us | 67.0 us | slow | 67.0 us | extracted tw_ota and tw_bias | sign-off run, bench detect | met |
+| reject_15mv | at most 0 | 0 | typical | 0 | extracted tw_ota and tw_bias | sign-off run, bench detect | met |
+| detect_50mv_1v4 (stretch) | at most 100 us | 69.0 us | fast vdd=1.4 (67.0 to 69.0) | 69.0 us | extracted tw_ota and tw_bias | sign-off run, bench detect | met |
+| reject_15mv_1v4 (stretch) | at most 0 | 0 | typical vdd=1.4 | 0 | extracted tw_ota and tw_bias | sign-off run, bench detect | met |
+| threshold_sigma | at most 1.0 mV | 0.569 mV | slow, 30 samples | 0.582 mV | extracted tw_ota and tw_bias | sign-off run, bench threshold | met |
+| threshold_sigma_stretch (stretch) | at most 0.6 mV | 0.569 mV | slow, 30 samples | 0.582 mV | extracted tw_ota and tw_bias | sign-off run, bench threshold | met |
+| offset_residual | within 200 uV | -85.4 to 91.0 uV | slow, 30 samples | -60.5 to 58.2 uV | extracted tw_ota and tw_bias | sign-off run, bench offset | met |
+| residual_law | 0.5 to 2.0 | 1.17 | fast (1.17 to 1.19) | 1.13 at slow | extracted tw_ota and tw_bias | sign-off run, bench law | met |
+| noise_500k | at most 60 nV/rtHz | 50.5 nV/rtHz | slow (47.7 to 50.5) | 49.8 nV/rtHz | extracted tw_ota and tw_bias, estimate from .noise | sign-off run, bench noise | met |
+| stability | at least 60 deg | 96.9 deg | slow (96.9 to 97.7) | 97.1 deg | extracted tw_ota and tw_bias | sign-off run, bench loop | met |
+| startup_pd | at most 10 us | 4.07 us | slow (2.67 to 4.07) | 4.62 us | extracted tw_ota and tw_bias | sign-off run, bench startup | met |
+| startup_ramp | at most 10 us | 0 us | typical | 0 us | extracted tw_ota and tw_bias | sign-off run, bench startup | met |
+| wakeup | at most 40 us | 8.98 us | slow (5.02 to 8.98) | 9.02 us | extracted tw_ota and tw_bias | sign-off run, bench wakeup | met |
+| supply_active | at most 12 uA | 8.88 uA | typical | 8.79 uA | extracted tw_ota and tw_bias | sign-off run, bench supply | met |
+| supply_pd | at most 50 nA | 0.93 nA | typical | 0.934 nA | extracted tw_ota and tw_bias | sign-off run, bench supply | met |
+| model_agreement | at most 0.5 mV | 0.0373 mV | typical (0.00731 to 0.0373) | 0.0573 mV | model against extracted tw_ota and tw_bias | sign-off run, bench model | met |
+| logic_bench | 0 failures | 0 | typical | 0 | model in Icarus | sign-off run, bench qualifier | met |
+| logic_reset | 0 unknowns | 0 | typical | 0 | Icarus | sign-off run, bench qualifier | met |
+| flow_violations | 0 | 0 | typical | 0 | OpenROAD flow | sign-off run, bench flow | met |
+| flow_setup | at least 0 ns | 495.9 ns | typical | 495.9 ns | OpenROAD flow | sign-off run, bench flow | met |
+| flow_hold | at least 0 ns | 0.203 ns | typical | 0.203 ns | OpenROAD flow | sign-off run, bench flow | met |
 
 The project adds rows of its own for the design reviews' findings, the blocks' targets and the threshold select. They come from the same run.
 
-| Row | Limit | Figure | Corner | Source | Status |
-| --- | --- | --- | --- | --- | --- |
-| amplifier_gain | 18 to 22 | 18.53 to 18.73 | slow gives 18.53 | extracted core | met |
-| amplifier_gain_low, amplifier_gain_high | 18 to 22 | 18.52 to 18.74 | slow gives 18.52 | extracted core | met |
-| amplifier_bandwidth | 40 to 70 kHz | 29.1 to 50.7 kHz | slow and fast, with the latch filters as load | extracted core | missed |
-| fb_pole | at least -3 dB | -0.32 dB | slow | extracted core | met |
-| stability_mismatch | at least 60 deg | 97.5 deg | fast, 5 samples | extracted core | met |
-| startup_pd_mismatch | at most 10 us | 4.94 to 5.69 us | slow, 30 samples | extracted core | met |
-| startup_kick_share | at least 0.5 | 0.716 | slow (0.986 at fast) | extracted core | met |
-| startup_kick_share_mismatch | at least 0.5 | 0.601 | slow, 30 samples | extracted core | met |
-| offset_sampled_c1 | within 200 uV | -135.6 to 135.0 uV | slow, 30 samples at each corner | extracted core | met |
-| offset_sampled_c2 | within 200 uV | -135.1 to 146.5 uV | slow, 30 samples at each corner | extracted core | met |
-| law_own_slope | within 10 uV/MHz | -2.44 to 2.41 uV/MHz | typical and fast | extracted core | met |
-| detector_clears_50mv | at least 0 mV | 3.23 mV | fast | extracted core | met |
-| detector_rejects_15mv | at least 0 mV | 4.70 mV | slow | extracted core | met |
-| detector_offset_sign | -12 to 0 mV | -6.79 to -5.49 mV | fast and slow | extracted core | met |
-| code_step | at least 1.15 | 1.205 | fast (1.205 at all three) | extracted core | met |
-| offset_ratio_00, _01, _10, _11 | 0.9 to 1.2 | 1.004 to 1.062 | fast and slow | extracted core | met |
-| select_sigma_00, _01, _10, _11 | at most 0.8 mV | 0.457 to 0.480 mV | slow, 30 samples | schematic | met |
-| select_reject_11, select_reject_00, select_reject_00_release | at most 0 | 0 | typical | extracted core | met |
-| select_wake_11, select_wake_00 | at most 100 us | 68.0 and 68.0 us | typical | extracted core | met |
-| select_peak11_low, _high, select_peak00_low, _high | within 1 percent | 44.43, 66.87, 19.83 and 29.75 mV | typical | extracted core | met |
-| model_agreement_00, _10, _11 | within 0.5 mV | -0.087, -0.218 and -0.326 mV | typical | model against extracted core | met |
-| field_pd_gate_drain | at most 1.95 V | 0.68 V | fast | schematic | met |
-| field_on_gate_drain | at most 1.95 V | 1.86 V | fast | schematic | met |
-| latch_decisions, latch_hold | 0 errors | 0 | all three | schematic | met |
-| latch_resolve | at most 100 ns | 35.4 ns | slow | schematic | met |
-| latch_offset_sigma | at most 3 mV | 2.05 mV | typical, 30 samples | schematic | met |
-| clock_dead_min, clock_dead_max | 10 to 30 ns | 17.6 to 23.3 ns | fast and slow | schematic | met |
-| clock_dead_min_1v4, clock_dead_max_1v4 (stretch) | 10 to 30 ns | 16.2 to 22.9 ns | fast and slow at 1.4 V | schematic | met |
-| clock_delay_current | at most 50 nA | 23.6 nA | fast | schematic | met |
-| clock_latch_current | at most 500 nA | 345 nA | fast | schematic | met |
-| qualifier_cosim | 0 errors | 0 | typical | schematic and Icarus | met |
-| stimulus_peak15, stimulus_peak50 | within 1 percent | 14.97 and 50.14 mV worst | all three | extracted core | met |
-| detect_no_early_wake | at most 0 | 0 | all three | extracted core | met |
-| wakeup_rfb_carrier | at most 0.1 | 0.082 | fast | extracted core | met |
-| wakeup_above_nofield, wakeup_wake_nofield, wakeup_above_field15, wakeup_wake_field15 | at most 0 | 0 | all three | extracted core | met |
-| powerup_wake, powerup_above | at most 0 | 0 | all three | extracted core | met |
+| Row | Limit | Figure | Corner | Schematic | Source | Status |
+| --- | --- | --- | --- | --- | --- | --- |
+| amplifier_gain | 18 to 22 | 18.5 | slow (18.5 to 18.7) | 18.5 | extracted tw_ota and tw_bias | met |
+| amplifier_gain_low, amplifier_gain_high | 18 to 22 | 18.5 to 18.7 | slow | 18.5 to 18.7 | extracted tw_ota and tw_bias | met |
+| amplifier_bandwidth | 40 to 70 kHz | 29.1 kHz | slow (29.1 to 50.7) | 29.1 kHz | extracted tw_ota and tw_bias | missed |
+| fb_pole | at least -3 dB | -0.32 dB | slow (-0.32 to -0.241) | -0.32 dB | extracted tw_ota and tw_bias | met |
+| stability_mismatch | at least 60 deg | 97.5 to 97.9 deg | fast, worst sample | 97.9 to 98.1 deg | extracted tw_ota and tw_bias | met |
+| startup_pd_mismatch | at most 10 us | 3.83 to 4.42 us | slow, worst sample | 4.36 to 5.21 us | extracted tw_ota and tw_bias | met |
+| startup_kick_share | at least 0.5 | 0.991 | fast (0.991 to 0.993) | 0.668 at slow | extracted tw_ota and tw_bias | met |
+| startup_kick_share_mismatch | at least 0.5 | 0.991 to 1 | slow, worst sample | 0.619 to 0.838 | extracted tw_ota and tw_bias | met |
+| offset_sampled_c1 | within 200 uV | -119.3 to 116.7 uV | slow, 30 samples | -116.3 to 107.0 uV | extracted tw_ota and tw_bias | met |
+| offset_sampled_c2 | within 200 uV | -116.4 to 128.8 uV | slow, 30 samples | -98.4 to 104.3 uV | extracted tw_ota and tw_bias | met |
+| law_own_slope | within 10 uV/MHz | 3.04 uV/MHz | fast (-1.43 to 3.04) | 0.988 uV/MHz | extracted tw_ota and tw_bias | met |
+| detector_clears_50mv | at least 0 mV | 3.23 mV | fast (3.23 to 7.07) | 3.2 mV | schematic of tw_det, extracted tw_bias | met |
+| detector_rejects_15mv | at least 0 mV | 4.71 mV | slow (4.71 to 6.34) | 4.72 mV | schematic of tw_det, extracted tw_bias | met |
+| detector_offset_sign | -12 to 0 mV | -6.79 mV | fast (-6.79 to -5.48) | -6.79 mV | schematic of tw_det, extracted tw_bias | met |
+| code_step | at least 1.15 | 1.2 | fast (1.2 to 1.21) | 1.2 | schematic of tw_det, extracted tw_bias | met |
+| offset_ratio_00, _01, _10, _11 | 0.9 to 1.2 | 1 to 1.06 | fast | 1 to 1.06 | schematic of tw_det, extracted tw_bias | met |
+| select_sigma_00, _01, _10, _11 | at most 0.8 mV | 0.453 to 0.47 mV | slow, 30 samples | 0.486 to 0.492 mV | schematic of tw_det, extracted tw_bias | met |
+| select_reject_11, select_reject_00, select_reject_00_release | at most 0 | 0 | typical | 0 | extracted tw_ota and tw_bias | met |
+| select_wake_11, select_wake_00 | at most 100 us | 68.0 us | typical | 68.0 us | extracted tw_ota and tw_bias | met |
+| select_peak11_low, _high, select_peak00_low, _high | within 1 percent | 19.9 to 67.0 mV | typical | 19.9 to 66.9 mV | extracted tw_ota and tw_bias | met |
+| model_agreement_00, _10, _11 | within 0.5 mV | -0.379 to -0.137 mV | typical | -0.336 to -0.122 mV | model against extracted tw_ota and tw_bias | met |
+| field_pd_gate_drain | at most 1.95 V | 0.676 V | fast | 0.676 V | schematic of tw_det, extracted tw_bias | met |
+| field_on_gate_drain | at most 1.95 V | 1.86 V | fast | 1.86 V | schematic of tw_det, extracted tw_bias | met |
+| latch_decisions | 0 errors | 0 | typical | 0 | schematic of tw_latch | met |
+| latch_hold | 0 errors | 0 | typical | 0 | schematic of tw_latch | met |
+| latch_resolve | at most 100 ns | 31.7 ns | slow (15.0 to 31.7) | 35.4 ns | schematic of tw_latch | met |
+| latch_offset_sigma | at most 3 mV | 2.02 mV | typical, 30 samples | 2.05 mV | schematic of tw_latch | met |
+| clock_dead_min, clock_dead_max | 10 to 30 ns | 17.6 to 23.1 ns | fast, slow | 17.6 to 23.3 ns | schematic of tw_clkgen, extracted tw_bias | met |
+| clock_dead_min_1v4, clock_dead_max_1v4 (stretch) | 10 to 30 ns | 16.1 to 22.8 ns | fast vdd=1.4, slow vdd=1.4 | 16.2 to 22.9 ns | schematic of tw_clkgen, extracted tw_bias | met |
+| clock_delay_current | at most 50 nA | 23.6 nA | fast (10.0 to 23.6) | 23.6 nA | schematic of tw_clkgen, extracted tw_bias | met |
+| clock_latch_current | at most 500 nA | 344.5 nA | fast (178.2 to 344.5) | 345.4 nA | schematics of tw_clkgen and tw_latch, extracted tw_bias | met |
+| qualifier_cosim | 0 errors | 0 | typical | 0 | Icarus | met |
+| stimulus_peak15, stimulus_peak50 | within 1 percent | 15.0 to 50.3 mV | slow, typical | 15.0 to 50.1 mV at fast, slow | extracted tw_ota and tw_bias | met |
+| detect_no_early_wake | at most 0 | 0 | typical | 0 | extracted tw_ota and tw_bias | met |
+| wakeup_rfb_carrier | at most 0.1 | 0.082 | fast (0.0781 to 0.082) | 0.0817 | extracted tw_ota and tw_bias | met |
+| wakeup_above_nofield, wakeup_wake_nofield, wakeup_above_field15, wakeup_wake_field15 | at most 0 | 0 | typical | 0 | extracted tw_ota and tw_bias | met |
+| powerup_wake, powerup_above | at most 0 | 0 | typical | 0 | extracted tw_ota and tw_bias | met |
 
 Each drawn block has its own configuration, signoff/tw_ota.toml, tw_det.toml, tw_latch.toml and tw_bias.toml, which CI runs before the macro's. Each passes DRC in KLayout's deck and in Magic, LVS and extraction, and holds one row on that block alone with ideal bias: the loaded open-loop gain of tw_ota against the 43 dB that the loop needs, the replica's no-carrier offset ratio of tw_det at code 01, the decisions of tw_latch at 2 and 10 mV, and the unit current of tw_bias. The planted faults are patches that the sign-off applies to a copy, and each is caught. The demodulating chopper on the wrong phase fails stability in the loop bench, and the mirror's diode drawn to the wrong drain fails LVS of tw_ota. A fixed replica sink unit drawn with its drain on vss fails offset_ratio_01, as a schematic patch in the chain's detector bench and as a layout patch in tw_det's own bench, and the qualifier that lets one miss pass fails logic_bench.
 
-CPUPARAGRAPH
+The clean-clone `.ci/run` of 3cb1401 took 14421 s of user time, 240 CPU-minutes, and 40 minutes of wall time on 8 cores, against the 180 CPU-minutes that a CI machine with two cores needs, so that item is open in signoff/pending. The extracted tw_bias and the drawn blocks' own configurations added to the 205 to 215 CPU-minutes of the runs before. "CPU time of the benches" gives the figure bench by bench.
 
 ## Ports
 

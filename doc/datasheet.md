@@ -58,33 +58,33 @@ Detection probability for bursts of 100 us against the carrier peak at each code
 
 ## Electrical characteristics
 
-The figures are the worst over the corners that each row covers, from the sign-off run `signoff run signoff/teawake.toml -j 8` in CI on a clean clone of RUNCOMMIT on 2026-12-25, with thr at 01. "Extracted tw_ota and tw_bias" means those two extracted with the other blocks on their schematics. The Schematic column is the same row with every block on its schematic and its estimated wire loads, from `make schematic-column` on the tree of 531af77 ("Figures on the schematics"). The project's own rows, such as the amplifier's closed-loop gain and the threshold select's rows, are in the README's results. The operating sequence, the threshold select table and the plots below still come from the sign-off run of ae18c23, with only tw_ota extracted, and say so.
+The figures are the worst over the corners that each row covers, from the sign-off run `signoff run signoff/teawake.toml -j 8` in CI on a clean clone of 3cb1401 on 2026-12-25, with thr at 01. "Extracted tw_ota and tw_bias" means those two extracted with the other blocks on their schematics. The Schematic column is the same row with every block on its schematic and its estimated wire loads, from `make schematic-column` on the tree of 531af77 ("Figures on the schematics"). The project's own rows, such as the amplifier's closed-loop gain and the threshold select's rows, are in the README's results. The operating sequence, the threshold select table and the plots below still come from the sign-off run of ae18c23, with only tw_ota extracted, and say so.
 
-| Row | Limit | Figure | Corner | Source | Run | Status |
-| --- | --- | --- | --- | --- | --- | --- |
-| wake_typical | at most 100 us | 68.0 us | typical | extracted core | sign-off run, bench detect | met |
-| wake | at most 100 us | 68.0 us | slow (68.0 at all three) | extracted core | sign-off run, bench detect | met |
-| detect_50mv | at most 100 us | 67.0 us | slow (67.0 at all three) | extracted core | sign-off run, bench detect | met |
-| reject_15mv | at most 0 | 0 | all three | extracted core | sign-off run, bench detect | met |
-| detect_50mv_1v4 (stretch) | at most 100 us | 69.0 us | slow at 1.4 V (67.0 to 69.0) | extracted core | sign-off run, bench detect | met |
-| reject_15mv_1v4 (stretch) | at most 0 | 0 | all three at 1.4 V | extracted core | sign-off run, bench detect | met |
-| threshold_sigma | at most 1.0 mV | 0.570 mV | slow, 30 samples | extracted core | sign-off run, bench threshold | met |
-| threshold_sigma_stretch (stretch) | at most 0.6 mV | 0.570 mV | slow, 30 samples | extracted core | sign-off run, bench threshold | met |
-| offset_residual | within 200 uV | -73.6 to 79.5 uV | slow, mean and 3 sigma of 30 samples at each corner | extracted core | sign-off run, bench offset | met |
-| residual_law | 0.5 to 2.0 | 1.175 to 1.199 | all three | extracted core | sign-off run, bench law | met |
-| noise_500k | at most 60 nV/rtHz | 50.6 nV/rtHz | slow | extracted core, estimate from .noise | sign-off run, bench noise | met |
-| stability | at least 60 deg | 96.9 deg | slow | extracted core | sign-off run, bench loop | met |
-| startup_pd | at most 10 us | 5.18 us | slow | extracted core | sign-off run, bench startup | met |
-| startup_ramp | at most 10 us | 0 us | all three | extracted core | sign-off run, bench startup | met |
-| wakeup | at most 40 us | 9.02 us | slow | extracted core | sign-off run, bench wakeup | met |
-| supply_active | at most 12 uA | 8.89 uA | typical | extracted core | sign-off run, bench supply | met |
-| supply_pd | at most 50 nA | 0.91 nA | typical | extracted core | sign-off run, bench supply | met |
-| model_agreement | at most 0.5 mV | 0.087 mV | typical (0.062 slow, 0.062 fast) | model against extracted core | sign-off run, bench model | met |
-| logic_bench | 0 failures | 0 | no corner | model in Icarus | sign-off run, bench qualifier | met |
-| logic_reset | 0 unknowns | 0 | no corner | Icarus | sign-off run, bench qualifier | met |
-| flow_violations | 0 | 0 | slow and fast, 5 percent derate | OpenROAD flow | sign-off run, bench flow | met |
-| flow_setup | at least 0 ns | 495.86 ns | slow and fast | OpenROAD flow | sign-off run, bench flow | met |
-| flow_hold | at least 0 ns | 0.203 ns | slow and fast | OpenROAD flow | sign-off run, bench flow | met |
+| Row | Limit | Figure | Corner | Schematic | Source | Run | Status |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| wake_typical | at most 100 us | 68.0 us | typical | 68.0 us | extracted tw_ota and tw_bias | sign-off run, bench detect | met |
+| wake | at most 100 us | 68.0 us | slow | 68.0 us | extracted tw_ota and tw_bias | sign-off run, bench detect | met |
+| detect_50mv | at most 100 us | 67.0 us | slow | 67.0 us | extracted tw_ota and tw_bias | sign-off run, bench detect | met |
+| reject_15mv | at most 0 | 0 | typical | 0 | extracted tw_ota and tw_bias | sign-off run, bench detect | met |
+| detect_50mv_1v4 (stretch) | at most 100 us | 69.0 us | fast vdd=1.4 (67.0 to 69.0) | 69.0 us | extracted tw_ota and tw_bias | sign-off run, bench detect | met |
+| reject_15mv_1v4 (stretch) | at most 0 | 0 | typical vdd=1.4 | 0 | extracted tw_ota and tw_bias | sign-off run, bench detect | met |
+| threshold_sigma | at most 1.0 mV | 0.569 mV | slow, 30 samples | 0.582 mV | extracted tw_ota and tw_bias | sign-off run, bench threshold | met |
+| threshold_sigma_stretch (stretch) | at most 0.6 mV | 0.569 mV | slow, 30 samples | 0.582 mV | extracted tw_ota and tw_bias | sign-off run, bench threshold | met |
+| offset_residual | within 200 uV | -85.4 to 91.0 uV | slow, 30 samples | -60.5 to 58.2 uV | extracted tw_ota and tw_bias | sign-off run, bench offset | met |
+| residual_law | 0.5 to 2.0 | 1.17 | fast (1.17 to 1.19) | 1.13 at slow | extracted tw_ota and tw_bias | sign-off run, bench law | met |
+| noise_500k | at most 60 nV/rtHz | 50.5 nV/rtHz | slow (47.7 to 50.5) | 49.8 nV/rtHz | extracted tw_ota and tw_bias, estimate from .noise | sign-off run, bench noise | met |
+| stability | at least 60 deg | 96.9 deg | slow (96.9 to 97.7) | 97.1 deg | extracted tw_ota and tw_bias | sign-off run, bench loop | met |
+| startup_pd | at most 10 us | 4.07 us | slow (2.67 to 4.07) | 4.62 us | extracted tw_ota and tw_bias | sign-off run, bench startup | met |
+| startup_ramp | at most 10 us | 0 us | typical | 0 us | extracted tw_ota and tw_bias | sign-off run, bench startup | met |
+| wakeup | at most 40 us | 8.98 us | slow (5.02 to 8.98) | 9.02 us | extracted tw_ota and tw_bias | sign-off run, bench wakeup | met |
+| supply_active | at most 12 uA | 8.88 uA | typical | 8.79 uA | extracted tw_ota and tw_bias | sign-off run, bench supply | met |
+| supply_pd | at most 50 nA | 0.93 nA | typical | 0.934 nA | extracted tw_ota and tw_bias | sign-off run, bench supply | met |
+| model_agreement | at most 0.5 mV | 0.0373 mV | typical (0.00731 to 0.0373) | 0.0573 mV | model against extracted tw_ota and tw_bias | sign-off run, bench model | met |
+| logic_bench | 0 failures | 0 | typical | 0 | model in Icarus | sign-off run, bench qualifier | met |
+| logic_reset | 0 unknowns | 0 | typical | 0 | Icarus | sign-off run, bench qualifier | met |
+| flow_violations | 0 | 0 | typical | 0 | OpenROAD flow | sign-off run, bench flow | met |
+| flow_setup | at least 0 ns | 495.9 ns | typical | 495.9 ns | OpenROAD flow | sign-off run, bench flow | met |
+| flow_hold | at least 0 ns | 0.203 ns | typical | 0.203 ns | OpenROAD flow | sign-off run, bench flow | met |
 
 ## Noise
 
@@ -167,4 +167,4 @@ These items are open. They are listed in signoff/pending, which CI prints, and t
 | latch decisions on the drawn latch | 1 wrong decision at fast, second drawing | 0 | the two copies of the latch bench trip 3.75 to 4.25 mV apart at fast, each favouring its last decision |
 | review of the drawn blocks | four findings open | | the latch's trip point at vdr's level has no bench yet, tw_bias's mirror pair has no common centroid, tw_det's sink rows have unequal pitch, and vdr carries 49 fF more wiring than vdm |
 | crossings and threshold margins on the drawn blocks | not run | | the CPU of the session went to the clean-clone runs |
-| CPU of the sign-off run | CPUFIGURE | 180 CPU-minutes | the threshold bench's 30 chain runs hold the largest share, and with every drawn block extracted the run took 428 CPU-minutes |
+| CPU of the sign-off run | 240 CPU-minutes | 180 CPU-minutes | the threshold bench's 30 chain runs hold the largest share, and with every drawn block extracted the run took 428 CPU-minutes |
