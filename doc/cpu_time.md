@@ -43,7 +43,7 @@ The offset bench holds 93 runs because its rows take 30 samples at each of three
 
 ## The chain on the drawn blocks
 
-With tw_det, tw_latch and tw_bias extracted beside tw_ota, the clean-clone `.ci/run` of 937a048 took 25659 s of user time, 428 CPU-minutes, and 119 minutes of wall time, with a second clean-clone run sharing the machine for its last hour. select_chain and the model bench at typical ran out of time, so the run ended in SIGNOFF FAIL ("The chain on the drawn blocks"). Magic extracts every finger and every dummy as a device of its own, and the first drawing of tw_det held 197 devices against its schematic's 91. The threshold deck at slow with no mismatch took 294.5 s of user time with all four blocks extracted and 246.4 s once tw_det was redrawn with single-finger followers and 128 devices, against 140 s with only tw_ota extracted (`signoff sim` and hand runs of the deck on 2026-12-25, beside other runs). The extracted blocks therefore about double every chain run, which no bench cut so far can absorb. The landed chain simulates tw_ota and tw_bias extracted and tw_det and tw_latch from their schematics, and its clean-clone run is in the README.
+With tw_det, tw_latch and tw_bias extracted beside tw_ota, the clean-clone `.ci/run` of 937a048 took 25659 s of user time, 428 CPU-minutes, and 119 minutes of wall time, with a second clean-clone run sharing the machine for its last hour. select_chain and the model bench at typical ran out of time, so the run ended in SIGNOFF FAIL ("The chain on the drawn blocks"). Magic extracts every finger and every dummy as a device of its own, and the first drawing of tw_det held 197 devices against its schematic's 91. The threshold deck at slow with no mismatch took 294.5 s of user time with all four blocks extracted and 246.4 s once tw_det was redrawn with single-finger followers and 128 devices, against 140 s with only tw_ota extracted (`signoff sim` and hand runs of the deck on 2026-12-25, beside other runs). The extracted blocks therefore about double every chain run, which no bench cut so far can absorb. The landed chain simulates tw_ota and tw_bias extracted and tw_det and tw_latch from their schematics. Its clean-clone `.ci/run` of 3cb1401 with an empty HOME took 14421 s of user time, 240 CPU-minutes, and 40.4 minutes of wall time on 8 cores with nothing else running, and ended in SIGNOFF OPEN with exit status 0. From its run folders the threshold bench took 88.9 minutes (178 s a sample), detect 40.2, offset 22.4, model 22.2, wakeup 15.0, select_chain 10.4, clkgen 10.4 and powerup 9.6, which is 239 minutes of bench time in all. The threshold samples took 178 s against 150 s in the run of ae18c23, and the drawn blocks' own configurations add a few minutes.
 
 ## Time step of the chain decks
 
