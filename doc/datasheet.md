@@ -1,12 +1,12 @@
 # teawake datasheet
 
-teawake is a 13.56 MHz wake-up receiver macro in SKY130 for a body-worn sensor patch. It raises wake when a carrier of 50 mV peak at its detector input has been present for 32 decisions in a row, and at none of the three corners does it do so for a carrier of 15 mV (detect bench of the sign-off run, extracted core). The threshold needs no trim. In the sign-off run named under "Electrical characteristics", on the extracted core, it draws 0.91 nA in power-down and 8.89 uA once released, at typical.
+teawake is a 13.56 MHz wake-up receiver macro in SKY130 for a body-worn sensor patch. It raises wake when a carrier of 50 mV peak at its detector input has been present for 32 decisions in a row, and at none of the three corners does it do so for a carrier of 15 mV (detect bench of the sign-off run of 3cb1401, extracted tw_ota and tw_bias). The threshold needs no trim. In the sign-off run named under "Electrical characteristics", on the extracted tw_ota and tw_bias, it draws 0.93 nA in power-down and 8.88 uA once released, at typical.
 
 ## Design
 
-A loop antenna of Q 20 outside the core drives rfin, the gate of MD, an nfet_01v8_lvt source follower held in weak inversion. The source rises by about A squared over 4 n squared UT with the carrier peak A. A matched replica MR, biased alike but without the carrier, carries N_R tenths of MD's sink current, so the two outputs differ by UT ln(10 / N_R) with no field and cross at the threshold. MD sinks into ten equal units and MR into nine of the same unit, of which the threshold select thr[1:0] leaves N_R = 9 - thr, so code 01 gives the 5:4 ratio that the specification's rows hold at. A removed unit has its gate taken from vbn to vss, and no switch sits in any unit's current path. At code 01 the detector bench of the sign-off run puts the threshold at 33.0, 36.2 and 41.3 mV of peak at slow, typical and fast, on the extracted core. The rfb generator sets the gate bias of both and pre-charges rfb after power-down.
+A loop antenna of Q 20 outside the core drives rfin, the gate of MD, an nfet_01v8_lvt source follower held in weak inversion. The source rises by about A squared over 4 n squared UT with the carrier peak A. A matched replica MR, biased alike but without the carrier, carries N_R tenths of MD's sink current, so the two outputs differ by UT ln(10 / N_R) with no field and cross at the threshold. MD sinks into ten equal units and MR into nine of the same unit, of which the threshold select thr[1:0] leaves N_R = 9 - thr, so code 01 gives the 5:4 ratio that the specification's rows hold at. A removed unit has its gate taken from vbn to vss, and no switch sits in any unit's current path. At code 01 the detector bench of the sign-off run of ae18c23 puts the threshold at 33.0, 36.2 and 41.3 mV of peak at slow, typical and fast, on the extracted tw_ota. The rfb generator sets the gate bias of both and pre-charges rfb after power-down.
 
-A chopped PMOS-input folded-cascode OTA in a gain-of-20 loop amplifies vdm - vdr. The loop's divider tw_fb is a row of 20 res_high_po units of 500 kOhm, 10 MOhm in all, so that it barely loads the single-stage OTA. A 0.6 pF lead capacitor across the upper 19 units cancels the pole that the string makes with the 11.3 pF from fb to vdr, and the loop bench of the sign-off run gives a loop gain of 13.6 to 16.1 over the three corners, on the extracted core. Its input chopper moves the offset to 250 kHz, and a demodulating chopper ahead of the unswitched cascodes brings the signal back, so the residual offset follows twice the input spike's area times the chopping frequency. A StrongARM latch behind a 125 kOhm and 2 pF filter on each input samples out against vdr once a clock period, half-way through each chopper phase. The filter keeps the latch's kick off vdr, and its lag is short enough that the mid-phase sample falls on the filtered ripple's zero crossing. The SystemVerilog qualifier counts its decisions. A weak-inversion beta multiplier with a start-up sense and power-down feeds every block, and tw_clkgen makes the non-overlapping chopper phases and the latch clock from the 500 kHz clock.
+A chopped PMOS-input folded-cascode OTA in a gain-of-20 loop amplifies vdm - vdr. The loop's divider tw_fb is a row of 20 res_high_po units of 500 kOhm, 10 MOhm in all, so that it barely loads the single-stage OTA. A 0.6 pF lead capacitor across the upper 19 units cancels the pole that the string makes with the 11.3 pF from fb to vdr, and the loop bench of the sign-off run of ae18c23 gives a loop gain of 13.6 to 16.1 over the three corners, on the extracted tw_ota. Its input chopper moves the offset to 250 kHz, and a demodulating chopper ahead of the unswitched cascodes brings the signal back, so the residual offset follows twice the input spike's area times the chopping frequency. A StrongARM latch behind a 125 kOhm and 2 pF filter on each input samples out against vdr once a clock period, half-way through each chopper phase. The filter keeps the latch's kick off vdr, and its lag is short enough that the mid-phase sample falls on the filtered ripple's zero crossing. The SystemVerilog qualifier counts its decisions. A weak-inversion beta multiplier with a start-up sense and power-down feeds every block, and tw_clkgen makes the non-overlapping chopper phases and the latch clock from the 500 kHz clock.
 
 The amplifier core tw_ota, the detector tw_det, the latch tw_latch and the bias tw_bias are drawn in Magic with their matched devices in common centroid. The figures of the electrical characteristics come from the extracted tw_ota and tw_bias, with tw_det and tw_latch on their schematics without wire loads and tw_fb and tw_clkgen on their schematics with junction areas and estimated wire loads. With all four drawn blocks extracted the chain ran out of time in two benches and missed the latch's clock current, as the open items say.
 
@@ -17,7 +17,7 @@ The amplifier core tw_ota, the detector tw_det, the latch tw_latch and the bias 
 | vdd | supply | 1.5 to 1.95 V |
 | vss | supply | ground and substrate |
 | rfin | analog in | detector gate, hot end of the antenna tank |
-| rfb | analog out | RF bias, 0.91 to 1.05 V over the corners (detector bench of the sign-off run, extracted core), cold end of the antenna tank |
+| rfb | analog out | RF bias, 0.91 to 1.05 V over the corners (detector bench of the sign-off run of ae18c23, extracted tw_ota), cold end of the antenna tank |
 | clk | digital in | 500 kHz, 50 percent duty cycle |
 | pd | digital in | power-down, active high, asynchronous |
 | wake | digital out | high after 32 consecutive above-threshold decisions, cleared by a miss or by pd |
