@@ -318,6 +318,37 @@ proc paint_vias {} {
     }
 }
 
+proc label_ports {ports vdd_region ybot trunk {clock_trunk {}}} {
+    # Ports in schematic order: vdd on the top ring of vdd_region and vss on
+    # the lowest ring in metal1, the rest on their trunks' lower ends, in
+    # metal4 for a clock trunk and metal3 otherwise.
+    global regions ring_band trunk_half
+    set index 0
+    foreach p $ports {
+        incr index
+        if {$p eq "vdd"} {
+            set y1 [lindex [dict get $regions $vdd_region] 2]
+            box -1um [on_grid [expr {$y1 - $ring_band}]]um 1um [on_grid $y1]um
+            set layer metal1
+        } elseif {$p eq "vss"} {
+            box -1um [on_grid $ybot]um 1um [on_grid [expr {$ybot + $ring_band}]]um
+            set layer metal1
+        } else {
+            if {[dict exists $clock_trunk $p]} {
+                set x [dict get $clock_trunk $p]
+                set layer metal4
+            } else {
+                set x [dict get $trunk $p]
+                set layer metal3
+            }
+            box [on_grid [expr {$x - $trunk_half}]]um [on_grid $ybot]um \
+                [on_grid [expr {$x + $trunk_half}]]um [on_grid [expr {$ybot + 0.4}]]um
+        }
+        label $p c $layer
+        port make $index
+    }
+}
+
 proc write_gds {top} {
     select top cell
     puts "$top: [box_um] um"

@@ -403,25 +403,6 @@ dict for {net trunk_x} $trunk {
 paint_vias
 
 # Port labels in schematic order
-
-set index 0
-foreach p $ports {
-    incr index
-    if {$p eq "vdd"} {
-        set y1 [lindex [dict get $regions pmos] 2]
-        box -1um [on_grid [expr {$y1 - $ring_band}]]um 1um [on_grid $y1]um
-        set layer metal1
-    } elseif {$p eq "vss"} {
-        box -1um [on_grid $ybot]um 1um [on_grid [expr {$ybot + $ring_band}]]um
-        set layer metal1
-    } else {
-        set layer metal3
-        set x [dict get $trunk $p]
-        box [on_grid [expr {$x - $trunk_half}]]um [on_grid $ybot]um \
-            [on_grid [expr {$x + $trunk_half}]]um [on_grid [expr {$ybot + 0.4}]]um
-    }
-    label $p c $layer
-    port make $index
-}
+label_ports $ports pmos $ybot $trunk
 
 write_gds $top
