@@ -12,7 +12,7 @@ With tw_det, tw_latch and tw_bias drawn, their layout keys went into the macro's
 | latch_decisions | 2 at typical and at fast | 0 | 0 |
 | amplifier_bandwidth | 29.1 kHz at slow | 40 to 70 kHz | 29.1 kHz, pending before |
 
-Every other row was met. The ones that moved most against the schematic are below. The threshold's sigma is not a paired comparison, since the extracted netlists list their devices in a new order and so deal every mismatch draw anew.
+Every other row was met. The ones that moved most against the schematic are below. The sigmas over 30 samples are not paired comparisons, since the extracted netlists list their devices in a new order and so deal every mismatch draw anew.
 
 | Row | Extracted blocks | Schematic |
 | --- | --- | --- |
