@@ -27,4 +27,4 @@ The startup bench at slow, with the extracted tw_ota core and the other blocks o
 
 The wiring on the sense, kickb and catch nodes alone lifts the share to 0.98, so the fall-back after the kick is set by a few tens of femtofarads there and not by the loop's own nodes. The drawn cell holds the row with a wide margin at every corner (0.991 at typical and fast). The schematic without loads still passes, but only by 0.055 at its worst sample, so the chain should simulate the extracted tw_bias. A start-up that keeps its margin without the wiring would need a designed capacitor on sense or kickb.
 
-The 30-sample figures are not paired samples: the extracted netlist lists tw_bias's devices in a new order and the schematic without loads drops devices from the netlist's count, so each set deals its own mismatch draws, and only the runs without mismatch compare like with like. The figures come from `signoff sim` runs of the startup bench at slow on 2026-12-25, and from ngspice runs of the same deck with capacitors removed from the extracted netlist. The folders were not kept.
+The two schematic sets of 30 samples are paired by seed, since the wire loads are ideal capacitors and draw no mismatch. The extracted set is not paired with them, because the extracted netlist lists tw_bias's devices in a new order and so deals its own draws. The figures come from `signoff sim` runs of the startup bench at slow on 2026-12-25, and from ngspice runs of the same deck with capacitors removed from the extracted netlist. The folders were not kept.
