@@ -11,11 +11,11 @@ SAMPLES ?= 0
 CELLS := tw_bias tw_det tw_ota tw_fb tw_latch tw_clkgen
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all build netlists rtl bench chain crossings schematic-column threshold-mismatch offset-without-fb false-wake figures test ci clean
+.PHONY: all build netlists rtl extracted bench chain crossings schematic-column threshold-mismatch offset-without-fb false-wake figures test ci clean
 
 all: build
 
-build: netlists rtl layout
+build: netlists rtl layout extracted
 
 netlists: $(NETLISTS)
 
@@ -37,6 +37,13 @@ layout:
 	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl </dev/null >build/layout/$$cell.log 2>&1; \
 	  test -s build/layout/$$cell.gds || { tail -20 build/layout/$$cell.log; echo "magic wrote no layout for $$cell"; exit 1; }; \
 	done
+
+# The offset bench loads the amplifier with the drawn latch, under another name so that the
+# chain's other benches keep simulating the latch's schematic.
+extracted: layout
+	signoff extract signoff/tw_latch.toml tw_latch
+	sed -e 's/^\.subckt tw_latch /.subckt tw_latch_drawn /' -e 's/^\.ends.*/.ends tw_latch_drawn/' build/extracted/tw_latch.spice >build/extracted/tw_latch_drawn.spice
+	@grep -q '^\.subckt tw_latch_drawn ' build/extracted/tw_latch_drawn.spice || { echo "no tw_latch_drawn in build/extracted"; exit 1; }
 
 rtl: build/rtl/qualifier.vvp
 
