@@ -6,11 +6,12 @@ vlatch vdd vddlatch 0
 vreference supplyref 0 {vdd}
 
 * pd and latch clock through a real source impedance
-* pd clears dec before the two resolve measurements, at 36.2 and 60.2 us
+* pd clears dec before the two resolve measurements, at 36.2 and 60.2 us, and is high again
+* from 86.2 to 88.5 us for the power-down current
 vpdsource pdsource 0 pwl(0 {vdd} 2.5u {vdd} 2.503u 0
 + 36.2u 0 36.203u {vdd} 36.6u {vdd} 36.603u 0
 + 60.2u 0 60.203u {vdd} 60.6u {vdd} 60.603u 0
-+ 86.2u 0 86.203u {vdd})
++ 86.2u 0 86.203u {vdd} 88.5u {vdd} 88.503u 0)
 rpd pdsource pd 1k
 cpd pd 0 5f
 vclksource lclksource 0 pulse(0 {vdd} 1u 3n 3n 0.997u 2u)
@@ -22,7 +23,8 @@ cclk lclk 0 5f
 * with its 75 um square MIM source capacitor, each through the latch's
 * input filter as in teawake.spice. Each level lasts 12 us, so that the
 * filters' quarter microsecond has settled to under 0.1 mV before the two checked
-* decisions at its end.
+* decisions at its end. From 88.2 us the sign of a 2 mV input turns over at every
+* decision, so that the hold stage is rewritten each time before the latch clears itself.
 .param vmid=0.6
 vout outsource 0 pwl(0 {vmid+10m}
 + 14.2u {vmid+10m} 14.21u {vmid-10m}
@@ -30,7 +32,16 @@ vout outsource 0 pwl(0 {vmid+10m}
 + 38.2u {vmid+2m} 38.21u {vmid+10m}
 + 50.2u {vmid+10m} 50.21u {vmid-2m}
 + 62.2u {vmid-2m} 62.21u {vmid-10m}
-+ 74.2u {vmid-10m} 74.21u {vmid+10m})
++ 74.2u {vmid-10m} 74.21u {vmid+10m}
++ 88.2u {vmid+10m} 88.21u {vmid+2m}
++ 90.2u {vmid+2m} 90.21u {vmid-2m}
++ 92.2u {vmid-2m} 92.21u {vmid+2m}
++ 94.2u {vmid+2m} 94.21u {vmid-2m}
++ 96.2u {vmid-2m} 96.21u {vmid+2m}
++ 98.2u {vmid+2m} 98.21u {vmid-2m}
++ 100.2u {vmid-2m} 100.21u {vmid+2m}
++ 102.2u {vmid+2m} 102.21u {vmid-2m}
++ 104.2u {vmid-2m} 104.21u {vmid+2m})
 vvdr vdrsource 0 {vmid}
 
 .subckt latch_inputs outsource vdrsource outlatch vdrlatch
@@ -65,7 +76,7 @@ cdecswapped decswapped 0 10f
 .options trtol=1
 
 .control
-tran 0.1n 88.5u 0 1n
+tran 0.1n 106u 0 1n
 let half = v(supplyref)[0] / 2
 
 * decisions, the last two of each level, sampled at the end of evaluation
@@ -100,6 +111,18 @@ while level < 7
     let check = check + 1
   end
   let level = level + 1
+end
+
+* decisions that alternate, the first after the pd release left out
+let k = 1
+while k < 9
+  let tsample = 89.9u + 2u * k
+  meas tran dsample find v(dec) at=$&tsample
+  meas tran dswapped find v(decswapped) at=$&tsample
+  let expected_now = 1 - (k - 2 * floor(k / 2))
+  let decision_errors = decision_errors + abs((dsample gt half) - expected_now)
+  let decision_errors = decision_errors + abs((dswapped gt half) - 1 + expected_now)
+  let k = k + 1
 end
 
 * dec over each reset half-cycle with pd low, lclk falling to rising

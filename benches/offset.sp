@@ -35,12 +35,11 @@ xfiltervdr vdr vdrlatch 0 sky130_fd_pr__res_high_po W=0.35 L=125
 xholdout outlatch 0 sky130_fd_pr__cap_mim_m3_1 W=31 L=31 MF=1 m=1
 xholdvdr vdrlatch 0 sky130_fd_pr__cap_mim_m3_1 W=31 L=31 MF=1 m=1
 
-* drawn latch and the qualifier's input
-xlatch vdd 0 pd outlatch vdrlatch lclk dec tw_latch_drawn
-xdecload dec 0 0 vdd vdd decload sky130_fd_sc_hd__inv_1
-
-* bias last, so that a change to it re-deals no other block's mismatch draws
+* bias, then the qualifier's input and the drawn latch last, so that a change to either block
+* re-deals no other block's mismatch draws
 xbias vdd 0 pd pdb vbn vbp vbnc vbpc biasreset tw_bias
+xdecload dec 0 0 vdd vdd decload sky130_fd_sc_hd__inv_1
+xlatch vdd 0 pd outlatch vdrlatch lclk dec tw_latch_drawn
 
 * An operating point can find the bias and the rfb loop with no current, as at power-up
 * before the start-up kick, so it is pointed at the running state.

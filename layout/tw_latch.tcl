@@ -8,7 +8,9 @@
 # span and metal3 spines at mirrored places. The kit's standard cells sit
 # upside down in one row under the NMOS region, VGND up against its ring,
 # with their pins dropped on metal2 to metal3 tracks that run out to the
-# trunks.
+# trunks. The reset delay and the keeper sit by the standard cells, clear of
+# the pairs. RD lies in segments under the tracks, CD in the corner left of
+# the cells, and MK1 and MK2 on the right of the cells.
 #
 # Run from the project root (make layout):
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/tw_latch.tcl
@@ -28,6 +30,10 @@ set tail_switch   {w 0.42 l 1 nf 1}   ;# MT
 set precharge     {w 0.42 l 0.15 nf 1}   ;# M11
 set detect        {w 0.42 l 0.5 nf 1}    ;# M12, M13
 set hold          {w 1 l 0.15 nf 1}   ;# M14, M15, M16
+set keeper        {w 0.42 l 0.15 nf 1}   ;# MK1, MK2
+set delay_length  200    ;# RD, 0.35 wide
+set delay_segments 7      ;# in series, under the tracks
+set delay_cap     {w 3.5 l 3.5}   ;# CD
 
 set nfet    sky130_fd_pr__nfet_01v8
 set pfet    sky130_fd_pr__pfet_01v8
@@ -50,26 +56,29 @@ set regions [dict create]
 
 # Standard cells, upside down: name, cell, pins {pin net} at the cell's own
 # x and y. The nand3 output is taken on its upper drain strip, clear of C.
+# slowdone rises from its pin to a metal4 line instead of a track.
 set cell_path $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag
 addpath $cell_path
 set std_cells {
     {tapleft  tapvpwrvgnd_1 0.46 {}}
     {xenable  inv_1   1.38 {{0.445 1.19 pd} {0.905 1.19 enable}}}
-    {xreset   nand2_1 1.38 {{1.145 1.19 lclk} {0.225 1.19 enable} {0.685 1.19 reset}}}
+    {xreset   nand3_1 1.84 {{1.615 1.19 lclk} {1.155 1.19 enable} {0.235 1.19 slowdone} {0.695 1.87 reset}}}
     {xtail    nand3_1 1.84 {{1.615 1.19 lclk} {1.155 1.19 enable} {0.235 1.19 done} {0.695 1.87 tailgate}}}
     {xdec     inv_1   1.38 {{0.445 1.19 decb} {0.905 1.19 dec}}}
     {xdecb    inv_1   1.38 {{0.445 1.19 dec} {0.905 1.19 decb}}}
+    {xdoneb   inv_1   1.38 {{0.445 1.19 done} {0.905 1.19 doneb}}}
     {tapright tapvpwrvgnd_1 0.46 {}}
 }
 
 # Metal3 tracks under the cells, lowest first. On each side a trunk nearer
 # the ring has a higher track, so no track crosses another net's trunk.
-set std_tracks {enable pd tailgate done reset decb lclk dec}
+# enable and doneb share a height, as their spans do not meet.
+set std_tracks {{enable doneb} pd tailgate done reset decb lclk dec}
 set track_pitch 0.8
 set track_y [dict create]
 set y 0.6
-foreach n $std_tracks {
-    dict set track_y $n $y
+foreach nets $std_tracks {
+    foreach n $nets {dict set track_y $n $y}
     set y [expr {$y + $track_pitch}]
 }
 set vpwr_y [expr {$y + 0.2}]
@@ -103,11 +112,19 @@ set std_half [expr {$row_width / 2.0}]
 
 # Pins dropped to their tracks
 set track_span [dict create]
+set up_pins [dict create]
 foreach p $std_pins {
     lassign $p net x y
     rect li [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
     rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
     via1 $x $y
+    if {![dict exists $track_y $net]} {
+        # up to metal4
+        via2 $x $y
+        via3 $x $y
+        dict set up_pins $net [list $x $y]
+        continue
+    }
     set ty [dict get $track_y $net]
     rect m2 [expr {$x - 0.1}] $ty [expr {$x + 0.1}] $y
     via2 $x $ty
@@ -116,13 +133,133 @@ foreach p $std_pins {
 
 # VGND up to the NMOS ring, VPWR on metal3 to the vdd trunk
 set level [expr {$vgnd_y + 1.2}]
-rect m1 -$std_half $vgnd_y $std_half [expr {$level + 0.3}]
 foreach x $tap_x {
     via1 $x $vpwr_y
     via2 $x $vpwr_y
 }
 dict set track_y vdd $vpwr_y
 dict set track_span vdd $tap_x
+
+# Reset delay and keeper
+
+# CD in the corner left of the cells, its top 2 um under the first bus of
+# the NMOS region. Its bottom plate strip is flipped to the left, so that
+# the top plate leaves on metal4 to the right. The tracks to the left
+# trunks that it covers pass under it on metal2 from the left tap's column.
+set cap_edge [lindex $tap_x 0]
+set first_bus [expr {$level + $ring_band + 0.8 + 0.45}]
+set cap_top [expr {$first_bus - $bus_half - 2.05}]
+set x [expr {-5000 - 100 * [incr parking]}]
+box ${x}um -5000um ${x}um -5000um
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 CD {*}$delay_cap bconnect 0 tconnect 1 guard 0
+expand
+set outline [box_um]
+lassign $outline ox1 oy1 ox2 oy2
+# 1.2 um from the tracks' metal3 (capm.2b)
+move_use CD $outline [expr {$cap_edge - 1.45 - $ox2}] [expr {$cap_top - $oy2}]
+select cell CD
+sideways
+set cap_box [lmap v [select bbox] {magic::i2u $v}]
+select clear
+set plate [probe mimcc]
+lassign $cap_box cap_x1 cap_y1 cap_x2 cap_y2
+set under_cap {}
+dict for {net y} $track_y {
+    if {$net in $left_nets && $y > $cap_y1 - 0.5 && $y < $cap_y2 + 0.5} {lappend under_cap $net}
+}
+# bottom plate to the VGND strap, between its strip and the plate
+set x [expr {$cap_x1 + 1.0}]
+set y [expr {$cap_top - 0.45}]
+via1 $x $y
+via2 $x $y
+
+# RD in segments along x under the tracks, joined at alternate ends, its
+# slowdone end on the right. Their implant (rpm) reaches 0.46 um past the
+# poly, so the lowest is no lower than the lowest track and the highest
+# keeps 0.38 um of psdm spacing to the cells.
+set delay_y {}
+for {set k 0} {$k < $delay_segments} {incr k} {lappend delay_y [expr {1.035 + $k * $res_pitch}]}
+set k 0
+foreach y $delay_y {
+    set name RD[incr k]
+    set x [expr {-5000 - 100 * [incr parking]}]
+    box ${x}um -5000um ${x}um -5000um
+    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name \
+        l [on_grid [expr {double($delay_length) / $delay_segments}]] guard 0
+    select clear
+    select cell $name
+    rotate 90
+    set outline [lmap v [select bbox] {magic::i2u $v}]
+    lassign $outline x1 y1 x2 y2
+    box [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
+    expand
+    lassign [probe "xpc"] k1 k2 k3 k4
+    set dx [on_grid [expr {-($k1 + $k3) / 2.0}]]
+    move_use $name $outline $dx [on_grid [expr {$y - ($k2 + $k4) / 2.0}]]
+    set delay_left [expr {$k1 + $dx + 1.08}]
+    set delay_right [expr {$k3 + $dx - 1.08}]
+}
+for {set k 1} {$k < $delay_segments} {incr k} {
+    set x [expr {$k % 2 ? $delay_left : $delay_right}]
+    rect m1 [expr {$x - 0.115}] [lindex $delay_y [expr {$k - 1}]] [expr {$x + 0.115}] [lindex $delay_y $k]
+}
+set delay_first [lindex $delay_y 0]
+set delay_last [lindex $delay_y end]
+# slowdone up to the metal4 line, done to its track
+set slow_x [expr {$delay_right + 0.68}]
+set slow_y [lindex [dict get $up_pins slowdone] 1]
+via1 $slow_x $delay_first
+rect m2 [expr {$slow_x - 0.1}] $delay_first [expr {$slow_x + 0.1}] $slow_y
+via2 $slow_x $slow_y
+via3 $slow_x $slow_y
+rect m4 [expr {[lindex $plate 2] - 1.0}] [expr {$slow_y - 0.2}] [expr {$slow_x + 0.2}] [expr {$slow_y + 0.2}]
+set x [expr {$delay_segments % 2 ? $delay_left + 0.72 : $delay_right - 0.72}]
+via1 $x $delay_last
+rect m2 [expr {$x - 0.1}] [dict get $track_y done] [expr {$x + 0.1}] $delay_last
+via2 $x [dict get $track_y done]
+dict lappend track_span done $x
+
+# Keeper right of the cells: MK1 (done, keep) then MK2 (keep, vss), gate
+# contacts below, each lead dropped on metal2 to its track
+set keep_y [expr {$vgnd_y - 0.9}]
+set x [expr {$std_half + 2.0}]
+set keeper_pins {}
+foreach name {MK1 MK2} {
+    set d [generate $name $nfet $keeper]
+    lassign [dict get $d chan] c1 c2 c3 c4
+    set dx [on_grid [expr {$x - ($c1 + $c3) / 2.0}]]
+    set dy [on_grid [expr {$keep_y - ($c2 + $c4) / 2.0}]]
+    move_use $name [dict get $d bbox] $dx $dy
+    lassign [shift [dict get $d cont] $dx $dy] k1 k2 k3 k4
+    lassign [shift [dict get $d poly] $dx $dy] p1 p2 p3 p4
+    lappend keeper_pins [list [expr {$k1 + 0.085}] [expr {$k3 - 0.085}] $x [expr {($p2 + $p4) / 2.0}]]
+    set x [expr {$x + 1.5}]
+}
+lassign $keeper_pins mk1 mk2
+lassign $mk1 done_x keep1_x gate1_x pad1_y
+lassign $mk2 keep2_x vss_x gate2_x pad2_y
+# keep between the two, vss up to the strap
+rect m1 $keep1_x [expr {$keep_y - 0.115}] $keep2_x [expr {$keep_y + 0.115}]
+rect m1 [expr {$vss_x - 0.115}] $keep_y [expr {$vss_x + 0.115}] [expr {$vgnd_y + 0.3}]
+# done out to the left, clear of the gate's via
+set x [expr {$done_x - 0.7}]
+rect m1 $x [expr {$keep_y - 0.115}] $done_x [expr {$keep_y + 0.115}]
+via1 $x $keep_y
+rect m2 [expr {$x - 0.1}] [dict get $track_y done] [expr {$x + 0.1}] $keep_y
+via2 $x [dict get $track_y done]
+dict lappend track_span done $x
+foreach net {doneb lclk} gate_x [list $gate1_x $gate2_x] pad_y [list $pad1_y $pad2_y] {
+    # via under the gate contact, clear of the stripes
+    rect m1 [expr {$gate_x - 0.115}] [expr {$pad_y - 0.5}] [expr {$gate_x + 0.115}] $pad_y
+    set pad_y [expr {$pad_y - 0.5}]
+    via1 $gate_x $pad_y
+    rect m2 [expr {$gate_x - 0.1}] [dict get $track_y $net] [expr {$gate_x + 0.1}] $pad_y
+    via2 $gate_x [dict get $track_y $net]
+    dict lappend track_span $net $gate_x
+}
+
+# VGND strap, out over the corner and the keeper
+rect m1 [expr {$cap_x1 + 0.5}] $vgnd_y [expr {$vss_x + 0.3}] [expr {$level + 0.3}]
 
 # Bus order in a channel
 
@@ -414,16 +551,24 @@ dict for {key b} $spans {
     rect m2 [expr {$x1 - 0.16}] [expr {$y - $bus_half}] [expr {$x2 + 0.16}] [expr {$y + $bus_half}]
 }
 
-# Metal3 tracks of the standard cells out to their trunks
+# Metal3 tracks of the standard cells out to their trunks, those under CD
+# on metal2 from the left tap's column
 dict for {net xs} $track_span {
     set y [dict get $track_y $net]
     set x1 [tcl::mathfunc::min {*}$xs]
     set x2 [tcl::mathfunc::max {*}$xs]
     if {[dict exists $trunk $net]} {
         set trunk_x [lindex [dict get $trunk $net] 0]
-        set x1 [expr {min($x1, $trunk_x)}]
-        set x2 [expr {max($x2, $trunk_x)}]
         dict lappend reach $trunk_x $y
+        if {$net in $under_cap} {
+            set x1 [expr {min($x1, $cap_edge)}]
+            via2 $x1 $y
+            via2 $trunk_x $y
+            rect m2 $trunk_x [expr {$y - 0.19}] $x1 [expr {$y + 0.19}]
+        } else {
+            set x1 [expr {min($x1, $trunk_x)}]
+            set x2 [expr {max($x2, $trunk_x)}]
+        }
     }
     rect m3 [expr {$x1 - 0.2}] [expr {$y - 0.2}] [expr {$x2 + 0.2}] [expr {$y + 0.2}]
 }

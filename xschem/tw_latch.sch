@@ -23,7 +23,8 @@ T {mid-node reset switches, minimum size} -1060 -190 0 0 0.2 0.2 {}
 T {Output reset switches 2 um2. At minimum size their
 mismatch set the offset at 1.8 V and above, 4.0 mV sigma
 at typical and 6.6 mV at fast, against 2.2 and 2.7 mV now.} -1060 -100 0 0 0.2 0.2 {}
-T {clock gate, reset high while lclk is low or pd is high} 820 -475 0 0 0.2 0.2 {}
+T {reset gate, high while lclk is low, in power-down, and once
+slowdone has followed done down after a decision} 820 -495 0 0 0.2 0.2 {}
 T {tail gate, opens the tail once
 done falls, and in power-down} 1080 -335 0 0 0.2 0.2 {}
 T {Decision detect, done precharged by a minimum pfet while lclk is low.
@@ -55,7 +56,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 380 -170 0 1 {name=M8 L=0.15 W=0.42 nf=1 mult=1 a
 C {sky130_fd_pr/nfet_01v8.sym} -560 -10 0 0 {name=M9 L=1 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 560 -10 0 1 {name=M10 L=1 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_stdcells/inv_1.sym} 900 -420 0 0 {name=xenable VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {sky130_stdcells/nand2_1.sym} 1120 -400 0 0 {name=xreset VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/nand3_1.sym} 1120 -400 0 0 {name=xreset VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {sky130_stdcells/nand3_1.sym} 1120 -200 0 0 {name=xtail VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -280 0 0 {name=M11 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=M12 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -135,14 +136,17 @@ N -540 150 540 150 {lab=vss}
 N 860 -420 820 -420 {lab=pd}
 C {lab_pin.sym} 820 -420 0 0 {name=l16 lab=pd}
 N 940 -420 980 -420 {lab=enable}
-N 980 -420 980 -380 {lab=enable}
-N 980 -380 1060 -380 {lab=enable}
+N 980 -420 980 -400 {lab=enable}
+N 980 -400 980 -380 {lab=enable}
+N 980 -400 1060 -400 {lab=enable}
 N 980 -380 980 -300 {lab=enable}
 N 980 -300 980 -200 {lab=enable}
 N 980 -200 1060 -200 {lab=enable}
 C {lab_pin.sym} 980 -300 0 1 {name=l17 lab=enable}
-N 1060 -420 1030 -420 {lab=lclk}
-C {lab_pin.sym} 1030 -420 0 0 {name=l18 lab=lclk}
+N 1060 -440 1030 -440 {lab=lclk}
+C {lab_pin.sym} 1030 -440 0 0 {name=l18 lab=lclk}
+N 1060 -360 1030 -360 {lab=slowdone}
+C {lab_pin.sym} 1030 -360 0 0 {name=l32 lab=slowdone}
 N 1060 -240 1030 -240 {lab=lclk}
 C {lab_pin.sym} 1030 -240 0 0 {name=l19 lab=lclk}
 N 1060 -160 1030 -160 {lab=done}
@@ -205,3 +209,44 @@ C {lab_pin.sym} -60 -500 0 0 {name=l30 lab=vdd}
 N -60 -500 0 -500 {lab=vdd}
 C {lab_pin.sym} -600 150 0 0 {name=l31 lab=vss}
 N -600 150 -540 150 {lab=vss}
+T {Reset delay, 200 kOhm and 30 fF. The reset waits a few ns after
+done falls, so that the winning output stays up while the hold
+latch is written, and then clears the latch at mid-phase, 1 us
+from either chopper transition. Reset at lclk falling put its kick
+on the chopper transition, where the chopping turned it into 140 uV
+of residual offset at fast. With no delay the hold latch lost
+alternating decisions at every corner, and 50 kOhm still wrote them
+all. The capacitor is charged once a cycle, so it is kept small.} 1760 -770 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1780 -390 0 0 {name=RD W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1780 -290 0 0 {name=CD model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
+N 1780 -420 1780 -450 {lab=done}
+C {lab_pin.sym} 1780 -450 0 1 {name=l33 lab=done}
+N 1780 -360 1780 -320 {lab=slowdone}
+C {lab_pin.sym} 1780 -340 0 1 {name=l34 lab=slowdone}
+N 1760 -390 1730 -390 {lab=vss}
+C {lab_pin.sym} 1730 -390 0 0 {name=l35 lab=vss}
+N 1780 -260 1780 -230 {lab=vss}
+C {lab_pin.sym} 1780 -230 0 1 {name=l36 lab=vss}
+T {Keeper, minimum nfets. It holds done low once the latch has
+decided and lets go when lclk falls, so that no second
+evaluation starts while lclk is high.} 1360 300 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 1480 420 0 0 {name=xdoneb VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {sky130_fd_pr/nfet_01v8.sym} 1640 400 0 0 {name=MK1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1640 490 0 0 {name=MK2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1440 420 1410 420 {lab=done}
+C {lab_pin.sym} 1410 420 0 0 {name=l37 lab=done}
+N 1520 420 1560 420 {lab=doneb}
+N 1560 420 1560 400 {lab=doneb}
+N 1560 400 1620 400 {lab=doneb}
+C {lab_pin.sym} 1560 420 3 1 {name=l38 lab=doneb}
+N 1660 370 1660 340 {lab=done}
+C {lab_pin.sym} 1660 340 0 1 {name=l39 lab=done}
+N 1660 430 1660 460 {lab=keep}
+C {lab_pin.sym} 1660 445 0 1 {name=l40 lab=keep}
+N 1660 400 1690 400 {lab=vss}
+C {lab_pin.sym} 1690 400 0 1 {name=l41 lab=vss}
+N 1620 490 1590 490 {lab=lclk}
+C {lab_pin.sym} 1590 490 0 0 {name=l42 lab=lclk}
+N 1660 490 1660 520 {lab=vss}
+N 1660 520 1660 550 {lab=vss}
+C {lab_pin.sym} 1660 550 0 1 {name=l43 lab=vss}
