@@ -215,31 +215,37 @@ proc row {units {gap ""}} {
     set level $top
 }
 
-# Resistors along x, 0.35 wide, one above the other
+# One resistor along x, 0.35 wide, centred on x = 0 at height y. Returns the
+# x of its two contacts and of its two outer edges.
+proc resistor_at {name length y} {
+    global parking
+    set x [expr {-5000 - 100 * [incr parking]}]
+    box ${x}um -5000um ${x}um -5000um
+    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name l $length guard 0
+    select clear
+    select cell $name
+    rotate 90
+    set outline [lmap v [select bbox] {magic::i2u $v}]
+    lassign $outline x1 y1 x2 y2
+    box [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
+    expand
+    lassign [probe "xpc"] k1 k2 k3 k4
+    set dx [on_grid [expr {-($k1 + $k3) / 2.0}]]
+    set dy [on_grid [expr {$y - ($k2 + $k4) / 2.0}]]
+    move_use $name $outline $dx $dy
+    return [list [expr {$k1 + $dx + 1.08}] [expr {$k3 + $dx - 1.08}] [expr {$k1 + $dx}] [expr {$k3 + $dx}]]
+}
+
+# Resistors along x, one above the other
 set to_ring {}
 proc resistors {list length} {
     # {name left right}, nets of the two ends; a vss end goes to the ring
-    global level res_pitch to_ring parking half_width
+    global level res_pitch to_ring half_width
     set y [expr {$level + 0.8}]
     foreach r $list {
         lassign $r name left right
-        set x [expr {-5000 - 100 * [incr parking]}]
-        box ${x}um -5000um ${x}um -5000um
-        magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name l $length guard 0
-        select clear
-        select cell $name
-        rotate 90
-        set outline [lmap v [select bbox] {magic::i2u $v}]
-        lassign $outline x1 y1 x2 y2
-        box [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
-        expand
-        lassign [probe "xpc"] k1 k2 k3 k4
-        set dx [on_grid [expr {-($k1 + $k3) / 2.0}]]
-        set dy [on_grid [expr {$y - ($k2 + $k4) / 2.0}]]
-        move_use $name $outline $dx $dy
-        set left_x [expr {$k1 + $dx + 1.08}]
-        set right_x [expr {$k3 + $dx - 1.08}]
-        set half_width [expr {max($half_width, abs($k1 + $dx), abs($k3 + $dx))}]
+        lassign [resistor_at $name $length $y] left_x right_x edge_left edge_right
+        set half_width [expr {max($half_width, abs($edge_left), abs($edge_right))}]
         foreach net [list $left $right] x [list $left_x $right_x] side {-1 1} {
             if {$net eq "vss"} {
                 lappend to_ring [list $x $y $side]

@@ -181,23 +181,8 @@ set delay_y {}
 for {set k 0} {$k < $delay_segments} {incr k} {lappend delay_y [expr {1.035 + $k * $res_pitch}]}
 set k 0
 foreach y $delay_y {
-    set name RD[incr k]
-    set x [expr {-5000 - 100 * [incr parking]}]
-    box ${x}um -5000um ${x}um -5000um
-    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name \
-        l [on_grid [expr {double($delay_length) / $delay_segments}]] guard 0
-    select clear
-    select cell $name
-    rotate 90
-    set outline [lmap v [select bbox] {magic::i2u $v}]
-    lassign $outline x1 y1 x2 y2
-    box [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
-    expand
-    lassign [probe "xpc"] k1 k2 k3 k4
-    set dx [on_grid [expr {-($k1 + $k3) / 2.0}]]
-    move_use $name $outline $dx [on_grid [expr {$y - ($k2 + $k4) / 2.0}]]
-    set delay_left [expr {$k1 + $dx + 1.08}]
-    set delay_right [expr {$k3 + $dx - 1.08}]
+    lassign [resistor_at RD[incr k] [on_grid [expr {double($delay_length) / $delay_segments}]] $y] \
+        delay_left delay_right
 }
 for {set k 1} {$k < $delay_segments} {incr k} {
     set x [expr {$k % 2 ? $delay_left : $delay_right}]
