@@ -307,3 +307,35 @@ Before tw_det, tw_latch and tw_bias were drawn, the threshold's sigma was split 
      - The detector bench's ripple and margins in the sign-off run.
 
 Also read and not a fault: the MD and MR array, the sink array, the CD and CR checkerboard and the interleaved resistor strings each share a centroid in x; rfin couples 0.07 fF into vdr, and lclk 0.003 and 0.002 fF into inp and inn; tw_bias's K = 4 array is centred on MN1 with full-size dummies at both ends. tw_det was later redrawn with single-finger followers and fewer dummies to shorten the chain's runs ("Device count of the extracted tw_det"), which kept both arrays' centroids.
+
+Review of the latch's self-timed reset
+--------------------------------------
+
+The residual offset, read with the amplifier loaded by the clocked drawn latch, missed its row at fast. The latch's reset then moved from lclk falling to a few nanoseconds after the decision, and one reviewer who had only the specification and that changed plan worked cases through it before the layout was redrawn. Its findings follow as K1 and K2. The figures come from `signoff sim` runs of the offset and latch benches on 2026-12-25, with the latch named in each line.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 31
+     - The latch reset on each chopper transition, and the chopping turned its kick into up to 232.8 uV of residual offset at fast.
+     - serious
+     - The latch clears itself a few ns after deciding.
+     - offset, row offset_residual
+   * - K1
+     - A reset that follows done at once pulls the winning output down before the hold stage has flipped. With no delay the schematic lost 4 to 15 of 30 alternating decisions of 0.1 to 10 mV at each corner.
+     - serious
+     - The reset gate takes slowdone, which follows done through 200 kOhm and 30 fF, so the output holds a few ns. With 50 kOhm every alternating decision of 2 and 10 mV was already written at slow, at 1.4 V and at fast.
+     - latch at three corners, whose last eight decisions turn the sign of 2 mV over each time (row latch_decisions)
+   * - K2
+     - A device added to tw_latch re-deals the mismatch draws of every device expanded after it, so a before and after set of 30 samples would not be paired.
+     - minor
+     - The offset bench instantiates the drawn latch last. Its own draws still move, since its extracted netlist changed.
+     - offset, before and after, 30 samples at fast
+
+The reviewer also worked these cases through, in a schematic rebuilt from the plan, and found no fault. No kick of the latch's core reaches its inputs at lclk falling any more. The keeper holds done at 0 V for 50 us with lclk high at fast and 70 C, and it never fights the precharge. After the reset the input pair drains the floating tail node into the cleared mid nodes, about 12 fC a cycle. Power-down, its release with lclk in either state and a stopped clock leave the latch static. Decisions resolve in 14 to 115 ns, well inside the microsecond before the qualifier registers dec.

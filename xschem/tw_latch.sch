@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {tw_latch: PMOS-input StrongARM with a self-timed tail, NMOS-set hold latch} -1000 -780 0 0 0.4 0.4 {}
+T {tw_latch: PMOS-input StrongARM with a self-timed tail and reset, NMOS-set hold latch} -1000 -780 0 0 0.4 0.4 {}
 T {Tail switch W 0.42 L 1, opened by tailgate once a decision is
 made. Its small current leaves the tail at 1.2 to 1.3 V when
 it opens, so the pair's channel charge, dumped by the mid-node

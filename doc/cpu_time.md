@@ -1,6 +1,38 @@
 # CPU time of the benches
 
-Each ngspice run is single-threaded, so the time from a run's deck being written to its log being closed is its CPU time to within the wait for a free core. With eight runs at once each run takes about 15 percent longer than it would alone. The figures below come from the run folders of `signoff run signoff/teawake.toml -j 8` in `.ci/run` on a clean clone of ae18c23 on 2026-12-25, with the extracted tw_ota and every other block on its schematic, on a machine with nothing else running. The model, qualifier and flow rows are commands, timed from their first file to their last, and the model's time holds its ngspice runs, four threshold decks among them at typical. The whole `.ci/run` took 12319 s of user time, 205 CPU-minutes, and 34.1 minutes of wall time. That is over the 180 CPU-minutes that a CI machine with two cores needs, and signoff/pending lists it. The clean-clone run of fde6868 just before it, with the same netlists and benches, took 223 CPU-minutes, so two runs of one tree differ by about 9 percent.
+Each ngspice run is single-threaded, so the time from a run's deck being written to its log being closed is its CPU time to within the wait for a free core. With eight runs at once each run takes about 15 percent longer than it would alone.
+
+## The offset bench on the drawn latch
+
+The offset bench now loads the amplifier with the clocked drawn latch behind its filters, with tw_det as the source and tw_clkgen making the clocks, and it settles two steady states at reltol 1e-4. The clean-clone `.ci/run` of 646460e on 2026-12-25 took 18207 s of user time, 303 CPU-minutes, and 47.9 minutes of wall time on 8 cores. The run folders give these times, from each deck written to its log closed, with eight runs at once.
+
+| Bench | Runs | Per run | In all | Run of ae18c23 |
+| --- | --- | --- | --- | --- |
+| offset | 93 | 65 s | 101.1 min | 20.2 min |
+| threshold | 30 | 159 s | 79.7 min | 74.8 min |
+| detect | 6 | 366 s | 36.6 min | 34.5 min |
+| wakeup | 3 | 282 s | 14.1 min | 13.8 min |
+| select_chain | 1 | 588 s | 9.8 min | 9.0 min |
+| clkgen | 6 | 95 s | 9.5 min | 7.7 min |
+| powerup | 3 | 181 s | 9.0 min | 8.5 min |
+| every other deck bench | 118 | | 16.4 min | 16.3 min |
+
+The model bench, a command, runs the offset deck once a corner as well. Of the 65 s of an offset run, the operating point and the gain sweep take about 10 s, and the rest is the 52 us transient, which is as short as the accuracy allows. With the first state averaged over 16 to 24 us and the second over 36 to 44 us, the residual at fast without mismatch read 135.0 uV against 142.4 uV from 20 to 28 us and 44 to 52 us, and 143.4 uV from 24 to 32 us and 52 to 60 us. The trials below ran on the deck before the repair of the latch, at fast without mismatch.
+
+| Trial on the offset deck | Transient CPU | Residual | Kept |
+| --- | --- | --- | --- |
+| reltol 1e-4, antenna's tank a short, 60 us | 43 s | 143.4 uV | yes, cut to 52 us |
+| the antenna's tank in place, 60 us, run alone | 62 s | 142.6 uV | no |
+| reltol 3e-4 | 34 s | 14.8 uV | no |
+| trtol 20 | 35 s | 139.3 uV | no |
+| trtol 40 | 32 s | 123.6 uV | no |
+| 50 ns largest step in place of 20 ns, trtol 20 | 34 s | 142.3 uV | no |
+
+The trials other than the one run alone ran three or four at a time, so their times compare only with each other.
+
+## The cuts for a two-core CI
+
+The figures below come from the run folders of `signoff run signoff/teawake.toml -j 8` in `.ci/run` on a clean clone of ae18c23 on 2026-12-25, with the extracted tw_ota and every other block on its schematic, on a machine with nothing else running. The model, qualifier and flow rows are commands, timed from their first file to their last, and the model's time holds its ngspice runs, four threshold decks among them at typical. The whole `.ci/run` took 12319 s of user time, 205 CPU-minutes, and 34.1 minutes of wall time. That is over the 180 CPU-minutes that a CI machine with two cores needs, and signoff/pending lists it. The clean-clone run of fde6868 just before it, with the same netlists and benches, took 223 CPU-minutes, so two runs of one tree differ by about 9 percent.
 
 | Bench | Runs | Per run | In all | Before the cuts, clean-clone run of f0fead9 |
 | --- | --- | --- | --- | --- |

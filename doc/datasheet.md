@@ -1,14 +1,14 @@
 # teawake datasheet
 
-teawake is a 13.56 MHz wake-up receiver macro in SKY130 for a body-worn sensor patch. It raises wake when a carrier of 50 mV peak at its detector input has been present for 32 decisions in a row, and at none of the three corners does it do so for a carrier of 15 mV (detect bench of the sign-off run of 3cb1401, extracted tw_ota and tw_bias). The threshold needs no trim. In the sign-off run named under "Electrical characteristics", on the extracted tw_ota and tw_bias, it draws 0.93 nA in power-down and 8.88 uA once released, at typical.
+teawake is a 13.56 MHz wake-up receiver macro in SKY130 for a body-worn sensor patch. It raises wake when a carrier of 50 mV peak at its detector input has been present for 32 decisions in a row, and at none of the three corners does it do so for a carrier of 15 mV (detect bench of the sign-off run of 646460e, extracted tw_ota and tw_bias). The threshold needs no trim. In the sign-off run named under "Electrical characteristics", on the extracted tw_ota and tw_bias, it draws 0.94 nA in power-down and 8.92 uA once released, at typical.
 
 ## Design
 
 A loop antenna of Q 20 outside the core drives rfin, the gate of MD, an nfet_01v8_lvt source follower held in weak inversion. The source rises by about A squared over 4 n squared UT with the carrier peak A. A matched replica MR, biased alike but without the carrier, carries N_R tenths of MD's sink current, so the two outputs differ by UT ln(10 / N_R) with no field and cross at the threshold. MD sinks into ten equal units and MR into nine of the same unit, of which the threshold select thr[1:0] leaves N_R = 9 - thr, so code 01 gives the 5:4 ratio that the specification's rows hold at. A removed unit has its gate taken from vbn to vss, and no switch sits in any unit's current path. At code 01 the detector bench of the sign-off run of ae18c23 puts the threshold at 33.0, 36.2 and 41.3 mV of peak at slow, typical and fast, on the extracted tw_ota. The rfb generator sets the gate bias of both and pre-charges rfb after power-down.
 
-A chopped PMOS-input folded-cascode OTA in a gain-of-20 loop amplifies vdm - vdr. The loop's divider tw_fb is a row of 20 res_high_po units of 500 kOhm, 10 MOhm in all, so that it barely loads the single-stage OTA. A 0.6 pF lead capacitor across the upper 19 units cancels the pole that the string makes with the 11.3 pF from fb to vdr, and the loop bench of the sign-off run of ae18c23 gives a loop gain of 13.6 to 16.1 over the three corners, on the extracted tw_ota. Its input chopper moves the offset to 250 kHz, and a demodulating chopper ahead of the unswitched cascodes brings the signal back, so the residual offset follows twice the input spike's area times the chopping frequency. A StrongARM latch behind a 125 kOhm and 2 pF filter on each input samples out against vdr once a clock period, half-way through each chopper phase. The filter keeps the latch's kick off vdr, and its lag is short enough that the mid-phase sample falls on the filtered ripple's zero crossing. The SystemVerilog qualifier counts its decisions. A weak-inversion beta multiplier with a start-up sense and power-down feeds every block, and tw_clkgen makes the non-overlapping chopper phases and the latch clock from the 500 kHz clock.
+A chopped PMOS-input folded-cascode OTA in a gain-of-20 loop amplifies vdm - vdr. The loop's divider tw_fb is a row of 20 res_high_po units of 500 kOhm, 10 MOhm in all, so that it barely loads the single-stage OTA. A 0.6 pF lead capacitor across the upper 19 units cancels the pole that the string makes with the 11.3 pF from fb to vdr, and the loop bench of the sign-off run of ae18c23 gives a loop gain of 13.6 to 16.1 over the three corners, on the extracted tw_ota. Its input chopper moves the offset to 250 kHz, and a demodulating chopper ahead of the unswitched cascodes brings the signal back, so the residual offset follows twice the input spike's area times the chopping frequency. A StrongARM latch behind a 125 kOhm and 2 pF filter on each input samples out against vdr once a clock period, half-way through each chopper phase, and clears itself a few nanoseconds after it has decided. Both of its kicks on out and vdr therefore fall at mid-phase, 1 us from either chopper transition, where the chopping cannot turn them into offset. The filter spreads each kick over a quarter microsecond, and its lag is short enough that the mid-phase sample falls on the filtered ripple's zero crossing. The SystemVerilog qualifier counts its decisions. A weak-inversion beta multiplier with a start-up sense and power-down feeds every block, and tw_clkgen makes the non-overlapping chopper phases and the latch clock from the 500 kHz clock.
 
-The amplifier core tw_ota, the detector tw_det, the latch tw_latch and the bias tw_bias are drawn in Magic with their matched devices in common centroid. The figures of the electrical characteristics come from the extracted tw_ota and tw_bias, with tw_det and tw_latch on their schematics without wire loads and tw_fb and tw_clkgen on their schematics with junction areas and estimated wire loads. With all four drawn blocks extracted the chain ran out of time in two benches and missed the latch's clock current, as the open items say.
+The amplifier core tw_ota, the detector tw_det, the latch tw_latch and the bias tw_bias are drawn in Magic with their matched devices in common centroid. The figures of the electrical characteristics come from the extracted tw_ota and tw_bias, with tw_det and tw_latch on their schematics without wire loads and tw_fb and tw_clkgen on their schematics with junction areas and estimated wire loads. The residual offset alone is read with the extracted tw_latch loading the amplifier, clocked by tw_clkgen, with tw_det as the source. With all four drawn blocks extracted the chain ran out of time in two benches and missed the latch's clock current, as the open items say.
 
 ## Pins
 
@@ -58,28 +58,28 @@ Detection probability for bursts of 100 us against the carrier peak at each code
 
 ## Electrical characteristics
 
-The figures are the worst over the corners that each row covers, from the sign-off run `signoff run signoff/teawake.toml -j 8` in CI on a clean clone of 3cb1401 on 2026-12-25, with thr at 01. "Extracted tw_ota and tw_bias" means those two extracted with the other blocks on their schematics. The Schematic column is the same row with every block on its schematic and its estimated wire loads, from `make schematic-column` on the tree of 531af77 ("Figures on the schematics"). The project's own rows, such as the amplifier's closed-loop gain and the threshold select's rows, are in the README's results. The operating sequence, the threshold select table and the plots below still come from the sign-off run of ae18c23, with only tw_ota extracted, and say so.
+The figures are the worst over the corners that each row covers, from the sign-off run `signoff run signoff/teawake.toml -j 8` in CI on a clean clone of 646460e on 2026-12-25, with thr at 01. "Extracted tw_ota and tw_bias" means those two extracted with the other blocks on their schematics. The Schematic column is the same row with every block on its schematic and its estimated wire loads, from `make schematic-column` on the tree of 531af77 ("Figures on the schematics"). The offset bench then drove the amplifier from ideal sources and loaded it with the latch's filters alone, so the Schematic cell of offset_residual comes from that older bench. The project's own rows, such as the amplifier's closed-loop gain and the threshold select's rows, are in the README's results. The operating sequence, the threshold select table and the plots below still come from the sign-off run of ae18c23, with only tw_ota extracted, and say so.
 
 | Row | Limit | Figure | Corner | Schematic | Source | Run | Status |
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | wake_typical | at most 100 us | 68.0 us | typical | 68.0 us | extracted tw_ota and tw_bias | sign-off run, bench detect | met |
-| wake | at most 100 us | 68.0 us | slow | 68.0 us | extracted tw_ota and tw_bias | sign-off run, bench detect | met |
-| detect_50mv | at most 100 us | 67.0 us | slow | 67.0 us | extracted tw_ota and tw_bias | sign-off run, bench detect | met |
+| wake | at most 100 us | 70.0 us | fast (68.0 to 70.0) | 68.0 us | extracted tw_ota and tw_bias | sign-off run, bench detect | met |
+| detect_50mv | at most 100 us | 69.0 us | fast (67.0 to 69.0) | 67.0 us | extracted tw_ota and tw_bias | sign-off run, bench detect | met |
 | reject_15mv | at most 0 | 0 | typical | 0 | extracted tw_ota and tw_bias | sign-off run, bench detect | met |
-| detect_50mv_1v4 (stretch) | at most 100 us | 69.0 us | fast vdd=1.4 (67.0 to 69.0) | 69.0 us | extracted tw_ota and tw_bias | sign-off run, bench detect | met |
+| detect_50mv_1v4 (stretch) | at most 100 us | 69.0 us | slow vdd=1.4 (67.0 to 69.0) | 69.0 us | extracted tw_ota and tw_bias | sign-off run, bench detect | met |
 | reject_15mv_1v4 (stretch) | at most 0 | 0 | typical vdd=1.4 | 0 | extracted tw_ota and tw_bias | sign-off run, bench detect | met |
-| threshold_sigma | at most 1.0 mV | 0.569 mV | slow, 30 samples | 0.582 mV | extracted tw_ota and tw_bias | sign-off run, bench threshold | met |
-| threshold_sigma_stretch (stretch) | at most 0.6 mV | 0.569 mV | slow, 30 samples | 0.582 mV | extracted tw_ota and tw_bias | sign-off run, bench threshold | met |
-| offset_residual | within 200 uV | -85.4 to 91.0 uV | slow, 30 samples | -60.5 to 58.2 uV | extracted tw_ota and tw_bias | sign-off run, bench offset | met |
+| threshold_sigma | at most 1.0 mV | 0.542 mV | slow, 30 samples | 0.582 mV | extracted tw_ota and tw_bias | sign-off run, bench threshold | met |
+| threshold_sigma_stretch (stretch) | at most 0.6 mV | 0.542 mV | slow, 30 samples | 0.582 mV | extracted tw_ota and tw_bias | sign-off run, bench threshold | met |
+| offset_residual | within 200 uV | -113.4 to 65.0 uV | slow, 30 samples | -60.5 to 58.2 uV | extracted tw_ota, tw_bias and tw_latch | sign-off run, bench offset | met |
 | residual_law | 0.5 to 2.0 | 1.17 | fast (1.17 to 1.19) | 1.13 at slow | extracted tw_ota and tw_bias | sign-off run, bench law | met |
 | noise_500k | at most 60 nV/rtHz | 50.5 nV/rtHz | slow (47.7 to 50.5) | 49.8 nV/rtHz | extracted tw_ota and tw_bias, estimate from .noise | sign-off run, bench noise | met |
 | stability | at least 60 deg | 96.9 deg | slow (96.9 to 97.7) | 97.1 deg | extracted tw_ota and tw_bias | sign-off run, bench loop | met |
 | startup_pd | at most 10 us | 4.07 us | slow (2.67 to 4.07) | 4.62 us | extracted tw_ota and tw_bias | sign-off run, bench startup | met |
 | startup_ramp | at most 10 us | 0 us | typical | 0 us | extracted tw_ota and tw_bias | sign-off run, bench startup | met |
 | wakeup | at most 40 us | 8.98 us | slow (5.02 to 8.98) | 9.02 us | extracted tw_ota and tw_bias | sign-off run, bench wakeup | met |
-| supply_active | at most 12 uA | 8.88 uA | typical | 8.79 uA | extracted tw_ota and tw_bias | sign-off run, bench supply | met |
-| supply_pd | at most 50 nA | 0.93 nA | typical | 0.934 nA | extracted tw_ota and tw_bias | sign-off run, bench supply | met |
-| model_agreement | at most 0.5 mV | 0.0373 mV | typical (0.00731 to 0.0373) | 0.0573 mV | model against extracted tw_ota and tw_bias | sign-off run, bench model | met |
+| supply_active | at most 12 uA | 8.92 uA | typical | 8.79 uA | extracted tw_ota and tw_bias | sign-off run, bench supply | met |
+| supply_pd | at most 50 nA | 0.94 nA | typical | 0.934 nA | extracted tw_ota and tw_bias | sign-off run, bench supply | met |
+| model_agreement | at most 0.5 mV | 0.0506 mV | typical (-0.262 to 0.0506) | 0.0573 mV | model against extracted tw_ota and tw_bias | sign-off run, bench model | met |
 | logic_bench | 0 failures | 0 | typical | 0 | model in Icarus | sign-off run, bench qualifier | met |
 | logic_reset | 0 unknowns | 0 | typical | 0 | Icarus | sign-off run, bench qualifier | met |
 | flow_violations | 0 | 0 | typical | 0 | OpenROAD flow | sign-off run, bench flow | met |
@@ -108,7 +108,7 @@ tw_fb, the 20-unit divider with its lead capacitor.
 
 ![tw_latch schematic](schematic_tw_latch.png)
 
-tw_latch, the PMOS-input StrongARM latch with its self-timed tail and its NMOS-set hold latch.
+tw_latch, the PMOS-input StrongARM latch with its self-timed tail and reset, the keeper that holds done until lclk falls, and its NMOS-set hold latch.
 
 ![tw_bias schematic](schematic_tw_bias.png)
 
@@ -144,7 +144,7 @@ The four drawn blocks, from KLayout, drawn by tools/layout_picture.py from the G
 | --- | --- | --- |
 | tw_ota | 20667 um2 | input pair ABBA over BAAB, sources and sinks in common centroid with dummies |
 | tw_det | 50650 um2 | MD and MR ABBA over BAAB in single fingers with dummies, nineteen sink units in a 3 by 7 array centred on the thr0 unit, CD and CR as a 4 by 4 checkerboard of MIM units, the rfb generator's resistor strings interleaved |
-| tw_latch | 3105 um2 | input pair ABBA over BAAB with the upper row drawn upside down, both cross-coupled pairs ABBA with dummies, kit cells for the clock gates and the hold stage |
+| tw_latch | 3105 um2 | input pair ABBA over BAAB with the upper row drawn upside down, both cross-coupled pairs ABBA with dummies, kit cells for the clock gates and the hold stage, the reset delay's resistor under their tracks |
 | tw_bias | 7270 um2 | the K = 4 array with MN1 at its centre and dummies at the ends, the vbp mirror row with dummies, the degeneration bars with dummy bars |
 
 ![tw_ota layout](tw_ota_layout.png)
@@ -164,7 +164,7 @@ These items are open. They are listed in signoff/pending, which CI prints, and t
 | amplifier_bandwidth (project row) | 29.1 kHz at slow, 38.2 kHz at typical, 50.7 kHz at fast | 40 to 70 kHz | the latch's input filters load out, which the loop bench left out until now. Detection still takes 67 to 69 us and the mid-phase samples are met |
 | threshold_mismatch | 7.7 sigma of margin at 50 mV against 14.4 at 15 mV, within the fast corner, before the threshold select | balanced margins | the threshold UT ln 1.25 rises with temperature while the rise at a given field falls, and a ratio of equal units cannot move one corner alone |
 | the chain on every drawn block | SIGNOFF FAIL with all four extracted, 428 CPU-minutes | every row met on the extracted blocks | select_chain and the model bench ran out of time, clock_latch_current read 589 nA at fast against 500 nA, and latch_decisions 2 at typical and fast |
-| latch decisions on the drawn latch | 1 wrong decision at fast, second drawing | 0 | the two copies of the latch bench trip 3.75 to 4.25 mV apart at fast, each favouring its last decision |
+| latch decisions on the drawn latch | 0 wrong decisions at every corner in a hand-run copy of the latch bench, 1 at fast with the second drawing | 0 | the sign-off runs the latch bench on the schematic, and only the offset bench carries the drawn latch |
 | review of the drawn blocks | four findings open | | the latch's trip point at vdr's level has no bench yet, tw_bias's mirror pair has no common centroid, tw_det's sink rows have unequal pitch, and vdr carries 49 fF more wiring than vdm |
 | crossings and threshold margins on the drawn blocks | not run | | the CPU of the session went to the clean-clone runs |
-| CPU of the sign-off run | 240 CPU-minutes | 180 CPU-minutes | the threshold bench's 30 chain runs hold the largest share, and with every drawn block extracted the run took 428 CPU-minutes |
+| CPU of the sign-off run | 303 CPU-minutes | 180 CPU-minutes | the offset bench's 93 runs on the drawn latch and the threshold bench's 30 chain runs hold the largest shares, and with every drawn block extracted the run took 428 CPU-minutes |

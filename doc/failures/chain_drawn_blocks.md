@@ -12,7 +12,7 @@ With tw_det, tw_latch and tw_bias drawn, their layout keys went into the macro's
 | latch_decisions | 2 at typical and at fast | 0 | 0 |
 | amplifier_bandwidth | 29.1 kHz at slow | 40 to 70 kHz | 29.1 kHz, pending before |
 
-Every other row was met. The ones that moved most against the schematic are below. The sigmas over 30 samples are not paired comparisons, since the extracted netlists list their devices in a new order and so deal every mismatch draw anew.
+Every other row was met, but that run's offset bench loaded the amplifier with the latch's filters and 20 fF in place of the latch, so its offset rows did not see the latch's kick, which later put offset_residual at 232.8 uV at fast ("Residual offset from the latch's kick"). The ones that moved most against the schematic are below. The sigmas over 30 samples are not paired comparisons, since the extracted netlists list their devices in a new order and so deal every mismatch draw anew.
 
 | Row | Extracted blocks | Schematic |
 | --- | --- | --- |
