@@ -140,7 +140,6 @@ meas tran latched1b find latched at=26.995u
 meas tran latched2a find latched at=48.995u
 meas tran latched2b find latched at=50.995u
 meas tran phase1a find v(c1) at=24.995u
-meas tran phase2a find v(c1) at=48.995u
 
 * Each figure at the crossing, interpolated between the two states. A sample is referred to
 * the input by the gain, less the applied vdm - vdr.

@@ -323,7 +323,7 @@ The residual offset, read with the amplifier loaded by the clocked drawn latch, 
      - Fix
      - Test or run
    * - 31
-     - The latch reset on each chopper transition, and the chopping turned its kick into up to 232.8 uV of residual offset at fast.
+     - The latch reset on each chopper transition, and the chopping turned its kick into up to 232.8 uV of residual offset at fast, on the drawn latch.
      - serious
      - The latch clears itself a few ns after deciding.
      - offset, row offset_residual
@@ -337,5 +337,7 @@ The residual offset, read with the amplifier loaded by the clocked drawn latch, 
      - minor
      - The offset bench instantiates the drawn latch last. Its own draws still move, since its extracted netlist changed.
      - offset, before and after, 30 samples at fast
+
+The change touches three findings of the first review. Finding 4's hold stage now holds dec from the self-timed reset to the end of lclk's high half as well, which the latch bench checks by reading every counted decision 0.9 us after lclk rises, shortly before the qualifier registers it (row latch_decisions), while latch_hold still covers the low half. Finding 5's study deck follows the new offset deck, and at fast without mismatch it read 214.2 uV without the fb capacitance against -3.3 uV with it (`signoff sim` on the drawn latch, 2026-12-25). The mismatch sets of 30 samples were not run again without it. Finding 7's mid-phase samples keep their rows, offset_sampled_c1 and offset_sampled_c2, now read on the drawn latch.
 
 The reviewer also worked these cases through, in a schematic rebuilt from the plan, and found no fault. No kick of the latch's core reaches its inputs at lclk falling any more. The keeper holds done at 0 V for 50 us with lclk high at fast and 70 C, and it never fights the precharge. After the reset the input pair drains the floating tail node into the cleared mid nodes, about 12 fC a cycle. Power-down, its release with lclk in either state and a stopped clock leave the latch static. Decisions resolve in 14 to 115 ns, well inside the microsecond before the qualifier registers dec.

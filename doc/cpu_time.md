@@ -17,7 +17,7 @@ The offset bench now loads the amplifier with the clocked drawn latch behind its
 | powerup | 3 | 181 s | 9.0 min | 8.5 min |
 | every other deck bench | 118 | | 16.4 min | 16.3 min |
 
-The model bench, a command, runs the offset deck once a corner as well. Of the 65 s of an offset run, the operating point and the gain sweep take about 10 s, and the rest is the 52 us transient, which is as short as the accuracy allows. With the first state averaged over 16 to 24 us and the second over 36 to 44 us, the residual at fast without mismatch read 135.0 uV against 142.4 uV from 20 to 28 us and 44 to 52 us, and 143.4 uV from 24 to 32 us and 52 to 60 us. The trials below ran on the deck before the repair of the latch, at fast without mismatch.
+The model bench, a command, runs the offset deck once a corner as well. Of the 65 s of an offset run, the operating point and the gain sweep take about 10 s, and the rest is the 52 us transient, which is as short as the accuracy allows. With the first state averaged over 16 to 24 us and the second over 36 to 44 us, the residual at fast without mismatch read 135.0 uV against 142.4 uV from 20 to 28 us and 44 to 52 us, and 143.4 uV from 24 to 32 us and 52 to 60 us. The trials below ran on the deck before the repair of the latch, with the drawn latch extracted, at fast without mismatch.
 
 | Trial on the offset deck | Transient CPU | Residual | Kept |
 | --- | --- | --- | --- |

@@ -4,7 +4,7 @@ tw_amp puts 11.3 pF from fb to vdr, equal to the source capacitor on vdm, so tha
 
 ## The run
 
-`make offset-without-fb JOBS=5` runs the offset bench's 30 mismatch samples at slow, typical and fast twice. The first run uses the bench's own deck. The second swaps in benches/offset_without_fb.sp, which builds the amplifier from the extracted tw_ota core and a divider of the same 20 res_high_po units, with neither the fb capacitor nor the lead capacitor. Everything else in the deck is the offset deck's. The run was made on 2026-12-24 on the tree of commit 602e471, with the make-before-break demodulator landed. The amplifier is the extracted core and the other blocks are schematics. Both decks have since been rebuilt around the drawn latch, clocked by tw_clkgen, with tw_det as the source ("Residual offset from the latch's kick"), and the comparison has not been run again on them.
+`make offset-without-fb JOBS=5` runs the offset bench's 30 mismatch samples at slow, typical and fast twice. The first run uses the bench's own deck. The second swaps in benches/offset_without_fb.sp, which builds the amplifier from the extracted tw_ota core and a divider of the same 20 res_high_po units, with neither the fb capacitor nor the lead capacitor. Everything else in the deck is the offset deck's. The run was made on 2026-12-24 on the tree of commit 602e471, with the make-before-break demodulator landed. The amplifier is the extracted core and the other blocks are schematics. Both decks have since been rebuilt around the drawn latch, clocked by tw_clkgen, with tw_det as the source ("Residual offset from the latch's kick"), and the comparison of the 30 samples has not been run again on them. A single run without mismatch at fast on the drawn latch read 214.2 uV of residual without the fb capacitance against -3.3 uV with it (`signoff sim signoff/teawake.toml offset -D offset_deck=offset_without_fb --corner fast --samples 0`, 2026-12-25).
 
 ## Results
 

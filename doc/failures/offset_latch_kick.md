@@ -21,7 +21,7 @@ The schematic latch gives about half the drawn latch's figure, 68.8 uV against 1
 
 ## Fix
 
-The latch now clears itself a few nanoseconds after it decides, so both kicks fall at mid-phase, 1 us from either transition. The reset gate is a nand3 of lclk, enable and slowdone, and slowdone follows done through 200 kOhm and 30 fF. A keeper of two minimum nfets, gated by done's inverse and by lclk, holds done low until lclk falls, so that no second evaluation starts. The delay keeps the winning output up while the hold stage is written. With the reset following done at once, the schematic lost 4 to 15 of 30 alternating decisions at each corner, and with 50 kOhm it wrote every one of 2 and 10 mV at slow, at 1.4 V and at fast. A first delay of 0.2 pF raised the latch's charge from 216 to 625 fC a decision at typical, since the capacitor is charged once a cycle, and 30 fF leaves 286 fC.
+The latch now clears itself a few nanoseconds after it decides, so both kicks fall at mid-phase, 1 us from either transition. The reset gate is a nand3 of lclk, enable and slowdone, and slowdone follows done through 200 kOhm and 30 fF. A keeper of two minimum nfets, gated by done's inverse and by lclk, holds done low until lclk falls, so that no second evaluation starts. A first keeper gated by tailgate in place of done's inverse pulled done low at lclk rising, before tailgate had fallen, so the latch never evaluated (a hand-edited copy of the extracted latch at typical). The delay keeps the winning output up while the hold stage is written. With the reset following done at once, the schematic lost 4 to 15 of 30 alternating decisions at each corner, and with 50 kOhm it wrote every one of 2 and 10 mV at slow, at 1.4 V and at fast. A first delay of 0.2 pF raised the latch's charge from 216 to 625 fC a decision at typical, since the capacitor is charged once a cycle, and 30 fF leaves 286 fC.
 
 | Row | Corner | Before | After | Limit |
 | --- | --- | --- | --- | --- |
@@ -42,7 +42,7 @@ The drawn latch keeps its area of 3105 um2, and its wiring grows from 404.4 to 4
 
 ## Paired samples
 
-The offset bench instantiates the drawn latch last, so a change to it re-deals no other block's draws, and the before and after sets at fast differ only in the latch's own draws, since its extracted netlist lists new devices. The schematic latch's new devices come last in its subcircuit. In the top cell tw_latch comes before the filters, the qualifier and tw_bias, so the chain's mismatch sets before and after this change are not paired.
+The bench first instantiated the latch before tw_bias, and its 30 samples at fast read 77.3 to 216.7 uV with the latch as it was. That set is not paired with the others. The offset bench now instantiates the drawn latch last, so a change to it re-deals no other block's draws, and the before and after sets at fast differ only in the latch's own draws, since its extracted netlist lists new devices. The schematic latch's reset gate grew from a nand2 to a nand3, so in latch_offset, with one latch, the input pair, the cross-coupled pairs and the reset switches keep their draws and the devices after the reset gate do not. The two latch_offset_sigma figures are therefore only partly paired. In the top cell tw_latch comes before the filters, the qualifier and tw_bias, so the chain's mismatch sets before and after this change are not paired.
 
 ## Runs
 
